@@ -1,0 +1,47 @@
+# eftune: two commands on a new machine, make and make test
+
+PYTHON3 ?= python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+EFTUNE := $(VENV)/bin/eftune
+CELLS := INVX1 BUFX2 TAP FILL1
+SIGNOFF := signoff/eftune.toml
+
+.PHONY: all setup layouts views-lef test pytest signoff pending clean
+
+all: setup layouts
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+# .mag, GDS and LEF of every cell, from source
+layouts: setup
+	rm -rf build/mag build/gds build/lef
+	for cell in $(CELLS); do $(EFTUNE) build $$cell || exit 1; done
+	$(EFTUNE) lef $(CELLS)
+
+# copies the rebuilt LEF into the committed views
+views-lef: layouts
+	cp build/lef/*.lef views/lef/
+
+# the pending list is printed last, whatever signoff said
+test: setup
+	$(PYTHON) -m pytest -q
+	$(MAKE) layouts
+	signoff run $(SIGNOFF); status=$$?; cat signoff/pending; exit $$status
+
+pytest: setup
+	$(PYTHON) -m pytest -q
+
+signoff: layouts
+	signoff run $(SIGNOFF)
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+* TAP: ties the nwell to VPWR and the substrate to VGND
+.subckt TAP VGND VPWR
+.ends TAP

@@ -1,0 +1,3 @@
+from eftune.geometry.shapes import Cell, Label, Rect
+
+__all__ = ["Cell", "Label", "Rect"]

@@ -1,0 +1,46 @@
+# The sky130 rules that the generators rely on, in nm (areas in nm^2)
+
+RULES = {
+    "difftap.1": (150, "diff or tap width"),
+    "difftap.3": (270, "diff or tap spacing"),
+    "difftap.8": (180, "nwell enclosure of p+ diff"),
+    "difftap.9": (340, "n+ diff spacing to nwell"),
+    "difftap.10": (180, "nwell enclosure of n+ tap"),
+    "difftap.11": (130, "p+ tap spacing to nwell"),
+    "nsd.5a": (125, "implant enclosure of diff or tap"),
+    "nsdm.1": (380, "implant spacing, also psdm"),
+    "nsdm.2": (380, "implant width, also psdm"),
+    "hvtp.1": (380, "hvtp width"),
+    "hvtp.2": (380, "hvtp spacing"),
+    "hvtp.4": (180, "hvtp enclosure of a pfet gate"),
+    "nwell.1": (840, "nwell width"),
+    "poly.1a": (150, "gate length"),
+    "poly.2": (210, "poly spacing"),
+    "poly.4": (75, "poly spacing to diff"),
+    "poly.7": (250, "diff extension past the gate"),
+    "poly.8": (130, "poly extension past diff"),
+    "licon.1": (170, "licon size"),
+    "licon.2": (170, "licon spacing"),
+    "licon.5a": (40, "diff enclosure of licon"),
+    "licon.5c": (60, "diff enclosure of licon, one direction"),
+    "licon.7": (120, "tap enclosure of licon, one direction"),
+    "licon.8": (50, "poly enclosure of licon"),
+    "licon.8a": (80, "poly enclosure of licon, one direction"),
+    "licon.11": (55, "diff licon spacing to gate"),
+    "licon.14": (190, "poly licon spacing to diff"),
+    "npc.1": (270, "npc width"),
+    "npc.enclosure": (100, "npc enclosure of poly licon, as Magic grows it"),
+    "li.1": (170, "li1 width"),
+    "li.3": (170, "li1 spacing"),
+    "li.5": (80, "li1 enclosure of licon, one direction"),
+    "li.6": (56100, "li1 area"),
+    "ct.1": (170, "mcon size"),
+    "ct.2": (190, "mcon spacing"),
+    "m1.1": (140, "met1 width"),
+    "m1.4": (30, "met1 enclosure of mcon"),
+    "m1.5": (60, "met1 enclosure of mcon, one direction"),
+}
+
+
+def rule(name):
+    return RULES[name][0]

@@ -1,0 +1,53 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+from eftune import pdk
+from eftune.errors import InputError, ToolError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def site_lef(template):
+    site = template["site"]
+    return (
+        "# Written by eftune lef from template/eftune12t.toml\n"
+        "VERSION 5.7 ;\n"
+        f"SITE {site['name']}\n"
+        "  CLASS CORE ;\n"
+        f"  SYMMETRY {site['symmetry']} ;\n"
+        f"  SIZE {site['width']:.3f} BY {site['height']:.3f} ;\n"
+        f"END {site['name']}\n\n"
+        "END LIBRARY\n"
+    )
+
+
+def write_lef(cells, template, build=ROOT / "build"):
+    """Magic's own lef write on each built .mag, and the site LEF."""
+    rc = pdk.magicrc()
+    if not shutil.which("magic"):
+        raise InputError("magic is not on PATH")
+    build = Path(build)
+    mag_dir, lef_dir = build / "mag", build / "lef"
+    for cell in cells:
+        if not (mag_dir / f"{cell}.mag").is_file():
+            raise InputError(f"{mag_dir / cell}.mag is missing; run eftune build {cell} first")
+    lef_dir.mkdir(parents=True, exist_ok=True)
+
+    env = {"EFTUNE_MAG": str(mag_dir), "EFTUNE_LEF": str(lef_dir), "EFTUNE_CELLS": " ".join(cells)}
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "flow" / "lef.tcl")],
+                         env={**_environ(), **env}, capture_output=True, text=True, timeout=300)
+    missing = [c for c in cells if not (lef_dir / f"{c}.lef").is_file()]
+    if run.returncode or missing:
+        raise ToolError(f"magic lef write failed (exit {run.returncode}); no LEF for {', '.join(missing)}")
+    for cell in cells:
+        path = lef_dir / f"{cell}.lef"
+        path.write_text("# Written by eftune lef with Magic's lef write from build/mag\n" + path.read_text())
+    site = lef_dir / f"{template['site']['name']}_site.lef"
+    site.write_text(site_lef(template))
+    return [lef_dir / f"{c}.lef" for c in cells] + [site]
+
+
+def _environ():
+    import os
+    return dict(os.environ)

@@ -1,0 +1,107 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from eftune.errors import InputError
+
+NFET = "sky130_fd_pr__nfet_01v8"
+NFET_NARROW = "sky130_fd_pr__special_nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+NARROW_BELOW_NM = 420
+
+
+def nfet_model(width_nm):
+    """The model an nfet of this width simulates as: the plain one has no bin under 0.42 um."""
+    return NFET_NARROW if width_nm < NARROW_BELOW_NM else NFET
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    width_nm: int
+    length_nm: int
+    line: int
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    devices: list
+
+
+def _length(text, path, number):
+    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", text)
+    if not match:
+        raise InputError(f"{path}:{number}: cannot read the length {text!r}")
+    return round(float(match.group(1)) * 1000)
+
+
+def read_cdl(path):
+    """Reads the one subcircuit of a cell's CDL."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise InputError(f"{path}: no such file") from None
+
+    subckt = None
+    ended = False
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if subckt or len(words) < 2:
+                raise InputError(f"{path}:{number}: unexpected .subckt line")
+            subckt = Subckt(words[1], words[2:], [])
+        elif head == ".ends":
+            if not subckt:
+                raise InputError(f"{path}:{number}: .ends before .subckt")
+            ended = True
+        elif head.startswith("m") and subckt and not ended:
+            params = {}
+            for word in words[6:]:
+                key, sep, value = word.partition("=")
+                if not sep:
+                    raise InputError(f"{path}:{number}: cannot read {word!r}")
+                params[key.lower()] = value
+            if len(words) < 6 or "w" not in params or "l" not in params:
+                raise InputError(f"{path}:{number}: a device needs four nodes, a model, w and l")
+            subckt.devices.append(Device(words[0], *words[1:6], _length(params["w"], path, number),
+                                         _length(params["l"], path, number), number))
+        else:
+            raise InputError(f"{path}:{number}: cannot read {line!r}")
+    if not subckt or not ended:
+        raise InputError(f"{path}: no complete .subckt")
+    return subckt
+
+
+def check_against_widths(subckt, widths, path="CDL"):
+    """Every device of the CDL has its key's width, and every nfet the model of its width."""
+    problems = []
+    names = {d.name for d in subckt.devices}
+    for key in widths:
+        if key not in names:
+            problems.append(f"{path}: no device {key} for widths.{key}")
+    for device in subckt.devices:
+        if device.name not in widths:
+            problems.append(f"{path}:{device.line}: {device.name} has no key in the widths file")
+            continue
+        if device.width_nm != widths[device.name]:
+            problems.append(f"{path}:{device.line}: {device.name} w={device.width_nm / 1000} um, "
+                            f"the widths file says {widths[device.name] / 1000} um")
+        if device.model in (NFET, NFET_NARROW) and device.model != nfet_model(device.width_nm):
+            problems.append(f"{path}:{device.line}: {device.name} at w={device.width_nm / 1000} um "
+                            f"must be {nfet_model(device.width_nm)}")
+        if device.model not in (NFET, NFET_NARROW, PFET):
+            problems.append(f"{path}:{device.line}: {device.name} is a {device.model}, "
+                            "which the template does not allow")
+    return problems

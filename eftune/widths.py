@@ -1,0 +1,86 @@
+import tomllib
+from pathlib import Path
+
+from eftune.errors import InputError
+
+GRID_NM = 5
+
+
+def device_kind(key):
+    if key.startswith("MN"):
+        return "nfet"
+    if key.startswith("MP"):
+        return "pfet"
+    raise InputError(f"device key {key} starts with neither MN nor MP")
+
+
+def limits(template):
+    dev = template["devices"]
+    return {
+        "nfet": (template.nm("devices", "nfet_min_width"),
+                 template.nm("devices", "nfet_top") - template.nm("devices", "nfet_bottom"),
+                 dev["nfet_min_width"]),
+        "pfet": (template.nm("devices", "pfet_min_width"),
+                 template.nm("devices", "pfet_top") - template.nm("devices", "pfet_bottom"),
+                 dev["pfet_min_width"]),
+    }
+
+
+def load(path, keys, template, largest=None):
+    """Reads and checks a width vector; returns {key: width in nm}.
+
+    `keys` are the devices the generator draws. `largest` may lower the diffusion band's
+    limit for some keys, where a generator needs room beside the device.
+    """
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(f"{path}: no such widths file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: {error}") from None
+
+    length = data.get("length")
+    wanted = template["devices"]["length"]
+    if length is None:
+        raise InputError(f"{path}: length is missing, the template needs {wanted} um")
+    if not isinstance(length, (int, float)) or round(length * 1000) != round(wanted * 1000):
+        raise InputError(f"{path}: length = {length} um, the template allows only {wanted} um")
+
+    unknown_tables = set(data) - {"length", "widths", "tune"}
+    if unknown_tables:
+        raise InputError(f"{path}: unknown key {sorted(unknown_tables)[0]}")
+    widths = data.get("widths")
+    if not isinstance(widths, dict):
+        raise InputError(f"{path}: table [widths] is missing")
+
+    for key in keys:
+        if key not in widths:
+            raise InputError(f"{path}: widths.{key} is missing")
+    for key in widths:
+        if key not in keys:
+            raise InputError(f"{path}: widths.{key} = {widths[key]} is unknown, "
+                             f"the cell has {', '.join(keys)}")
+
+    bounds = limits(template)
+    result = {}
+    for key in keys:
+        value = widths[key]
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise InputError(f"{path}: widths.{key} = {value!r} is not a number in um")
+        value_nm = value * 1000
+        if abs(value_nm - round(value_nm)) > 1e-6 or round(value_nm) % GRID_NM:
+            raise InputError(f"{path}: widths.{key} = {value} um is off the 0.005 um grid")
+        value_nm = round(value_nm)
+        kind = device_kind(key)
+        least, most, least_um = bounds[kind]
+        if largest and key in largest:
+            most = min(most, largest[key])
+        if value_nm < least:
+            raise InputError(f"{path}: widths.{key} = {value} um is under the {kind} minimum "
+                             f"of {least_um} um")
+        if value_nm > most:
+            raise InputError(f"{path}: widths.{key} = {value} um does not fit the diffusion band "
+                             f"of {most / 1000} um")
+        result[key] = value_nm
+    return result
