@@ -3,7 +3,8 @@
 PYTHON3 ?= python3.11
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-EFTUNE := $(VENV)/bin/eftune
+# run the package from this tree, also in the copies that signoff plants faults in
+EFTUNE := PYTHONPATH=$(CURDIR) $(PYTHON) -m eftune.cli
 CELLS := INVX1 BUFX2 TAP FILL1
 SIGNOFF := signoff/eftune.toml
 
