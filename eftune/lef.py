@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -36,7 +37,7 @@ def write_lef(cells, template, build=ROOT / "build"):
 
     env = {"EFTUNE_MAG": str(mag_dir), "EFTUNE_LEF": str(lef_dir), "EFTUNE_CELLS": " ".join(cells)}
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "flow" / "lef.tcl")],
-                         env={**_environ(), **env}, capture_output=True, text=True, timeout=300)
+                         env={**os.environ, **env}, capture_output=True, text=True, timeout=300)
     missing = [c for c in cells if not (lef_dir / f"{c}.lef").is_file()]
     if run.returncode or missing:
         raise ToolError(f"magic lef write failed (exit {run.returncode}); no LEF for {', '.join(missing)}")
@@ -46,8 +47,3 @@ def write_lef(cells, template, build=ROOT / "build"):
     site = lef_dir / f"{template['site']['name']}_site.lef"
     site.write_text(site_lef(template))
     return [lef_dir / f"{c}.lef" for c in cells] + [site]
-
-
-def _environ():
-    import os
-    return dict(os.environ)

@@ -37,9 +37,10 @@ class Subckt:
 
 def _length(text, path, number):
     match = re.fullmatch(r"([0-9.eE+-]+)(u?)", text)
-    if not match:
-        raise InputError(f"{path}:{number}: cannot read the length {text!r}")
-    return round(float(match.group(1)) * 1000)
+    try:
+        return round(float(match.group(1)) * 1000)
+    except (AttributeError, ValueError):
+        raise InputError(f"{path}:{number}: cannot read the length {text!r}") from None
 
 
 def read_cdl(path):

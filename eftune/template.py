@@ -20,6 +20,11 @@ KEYS = {
                 "pfet_min_width", "nfet_bottom", "nfet_top", "pfet_bottom", "pfet_top", "side_margin"],
 }
 
+# keys of the mixed tables that hold numbers
+NUMBERS = {"grid", "width", "height", "li1_width", "mcon_first", "mcon_pitch", "row", "length",
+           "nfet_narrow_below", "nfet_min_width", "pfet_min_width", "nfet_bottom", "nfet_top",
+           "pfet_bottom", "pfet_top", "side_margin"}
+
 
 @dataclass
 class Template:
@@ -62,9 +67,15 @@ def load(path=DEFAULT):
         if not isinstance(section, dict):
             raise InputError(f"{path}: table [{table}] is missing")
         for key in keys:
+            name = f"{table}.{key}" if table else key
             if key not in section:
-                name = f"{table}.{key}" if table else key
                 raise InputError(f"{path}: {name} is missing")
+            value = section[key]
+            if not isinstance(value, (int, float, str)) or isinstance(value, bool):
+                raise InputError(f"{path}: {name} = {value!r} is neither a number nor a name")
+            if table not in ("", "site", "pins", "rails", "devices") or key in NUMBERS:
+                if not isinstance(value, (int, float)) or isinstance(value, bool):
+                    raise InputError(f"{path}: {name} = {value!r} is not a number")
 
     template = Template(path, data)
     tracks = data["tracks"]

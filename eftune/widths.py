@@ -26,12 +26,8 @@ def limits(template):
     }
 
 
-def load(path, keys, template, largest=None):
-    """Reads and checks a width vector; returns {key: width in nm}.
-
-    `keys` are the devices the generator draws. `largest` may lower the diffusion band's
-    limit for some keys, where a generator needs room beside the device.
-    """
+def load(path, keys, template):
+    """Reads and checks a width vector for the devices `keys`; returns {key: width in nm}."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -44,7 +40,8 @@ def load(path, keys, template, largest=None):
     wanted = template["devices"]["length"]
     if length is None:
         raise InputError(f"{path}: length is missing, the template needs {wanted} um")
-    if not isinstance(length, (int, float)) or round(length * 1000) != round(wanted * 1000):
+    if not isinstance(length, (int, float)) or isinstance(length, bool) \
+            or abs(length * 1000 - round(wanted * 1000)) > 1e-6:
         raise InputError(f"{path}: length = {length} um, the template allows only {wanted} um")
 
     unknown_tables = set(data) - {"length", "widths", "tune"}
@@ -74,8 +71,6 @@ def load(path, keys, template, largest=None):
         value_nm = round(value_nm)
         kind = device_kind(key)
         least, most, least_um = bounds[kind]
-        if largest and key in largest:
-            most = min(most, largest[key])
         if value_nm < least:
             raise InputError(f"{path}: widths.{key} = {value} um is under the {kind} minimum "
                              f"of {least_um} um")

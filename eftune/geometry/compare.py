@@ -21,6 +21,7 @@ def magic_gds(mag_path, gds_path):
     mag_path, gds_path = Path(mag_path).resolve(), Path(gds_path).resolve()
     script = gds_path.with_suffix(".tcl")
     script.write_text(GDS_SCRIPT.format(mag=mag_path.with_suffix(""), gds=gds_path))
+    gds_path.unlink(missing_ok=True)
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(script)],
                          cwd=gds_path.parent, capture_output=True, text=True, timeout=120)
     if run.returncode or not gds_path.is_file():
@@ -31,7 +32,10 @@ def magic_gds(mag_path, gds_path):
 def read_layers(gds_path):
     """Merged shapes and labels of the top cell, by (layer, datatype)."""
     layout = kdb.Layout()
-    layout.read(str(gds_path))
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise ToolError(f"{gds_path}: cannot be read ({error})") from None
     tops = layout.top_cells()
     if len(tops) != 1:
         raise ToolError(f"{gds_path}: {len(tops)} top cells, expected one")

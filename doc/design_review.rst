@@ -1,0 +1,67 @@
+Design review
+=============
+
+The plan was reviewed once, before any design work, by reviewers who had no part in it and who
+were given only the requirements and the plan. Each row below is a fault that a reviewer showed
+with a failing case. The plan was fixed for every row, and the architecture carries each fix in
+the section named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - Magic has no paint type for nsdm, psdm or hvtp and regrows them from diffusion on ``gds write``. A 0.92 um cell came out with NSDM from x = -0.025 to 0.945 um, past both sides, so the GDS and the .mag disagree and abutment is judged on implants the template never chose.
+     - high
+     - The .mag writer writes the template's implant and hvtp rectangles as MASKHINTS_NSDM, MASKHINTS_PSDM and MASKHINTS_HVTP, and every diffusion stays at least 0.125 um inside the implant edges and the cell sides (the architecture, section Template).
+     - tests/test_shapes.py, in which the GDS from eftune and the GDS that Magic writes from the .mag agree shape by shape on every layer (nsdm, psdm and hvtp included) for INVX1, BUFX2, TAP and FILL1, and signoff's abutment check in ``make test``.
+   * - R2
+     - A tuned nfet that crosses 0.42 um is extracted as a different device (special_nfet_01v8 below, nfet_01v8 above) while the CDL keeps its old name. signoff's LVS takes both names as one kind and still passes, but ngspice cannot simulate an nfet_01v8 under 0.42 um.
+     - medium
+     - The CDL writer picks the nfet name from W whenever it writes a width (the architecture, sections Devices and Schematics).
+     - tests/test_cdl.py, which checks that every CDL width equals its value in the widths file and that the nfet model name follows W, at 0.415 and 0.42 um.
+   * - R3
+     - One ngspice session per cell and corner needs about 900 transients for DFFSRX1 (75 delay points, 72 constraint points at about 11 bisection steps, pulse widths and power). At 0.22 s (10 ps step) to 1.95 s (1 ps) each, that is 4.6 to 37 min per corner against the planned 3 CPU minutes, and up to 124 min for four flip-flops at two corners on 2 cores.
+     - high
+     - The corner's model files are included instead of ``.lib`` (0.3 s against 9 s to load), the largest step is fixed at 5 ps after a convergence run, each bisection starts from its neighbour with a 50 ps bracket, and rise and fall are searched together. The budget is a count of transients times a measured time, and sessions run in parallel with the longest first (the architecture, sections Figures and CI and budgets).
+     - Open. The characterisation budget report with transient counts and CPU time per flip-flop and corner, and the CI time row in the README, will cover it.
+   * - R4
+     - Two ``signoff extract`` runs of one cell without ``--out`` share a log folder. Of four started together, three exited 2 ("another run is using ..."), so CI's parallel tt and ss sessions of DFFRX1 would collide and tuner workers would lose 27 % (2 workers) to 89 % (8 workers) of their evaluations.
+     - high
+     - Every cell is extracted once by one ``signoff extract -j N`` before characterisation. Every other call gives its own ``--out`` and ``--to``, and an exit of 2 from signoff stops the run and is never a failed candidate (the architecture, section Extraction).
+     - Open. One ``signoff extract -j N`` before characterisation and the tuner run with two workers will cover it.
+   * - R5
+     - ``eftune fmax`` timed from the block's CLK pin counts the clock buffer on the launch side only (about 150 to 210 ps with kit cells as stand-ins). The answer lands 34 to 50 % away from OpenSTA, so the 10 % comparison misses on every run and blocks every release.
+     - medium
+     - Timing runs from the launching flip-flop's CLK pin to the capturing D pin, the capture-minus-launch clock arrival is printed on its own line, and OpenSTA uses propagated clocks (the architecture, section fmax).
+     - Open. ``eftune fmax johnson8`` in CI will cover it.
+   * - R6
+     - The constraint search had no sign and no checked bracket. Six of the nine entries in the kit's dfrtp_1 hold table are negative (down to -187 ps), and a search over separations of zero or more reports them as 0. A 1 ps bisection can also report 3 ps for a true 2 ps, and the cell then still works 30 % short of the reported value, which signoff's arcs check does not allow.
+     - high
+     - The search moves a signed offset of the data edge against CLK and simulates both bracket ends first. It stops with exit 1 naming the table point unless the near end fails and the far end passes, and it bisects to 0.1 ps (the architecture, section Figures).
+     - Open. Unit tests of the constraint search with thresholds at -60, 0 and +2 ps and with a bracket that does not enclose the threshold, and signoff's arcs check, will cover it.
+   * - R7
+     - ngspice keeps every transient's vectors until the session ends, about 0.4 MB per 8 ns run at 5 ps and 33 MB per 40 ns run at 1 ps. One DFFSRX1 session grows to about 0.9 GB (8 GB at 1 ps) against the planned 80 MB, and eight sessions at once can exhaust 24 GiB.
+     - medium
+     - ``destroy all`` runs after each run's measures are read, and the memory budget was restated (the architecture, sections Devices and CI and budgets).
+     - Open. The peak memory of the largest characterisation session in the budget report will cover it.
+   * - R8
+     - At ``--budget 1`` the tuner gives Sobol a share of 0, or 1 plus an uncounted starting design, which makes 2 evaluations against a budget of 1. A failing starting design leaves every normalised objective dividing by a missing value.
+     - medium
+     - Evaluation 0 is the starting design and counts in the budget, and the tuner exits 1 if it fails. A budget under 2 is refused with exit 2, and Sobol gets the largest power of two under a third of the budget (the architecture, section Tuner).
+     - Open. Tuner tests at budgets 1 and 2 and with a failing starting design will cover it.
+   * - R9
+     - With 40 evaluations and 6 to 10 knobs, Powell cannot finish one pass. Its bounded line search works to 1e-4 um, 50 times finer than the 0.005 um grid, and about half its points repeat snapped widths.
+     - medium
+     - COBYLA replaces Powell, with ``rhobeg`` at a quarter of each knob's range and a tolerance of one grid step. A snapped vector that was already evaluated is answered from the log at no cost (the architecture, section Tuner).
+     - Open. ``eftune tune DFFSRX1 --goal balance --budget 40`` will cover it.
+
+The planted fault in which the .mag writer drops its port records was expected to be caught by
+signoff lvs, but the run showed that signoff's lvs still passes, because it goes through Magic's
+GDS where the pin labels survive, and that the rebuilt check catches it instead, because Magic's
+``lef write`` then gives a LEF with no PIN.

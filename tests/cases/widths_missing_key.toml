@@ -1,0 +1,4 @@
+length = 0.15
+
+[widths]
+MN = 0.52

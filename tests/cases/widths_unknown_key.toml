@@ -1,0 +1,6 @@
+length = 0.15
+
+[widths]
+MN = 0.52
+MP = 0.84
+MX = 0.52

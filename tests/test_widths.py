@@ -1,0 +1,64 @@
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# file, then the key, value and limit that stderr must name
+REFUSED = [
+    ("widths_nfet_0355.toml", ["widths.MN", "0.355", "0.36 um"]),
+    ("widths_pfet_0415.toml", ["widths.MP", "0.415", "0.42 um"]),
+    ("widths_nfet_1275.toml", ["widths.MN", "1.275", "1.27 um"]),
+    ("widths_pfet_1435.toml", ["widths.MP", "1.435", "1.43 um"]),
+    ("widths_length_018.toml", ["length", "0.18", "0.15 um"]),
+    ("widths_length_01504.toml", ["length", "0.1504", "0.15 um"]),
+    ("widths_off_grid.toml", ["widths.MN", "0.523", "0.005 um"]),
+    ("widths_missing_key.toml", ["widths.MP", "missing"]),
+    ("widths_unknown_key.toml", ["widths.MX", "0.52", "MN, MP"]),
+    ("widths_garbled.toml", ["line 3"]),
+]
+
+# file, then the nfet and pfet W in nm
+ACCEPTED = [
+    ("widths_nfet_0360.toml", 360, 840),
+    ("widths_pfet_0420.toml", 520, 420),
+    ("widths_nfet_1270.toml", 1270, 840),
+    ("widths_pfet_1430.toml", 520, 1430),
+]
+
+
+@pytest.mark.parametrize("case, words", REFUSED, ids=[c for c, _ in REFUSED])
+def test_refused(eftune, tmp_path, case, words):
+    path = CASES / case
+    code, out, err = eftune("build", "INVX1", "--widths", path, "--out", tmp_path)
+    assert code == 2, out + err
+    assert str(path) in err
+    message = err.replace(str(path), "")
+    for word in words:
+        assert word in message
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_cell(eftune, tmp_path):
+    code, out, err = eftune("build", "NAND2", "--widths", CASES / "widths_nand2.toml",
+                            "--out", tmp_path)
+    assert code == 2, out + err
+    assert "unknown cell NAND2" in err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("case, nfet, pfet", ACCEPTED, ids=[c for c, _, _ in ACCEPTED])
+def test_accepted(eftune, tmp_path, case, nfet, pfet):
+    code, out, err = eftune("build", "INVX1", "--widths", CASES / case, "--out", tmp_path)
+    assert code == 0, err
+    assert (tmp_path / "mag" / "INVX1.mag").is_file()
+    gds = tmp_path / "gds" / "INVX1.gds"
+    assert gds.is_file()
+
+    # one diffusion box per device, as tall as its W
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    diff = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(65, 20))).merged()
+    heights = sorted(polygon.bbox().height() for polygon in diff.each())
+    assert heights == sorted([nfet, pfet])
