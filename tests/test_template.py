@@ -2,6 +2,8 @@ import re
 import tomllib
 from pathlib import Path
 
+import pytest
+
 from eftune import template as template_module
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -38,36 +40,17 @@ def test_show_prints_the_file(eftune):
         assert text in out
 
 
-def test_missing_number(eftune):
-    path = CASES / "template_missing_pitch.toml"
-    code, out, err = eftune("template", "show", "--template", path)
-    assert code == 2
-    assert out == ""
-    assert f"{path}: tracks.pitch is missing" in err
-
-
-def test_garbled(eftune):
-    path = CASES / "template_garbled.toml"
-    code, out, err = eftune("template", "show", "--template", path)
-    assert code == 2
-    assert out == ""
-    assert str(path) in err
-    assert "line 11" in err
-
-
-def test_tracks_miss_row_height(eftune):
-    path = CASES / "template_short_row.toml"
+@pytest.mark.parametrize("case, words", [
+    ("template_missing_pitch.toml", ["tracks.pitch is missing"]),
+    ("template_garbled.toml", ["line 11"]),
+    ("template_short_row.toml", ["11 tracks of 0.34 um", "4.08 um"]),
+    ("template_pitch_text.toml", ["tracks.pitch = '0.34' is not a number"]),
+])
+def test_refused(eftune, case, words):
+    path = CASES / case
     code, out, err = eftune("template", "show", "--template", path)
     assert code == 2
     assert out == ""
     assert str(path) in err
-    assert "11 tracks of 0.34 um" in err
-    assert "4.08 um" in err
-
-
-def test_number_written_as_text(eftune):
-    path = CASES / "template_pitch_text.toml"
-    code, out, err = eftune("template", "show", "--template", path)
-    assert code == 2
-    assert out == ""
-    assert f"{path}: tracks.pitch = '0.34' is not a number" in err
+    for word in words:
+        assert word in err
