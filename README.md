@@ -107,10 +107,13 @@ the pin labels survive, and it still passes.
 `.ci/run` installs the apt packages it uses (make, patch), stops with a clear line if a tool is
 missing, builds the venv and runs `make test`.
 
-| run | machine | wall time |
+| run | machine (`nproc`) | wall time |
 |---|---|---|
-| `signoff run signoff/eftune.toml`, four cells | 8 cores | MEASURE_SIGNOFF |
-| `bash .ci/run` on a clean clone | 8 cores | MEASURE_CI |
+| `signoff run signoff/eftune.toml`, four cells, run twice in the clean clone below | 8 | 19.8 s and 20.1 s |
+| `bash .ci/run` on a clean clone of main, with HOME unset, venv built from nothing | 8 | 62 s |
+
+Both rows were measured on commit 47597dd, and pytest took 4.1 s of that CI run. No
+run on 2 cores has been made yet.
 
 ## Packages
 
