@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 # run the package from this tree, also in the copies that signoff plants faults in
 EFTUNE := PYTHONPATH=$(CURDIR) $(PYTHON) -m eftune.cli
-CELLS := INVX1 BUFX2 TAP FILL1
+CELLS := INVX1 BUFX2 TAP FILL1 DFFRX1
 SIGNOFF := signoff/eftune.toml
 
 .PHONY: all setup layouts views-lef test pytest signoff pending clean

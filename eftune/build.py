@@ -19,9 +19,9 @@ def generator(cell_name):
 def draw(cell_name, widths_path=None, template=None):
     """Checks the width vector and draws the cell; writes nothing."""
     template = template or template_module.load()
-    make, keys = generator(cell_name)
+    make, keys, band = generator(cell_name)
     widths_path = widths_path or ROOT / "cells" / f"{cell_name}.widths.toml"
-    widths = widths_module.load(widths_path, keys, template)
+    widths = widths_module.load(widths_path, keys, template, band)
     return make(template, widths)
 
 

@@ -26,8 +26,12 @@ def limits(template):
     }
 
 
-def load(path, keys, template):
-    """Reads and checks a width vector for the devices `keys`; returns {key: width in nm}."""
+def load(path, keys, template, band=None):
+    """Reads and checks a width vector for the devices `keys`; returns {key: width in nm}.
+
+    `band` may narrow the template's diffusion bands for a cell, in nm, by device kind or
+    by key (a key's own entry wins).
+    """
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -71,6 +75,8 @@ def load(path, keys, template):
         value_nm = round(value_nm)
         kind = device_kind(key)
         least, most, least_um = bounds[kind]
+        if band:
+            most = min(most, band.get(key, band[kind]))
         if value_nm < least:
             raise InputError(f"{path}: widths.{key} = {value} um is under the {kind} minimum "
                              f"of {least_um} um")

@@ -14,7 +14,7 @@ CELLS = template_module.ROOT / "cells"
 
 
 def cell_widths(cell):
-    _, keys = GENERATORS[cell]
+    _, keys, _ = GENERATORS[cell]
     return widths_module.load(CELLS / f"{cell}.widths.toml", keys, template_module.load())
 
 

@@ -2,10 +2,11 @@ import klayout.db as kdb
 import pytest
 
 from eftune import build as build_module
+from eftune.cells import GENERATORS
 from eftune.errors import ToolError
 from eftune.geometry.compare import differences, magic_gds, read_layers
 
-CELLS = ["INVX1", "BUFX2", "TAP", "FILL1"]
+CELLS = list(GENERATORS)
 NSDM, PSDM, HVTP, AREAID_SC = (93, 44), (94, 20), (78, 44), (81, 4)
 
 

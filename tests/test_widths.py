@@ -62,3 +62,27 @@ def test_accepted(eftune, tmp_path, case, nfet, pfet):
     diff = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(65, 20))).merged()
     heights = sorted(polygon.bbox().height() for polygon in diff.each())
     assert heights == sorted([nfet, pfet])
+
+
+# the flip-flop's own band, just past and at each limit
+DFFRX1_REFUSED = [
+    ("widths_dffrx1_nfet_0525.toml", ["widths.MN_Q", "0.525", "0.52 um"]),
+    ("widths_dffrx1_pfet_0845.toml", ["widths.MP_Q", "0.845", "0.84 um"]),
+    ("widths_dffrx1_pfet_0725.toml", ["widths.MP_TG1", "0.725", "0.72 um"]),
+]
+
+
+@pytest.mark.parametrize("case, words", DFFRX1_REFUSED, ids=[c for c, _ in DFFRX1_REFUSED])
+def test_flipflop_band_refused(eftune, tmp_path, case, words):
+    code, out, err = eftune("build", "DFFRX1", "--widths", CASES / case, "--out", tmp_path)
+    assert code == 2, out + err
+    for word in words:
+        assert word in err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("case", ["widths_dffrx1_widest.toml", "widths_dffrx1_narrowest.toml"])
+def test_flipflop_band_accepted(eftune, tmp_path, case):
+    code, out, err = eftune("build", "DFFRX1", "--widths", CASES / case, "--out", tmp_path)
+    assert code == 0, err
+    assert (tmp_path / "mag" / "DFFRX1.mag").is_file()

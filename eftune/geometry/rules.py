@@ -37,6 +37,7 @@ RULES = {
     "ct.1": (170, "mcon size"),
     "ct.2": (190, "mcon spacing"),
     "m1.1": (140, "met1 width"),
+    "m1.2": (140, "met1 spacing"),
     "m1.4": (30, "met1 enclosure of mcon"),
     "m1.5": (60, "met1 enclosure of mcon, one direction"),
 }

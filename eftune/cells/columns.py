@@ -1,0 +1,260 @@
+"""Rows of shared-diffusion columns, routed on li1 and met1 by a plan written per cell.
+
+A cell is a list of islands of diffusion. Each island alternates contact columns and gate
+columns; nfets sit on the template's nfet band and pfets on the pfet band, so every gate
+column can carry one nfet and one pfet. Nets are joined by vertical li1 (straps and risers
+on contact columns, pads on gate columns) and horizontal met1 rows at fixed heights.
+"""
+
+from dataclasses import dataclass, field
+
+from eftune.cells.devices import CUT, GATE, HALF_CUT, contact_stack, gate_contact
+from eftune.cells.frame import body_labels, new_cell, rails, wells
+from eftune.geometry.rules import rule
+
+RAILS = ("VGND", "VPWR")
+
+# Contact column to gate centre: 'wide' keeps li1 on the column clear of a gate pad at any
+# height, 'narrow' is the least that licon.11 allows and suits rail contacts only.
+WIDE = CUT + rule("li.3")
+NARROW = GATE // 2 + rule("licon.11") + HALF_CUT
+DIFF_PAST_CUT = HALF_CUT + rule("licon.5a")
+ISLAND_GAP = 2 * DIFF_PAST_CUT + rule("difftap.3")
+
+# Magic grows met1 past an mcon by m1.4 across the wire and m1.5 along it
+MET1_HALF = HALF_CUT + rule("m1.4")
+MET1_END = HALF_CUT + rule("m1.5")
+
+
+@dataclass
+class Contact:
+    n: str = None
+    p: str = None
+    narrow: bool = False
+
+
+@dataclass
+class Gate:
+    n: tuple = None  # (width key, gate net)
+    p: tuple = None
+
+
+@dataclass
+class Plan:
+    """Where each net meets met1: rows by name, and the pieces that reach them."""
+
+    rows: dict
+    pads: dict = field(default_factory=dict)  # (gate, side or 'both'): (row, met1 or not)
+    jogs: list = field(default_factory=list)  # (gate, gate, row): poly from one n-part to the other p-part
+    bars: list = field(default_factory=list)  # (gate, gate, row): poly joining two gates at a pad
+    risers: dict = field(default_factory=dict)  # (contact, side): row
+    taps: dict = field(default_factory=dict)  # contact: [rows] where a strap meets met1
+    drops: dict = field(default_factory=dict)  # (gate, side): row that li1 from the pad climbs to
+    pins: dict = field(default_factory=dict)  # port: (column, y track index)
+    snap: list = field(default_factory=list)  # columns placed on an li1 track
+
+
+def narrow(island, position, widths):
+    """A rail contact sits close to its gates only where both gates have the same widths."""
+    column = island[position]
+    if not column.narrow or position in (0, len(island) - 1):
+        return False
+    left, right = island[position - 1], island[position + 1]
+    return all(widths[getattr(left, side)[0]] == widths[getattr(right, side)[0]] for side in ("n", "p"))
+
+
+def place(template, islands, snap, widths):
+    """x of every column; returns [(index, column, x)] per island and the cell width in sites."""
+    margin = template.nm("devices", "side_margin") + DIFF_PAST_CUT
+    placed = []
+    x = margin
+    index = 0
+    for island_number, island in enumerate(islands):
+        row = []
+        for position, column in enumerate(island):
+            if position:
+                contact = position if isinstance(column, Contact) else position - 1
+                x += NARROW if narrow(island, contact, widths) else WIDE
+            elif island_number:
+                x += ISLAND_GAP
+            if index in snap:
+                track = template.li1_x(0)
+                pitch = template.nm("vertical_tracks", "li1_pitch")
+                while track < x:
+                    track += pitch
+                x = track
+            row.append((index, column, x))
+            index += 1
+        placed.append(row)
+    right = x + margin
+    site = template.site_width
+    return placed, -(-right // site)
+
+
+def build(template, name, ports, islands, plan, widths, lef_class="CORE"):
+    placed, sites = place(template, islands, plan.snap, widths)
+    cell = new_cell(template, name, sites, ports, lef_class)
+    wells(cell, template)
+    rails(cell, template)
+    body_labels(cell, template)
+
+    n_bottom = template.nm("devices", "nfet_bottom")
+    p_top = template.nm("devices", "pfet_top")
+    endcap = rule("poly.8")
+    rows = plan.rows
+    columns = {index: (column, x) for island in placed for index, column, x in island}
+    mcons = []  # (net, row name, x)
+
+    def width(gate, side):
+        device = getattr(gate, side)
+        return widths[device[0]] if device else 0
+
+    def band(side, height):
+        return (n_bottom, n_bottom + height) if side == "n" else (p_top - height, p_top)
+
+    for island in placed:
+        # diffusion: gate channels and links at the gate's W, contact regions at the larger W
+        for side in ("n", "p"):
+            for position, (index, column, x) in enumerate(island):
+                if isinstance(column, Gate):
+                    w = width(column, side)
+                    if not w:
+                        raise ValueError(f"{name}: gate column {index} has no {side} device")
+                    left = island[position - 1][2] - DIFF_PAST_CUT
+                    right = island[position + 1][2] + DIFF_PAST_CUT
+                    cell.add("diff", left, *band(side, w)[:1], right, band(side, w)[1])
+                else:
+                    neighbours = [width(island[p][1], side) for p in (position - 1, position + 1)
+                                  if 0 <= p < len(island)]
+                    h = max(neighbours)
+                    y0, y1 = band(side, h)
+                    cell.add("diff", x - DIFF_PAST_CUT, y0, x + DIFF_PAST_CUT, y1)
+
+        for position, (index, column, x) in enumerate(island):
+            if isinstance(column, Contact):
+                _contact(cell, template, island, position, plan, rows, mcons, width, band)
+            else:
+                _gate(cell, index, column, x, plan, rows, mcons, n_bottom, p_top, endcap)
+
+    # poly jogs and bars
+    for first, second, row in plan.jogs:
+        (_, xa), (_, xb) = columns[first], columns[second]
+        y = rows[row]
+        cell.add("poly", min(xa, xb) - GATE // 2, y - GATE // 2, max(xa, xb) + GATE // 2, y + GATE // 2)
+    for first, second, row in plan.bars:
+        (_, xa), (_, xb) = columns[first], columns[second]
+        y = rows[row]
+        across = HALF_CUT + rule("licon.8")
+        along = HALF_CUT + rule("licon.8a")
+        cell.add("poly", min(xa, xb) - across, y - along, max(xa, xb) + across, y + along)
+
+    # met1 rows
+    segments = {}
+    for net, row, x in mcons:
+        y = rows[row]
+        cell.add("mcon", x - HALF_CUT, y - HALF_CUT, x + HALF_CUT, y + HALF_CUT)
+        low, high = segments.get((net, row), (x, x))
+        segments[(net, row)] = (min(low, x), max(high, x))
+    for (net, row), (low, high) in segments.items():
+        y = rows[row]
+        cell.add("met1", low - MET1_END, y - MET1_HALF, high + MET1_END, y + MET1_HALF)
+    _check_rows(name, segments)
+
+    # pins on track crossings
+    for port, (index, track) in plan.pins.items():
+        column, x = columns[index]
+        y = template.track_y(track)
+        direction = "output" if port == ports[-1] else "input"
+        cell.label(port, "li1", x - HALF_CUT, y - HALF_CUT, x + HALF_CUT, y + HALF_CUT,
+                   direction=direction)
+    return cell
+
+
+def _check_rows(name, segments):
+    by_row = {}
+    for (net, row), span in segments.items():
+        by_row.setdefault(row, []).append((span, net))
+    for row, spans in by_row.items():
+        spans.sort()
+        for ((_, high), net), ((low, _), other) in zip(spans, spans[1:]):
+            if low - high < 2 * MET1_END + rule("m1.2"):
+                raise ValueError(f"{name}: met1 row {row} has {net} and {other} too close")
+
+
+def _contact(cell, template, island, position, plan, rows, mcons, width, band):
+    index, column, x = island[position]
+    spans = {}
+    for side in ("n", "p"):
+        net = getattr(column, side)
+        if net is None:
+            continue
+        neighbours = [width(island[p][1], side) for p in (position - 1, position + 1)
+                      if 0 <= p < len(island)]
+        y0, y1 = band(side, max(neighbours))
+        bottoms = contact_stack(y0, y1)
+        for b in bottoms:
+            cell.add("licon1", x - HALF_CUT, b, x + HALF_CUT, b + CUT)
+        low, high = bottoms[0] - HALF_CUT, bottoms[-1] + CUT + HALF_CUT
+
+        # rails, risers and met1 at the diffusion rows
+        if net == "VGND":
+            low = 0
+        if net == "VPWR":
+            high = cell.height
+        riser = plan.risers.get((index, side))
+        if riser:
+            y = rows[riser]
+            low, high = min(low, y - HALF_CUT), max(high, y + HALF_CUT)
+            mcons.append((net, riser, x))
+        spans[side] = (net, low, high)
+
+    if "n" in spans and "p" in spans and spans["n"][0] == spans["p"][0]:
+        net = spans["n"][0]
+        spans = {"strap": (net, spans["n"][1], spans["p"][2])}
+        for row in plan.taps.get(index, []):
+            mcons.append((net, row, x))
+    elif plan.taps.get(index):
+        raise ValueError(f"contact column {index} is no strap, so it cannot meet met1 there")
+    for net, low, high in spans.values():
+        cell.add("li1", x - HALF_CUT, low, x + HALF_CUT, high)
+
+
+def _gate(cell, index, column, x, plan, rows, mcons, n_bottom, p_top, endcap):
+    half = GATE // 2
+    along = HALF_CUT + rule("licon.8a")
+
+    # one poly line for an nfet and pfet that share their gate net
+    if column.n[1] == column.p[1]:
+        cell.add("poly", x - half, n_bottom - endcap, x + half, p_top + endcap)
+        pad = plan.pads.get((index, "both"))
+        if pad:
+            gate_contact(cell, x, rows[pad[0]])
+            if pad[1]:
+                mcons.append((column.n[1], pad[0], x))
+        elif not any(index in (a, b) for a, b, _ in plan.bars):
+            raise ValueError(f"gate column {index} meets nothing")
+        return
+
+    # split gate: each part ends at its pad or at a jog to the neighbouring gate
+    for side in ("n", "p"):
+        net = getattr(column, side)[1]
+        pad = plan.pads.get((index, side))
+        jog = next((r for a, b, r in plan.jogs if (a, b)[side == "p"] == index), None)
+        if pad is None and jog is None:
+            raise ValueError(f"gate column {index} {side} part meets nothing")
+        y = rows[pad[0] if pad else jog]
+        reach = along if pad else half
+        if side == "n":
+            cell.add("poly", x - half, n_bottom - endcap, x + half, y + reach)
+        else:
+            cell.add("poly", x - half, y - reach, x + half, p_top + endcap)
+        if not pad:
+            continue
+        gate_contact(cell, x, y)
+        if pad[1]:
+            mcons.append((net, pad[0], x))
+        drop = plan.drops.get((index, side))
+        if drop:
+            y2 = rows[drop]
+            cell.add("li1", x - HALF_CUT, min(y, y2) - HALF_CUT, x + HALF_CUT, max(y, y2) + HALF_CUT)
+            mcons.append((net, drop, x))

@@ -1,0 +1,3 @@
+* TAP as drawn, with neither device nor capacitor
+.subckt TAP VGND VPWR
+.ends TAP

@@ -1,0 +1,40 @@
+# DFFRX1 with every device at the widest the flip-flop band allows
+length = 0.15
+
+[widths]
+MN_CLKN = 0.52
+MP_CLKN = 0.72
+MN_CLKP = 0.52
+MP_CLKP = 0.72
+MN_TG1 = 0.52
+MP_TG1 = 0.72
+MN_M1A = 0.52
+MN_M1B = 0.52
+MP_M1A = 0.72
+MP_M1B = 0.72
+MN_MF = 0.52
+MP_MF = 0.72
+MN_TG2 = 0.52
+MP_TG2 = 0.72
+MN_TG3 = 0.52
+MP_TG3 = 0.72
+MN_S = 0.52
+MP_S = 0.84
+MN_SFA = 0.52
+MN_SFB = 0.52
+MP_SFA = 0.72
+MP_SFB = 0.72
+MN_TG4 = 0.52
+MP_TG4 = 0.72
+MN_Q = 0.52
+MP_Q = 0.84
+
+# Knobs for the tuner: each moves the widths listed with it together
+[tune]
+clock_n = ["MN_CLKN", "MN_CLKP"]
+clock_p = ["MP_CLKN", "MP_CLKP"]
+slave_gate_n = ["MN_TG3"]
+slave_gate_p = ["MP_TG3"]
+slave_inverter = ["MN_S", "MP_S"]
+output_n = ["MN_Q"]
+output_p = ["MP_Q"]

@@ -1,0 +1,121 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from eftune import build as build_module
+from eftune.errors import InputError, ToolError
+from eftune.extract import extract_all, extract_cells, guard, node_capacitance
+from eftune.netlist import read_cdl
+
+CASES = Path(__file__).resolve().parent / "cases"
+INVX1_PORTS = read_cdl(build_module.ROOT / "cells" / "INVX1.cdl").ports
+
+# file, line of the refusal, words the message must hold
+REFUSALS = [
+    ("netlist_vsubs.spice", 3, ["VSUBS"]),
+    ("netlist_no_capacitor.spice", 2, ["no capacitor"]),
+    ("netlist_missing_port.spice", 2, ["VNB", "lacks"]),
+    ("netlist_port_order.spice", 2, ["order"]),
+    ("netlist_nfet_lvt.spice", 3, ["sky130_fd_pr__nfet_01v8_lvt"]),
+    ("netlist_nfet_0360.spice", 3, ["sky130_fd_pr__nfet_01v8", "w=0.36"]),
+    ("netlist_special_nfet_0420.spice", 3, ["sky130_fd_pr__special_nfet_01v8", "w=0.42"]),
+    ("netlist_length_018.spice", 4, ["l=0.18"]),
+    ("netlist_position_body.spice", 4, ["w_n38_420#"]),
+    ("netlist_few_nodes.spice", 3, ["four nodes"]),
+    ("netlist_no_ends.spice", 2, [".ends"]),
+]
+
+
+@pytest.mark.parametrize("case, line, words", REFUSALS, ids=[case for case, _, _ in REFUSALS])
+def test_guard_refuses(case, line, words):
+    path = CASES / case
+    with pytest.raises(ToolError, match=re.escape(f"{path}:{line}:")) as refusal:
+        guard(path, INVX1_PORTS)
+    for word in words:
+        assert word in str(refusal.value)
+
+
+def test_guard_accepts():
+    summary = guard(CASES / "netlist_good.spice", INVX1_PORTS)
+    assert [device.name for device in summary.devices] == ["X0", "X1"]
+    assert summary.devices[1].width_nm == 840
+    assert summary.capacitors == 12
+
+
+def test_node_capacitance():
+    # Cw0 to Cw4 touch A
+    assert node_capacitance(CASES / "netlist_good.spice")["A"] == pytest.approx(4.45e-16)
+
+
+# cells drawn with no device
+@pytest.mark.parametrize("case, ports", [("netlist_tap.spice", ["VGND", "VPWR"]),
+                                         ("netlist_fill.spice", ["VGND", "VNB", "VPB", "VPWR"])])
+def test_guard_no_device(case, ports):
+    assert guard(CASES / case, ports, has_devices=False).devices == []
+
+
+def test_guard_device_where_none_is_drawn():
+    path = CASES / "netlist_good.spice"
+    with pytest.raises(ToolError, match=re.escape(f"{path}:3:")):
+        guard(path, INVX1_PORTS, has_devices=False)
+
+
+def test_guard_tap_as_a_cell_with_devices():
+    path = CASES / "netlist_tap.spice"
+    with pytest.raises(ToolError, match=re.escape(f"{path}:2:")):
+        guard(path, ["VGND", "VPWR"])
+
+
+def test_extract_invx1(tmp_path):
+    build_module.build("INVX1", out=tmp_path / "build")
+    netlists = extract_cells(["INVX1"], tmp_path / "signoff", tmp_path / "extracted",
+                             variables={"layout_dir": tmp_path / "build" / "mag"})
+    assert netlists == {"INVX1": tmp_path / "extracted" / "INVX1.spice"}
+
+    summary = guard(netlists["INVX1"], INVX1_PORTS)
+    assert len(summary.devices) == 2
+    assert summary.capacitance["A"] > 0
+
+
+def test_extract_wrong_kit(tmp_path):
+    config = tmp_path / "nokit.toml"
+    config.write_text('kind = "cells"\nkit = "nokit"\n')
+    with pytest.raises(InputError, match="kit must be one of"):
+        extract_cells(["INVX1"], tmp_path / "signoff", tmp_path / "extracted", config=config)
+
+
+# stand-in signoff: exit code, last line, the error and what it says
+BUSY = "SIGNOFF ERROR: another run is using build/signoff/eftune.extract; give another --out"
+ANSWERS = [
+    (2, BUSY, InputError, BUSY),
+    (1, "FAIL  INVX1: lvs", ToolError, "exited 1: FAIL  INVX1: lvs"),
+    (0, "wrote nothing", ToolError, "wrote no"),
+]
+
+
+def stand_in(folder, code, last):
+    folder.mkdir()
+    script = folder / "signoff"
+    script.write_text(f"#!/bin/sh\necho starting\necho '{last}'\nexit {code}\n")
+    script.chmod(0o755)
+    return str(folder)
+
+
+@pytest.mark.parametrize("code, last, error, words", ANSWERS, ids=["busy", "failed", "no netlist"])
+def test_signoff_exit(tmp_path, monkeypatch, code, last, error, words):
+    monkeypatch.setenv("PATH", stand_in(tmp_path / "bin", code, last))
+    with pytest.raises(error, match=re.escape(words)):
+        extract_cells(["INVX1"], tmp_path / "signoff", tmp_path / "extracted")
+
+
+def test_extract_all_busy(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", stand_in(tmp_path / "bin", 2, BUSY))
+    with pytest.raises(InputError, match=re.escape(BUSY)):
+        extract_all(4)
+
+
+def test_signoff_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(InputError, match="not on PATH"):
+        extract_cells(["INVX1"], tmp_path / "signoff", tmp_path / "extracted")
