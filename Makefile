@@ -7,10 +7,12 @@ PYTHON := $(VENV)/bin/python
 EFTUNE := PYTHONPATH=$(CURDIR) $(PYTHON) -m eftune.cli
 CELLS := INVX1 BUFX2 TAP FILL1 DFFRX1
 SIGNOFF := signoff/eftune.toml
+CORNERS := tt_025C_1v80,ss_100C_1v60
+JOBS ?= $(shell nproc)
 
-.PHONY: all setup layouts views-lef test pytest signoff pending clean
+.PHONY: all setup layouts views-lef extract measure test pytest signoff pending clean
 
-all: setup layouts
+all: setup measure
 
 setup: $(VENV)/.installed
 
@@ -25,17 +27,26 @@ layouts: setup
 	for cell in $(CELLS); do $(EFTUNE) build $$cell || exit 1; done
 	$(EFTUNE) lef $(CELLS)
 
+# netlists with parasitics of every cell, once, before any ngspice session
+extract: layouts
+	$(EFTUNE) extract -j $(JOBS)
+
+# figures of every characterised cell at both corners, sessions in parallel
+measure: extract
+	$(EFTUNE) measure --all --corners $(CORNERS)
+
 # copies the rebuilt LEF into the committed views
 views-lef: layouts
 	cp build/lef/*.lef views/lef/
 
 # the pending list is printed last, whatever signoff said
 test: setup
+	$(MAKE) extract
 	$(PYTHON) -m pytest -q
-	$(MAKE) layouts
+	$(EFTUNE) measure --all --corners $(CORNERS)
 	signoff run $(SIGNOFF); status=$$?; cat signoff/pending; exit $$status
 
-pytest: setup
+pytest: setup extract
 	$(PYTHON) -m pytest -q
 
 signoff: layouts

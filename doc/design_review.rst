@@ -24,7 +24,7 @@ the section named beside it.
      - A tuned nfet that crosses 0.42 um is extracted as a different device (special_nfet_01v8 below, nfet_01v8 above) while the CDL keeps its old name. signoff's LVS takes both names as one kind and still passes, but ngspice cannot simulate an nfet_01v8 under 0.42 um.
      - medium
      - The CDL writer picks the nfet name from W whenever it writes a width (the architecture, sections Devices and Schematics).
-     - tests/test_cdl.py, which checks that every CDL width equals its value in the widths file and that the nfet model name follows W, at 0.415 and 0.42 um.
+     - tests/test_cdl.py, which checks that every CDL width equals its value in the widths file and that the nfet model name follows W, at 0.415 and 0.42 um, for every cell (DFFRX1 included, with nfets at 0.36 and 0.42 um). Every ``eftune measure`` session simulates the extracted netlist, in which Magic names each nfet by its width, and the netlist guard refuses an nfet whose model does not fit its width.
    * - R3
      - One ngspice session per cell and corner needs about 900 transients for DFFSRX1 (75 delay points, 72 constraint points at about 11 bisection steps, pulse widths and power). At 0.22 s (10 ps step) to 1.95 s (1 ps) each, that is 4.6 to 37 min per corner against the planned 3 CPU minutes, and up to 124 min for four flip-flops at two corners on 2 cores.
      - high
@@ -34,7 +34,7 @@ the section named beside it.
      - Two ``signoff extract`` runs of one cell without ``--out`` share a log folder. Of four started together, three exited 2 ("another run is using ..."), so CI's parallel tt and ss sessions of DFFRX1 would collide and tuner workers would lose 27 % (2 workers) to 89 % (8 workers) of their evaluations.
      - high
      - Every cell is extracted once by one ``signoff extract -j N`` before characterisation. Every other call gives its own ``--out`` and ``--to``, and an exit of 2 from signoff stops the run and is never a failed candidate (the architecture, section Extraction).
-     - Open. One ``signoff extract -j N`` before characterisation and the tuner run with two workers will cover it.
+     - Partly covered. ``make test`` runs ``eftune extract`` (one ``signoff extract -j N`` for every cell) before any ngspice session, and then the tt and ss sessions of DFFRX1 run in parallel on that one netlist. tests/test_extract.py runs ``signoff extract`` with its own ``--out`` and ``--to`` and holds signoff's exit 2 to a stop. Open: the tuner run with two workers, which comes with the tuner.
    * - R5
      - ``eftune fmax`` timed from the block's CLK pin counts the clock buffer on the launch side only (about 150 to 210 ps with kit cells as stand-ins). The answer lands 34 to 50 % away from OpenSTA, so the 10 % comparison misses on every run and blocks every release.
      - medium
@@ -49,7 +49,7 @@ the section named beside it.
      - ngspice keeps every transient's vectors until the session ends, about 0.4 MB per 8 ns run at 5 ps and 33 MB per 40 ns run at 1 ps. One DFFSRX1 session grows to about 0.9 GB (8 GB at 1 ps) against the planned 80 MB, and eight sessions at once can exhaust 24 GiB.
      - medium
      - ``destroy all`` runs after each run's measures are read, and the memory budget was restated (the architecture, sections Devices and CI and budgets).
-     - Open. The peak memory of the largest characterisation session in the budget report will cover it.
+     - Partly covered. Every session ends each bench with ``destroy all``, and ``eftune measure`` records each session's peak memory (38 MB for DFFRX1 at tt and at ss, in the DFFRX1 report under runs/measure). Open: the peak memory of the largest session of the full characterisation (constraint searches), which does not exist yet.
    * - R8
      - At ``--budget 1`` the tuner gives Sobol a share of 0, or 1 plus an uncounted starting design, which makes 2 evaluations against a budget of 1. A failing starting design leaves every normalised objective dividing by a missing value.
      - medium

@@ -1,4 +1,5 @@
 import argparse
+import os
 import subprocess
 import sys
 
@@ -47,6 +48,37 @@ def cmd_check(args):
         raise InputError("signoff is not on PATH") from None
 
 
+def cmd_extract(args):
+    from eftune import extract
+    from eftune.netlist import read_cdl
+
+    pdk.kit_root()
+    netlists = extract.extract_all(args.jobs)
+
+    # every netlist passes the guard before any ngspice session reads it
+    for cell, path in netlists.items():
+        schematic = read_cdl(build_module.ROOT / "cells" / f"{cell}.cdl")
+        summary = extract.guard(path, schematic.ports, has_devices=bool(schematic.devices))
+        total = sum(summary.capacitance.values()) / 2 * 1e15
+        print(f"{cell}: {path.relative_to(build_module.ROOT)}, {len(summary.devices)} devices, "
+              f"{summary.capacitors} capacitors, {total:.2f} fF in all")
+    return 0
+
+
+def cmd_measure(args):
+    from eftune import measure
+
+    return measure.command(args.cells, args.all, args.corners, args.schematic)
+
+
+def cmd_report(args):
+    from eftune import measure
+
+    corners = args.corners.split(",")
+    print(measure.write_report(args.cell, corners))
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="eftune", description="SKY130 flip-flops, sized and drawn")
     commands = top.add_subparsers(dest="command", required=True)
@@ -69,6 +101,28 @@ def parser():
     check = commands.add_parser("check", help=f"signoff run --only {CHECKS}")
     check.add_argument("cell")
     check.set_defaults(run=cmd_check)
+
+    extract = commands.add_parser("extract", help="signoff extract of every cell, once, "
+                                  "into build/extracted, each netlist guarded")
+    extract.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    extract.set_defaults(run=cmd_extract)
+
+    measure = commands.add_parser("measure", help="figures from ngspice, one session per cell "
+                                  "and corner, into build/measure/CELL/CORNER.json")
+    measure.add_argument("cells", nargs="*")
+    measure.add_argument("--all", action="store_true", help="every cell that has benches")
+    measure.add_argument("--corner", "--corners", dest="corners",
+                         help="a corner, or several joined by commas")
+    measure.add_argument("--schematic", nargs="?", const="*", metavar="CELLS",
+                         help="simulate cells/CELL.cdl instead of build/extracted/CELL.spice, "
+                         "for every cell or for those given as --schematic=C1,C2")
+    measure.set_defaults(run=cmd_measure)
+
+    report = commands.add_parser("report", help="runs/measure/CELL.md from the measured "
+                                 "figures, beside the kit's flip-flop")
+    report.add_argument("cell")
+    report.add_argument("--corners", default="tt_025C_1v80,ss_100C_1v60")
+    report.set_defaults(run=cmd_report)
     return top
 
 

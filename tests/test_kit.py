@@ -1,0 +1,65 @@
+from pathlib import Path
+
+import pytest
+
+from eftune.errors import InputError, ToolError
+from eftune.kit import liberty_path, read_flop
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_interpolation_by_hand():
+    flop = read_flop("dfrtp_1", CASES / "liberty_small.lib")
+    assert flop.area_um2 == 25.0
+    assert flop.clock_pf == 0.0020
+
+    # corners, then the middle of both axes: (0.2 + 0.3 + 0.4 + 0.5) / 4
+    assert flop.clock_to_q_rise.at(0.01, 0.001) == pytest.approx(0.20)
+    assert flop.clock_to_q_rise.at(0.1, 0.01) == pytest.approx(0.50)
+    assert flop.clock_to_q_rise.at(0.055, 0.0055) == pytest.approx(0.35)
+
+    # transition runs down the rows and load along them, never the other way round
+    assert flop.clock_to_q_fall.at(0.1, 0.001) == pytest.approx(0.50)
+    assert flop.clock_to_q_fall.at(0.01, 0.01) == pytest.approx(0.40)
+
+
+def test_the_clear_arc_is_not_taken():
+    flop = read_flop("dfrtp_1", CASES / "liberty_small.lib")
+    assert flop.clock_to_q_fall.at(0.01, 0.001) == pytest.approx(0.30)
+
+
+def test_kit_dfrtp_1_at_the_balance_point():
+    # 100 ps rail-to-rail is 60 ps from 20 to 80 %, into 5 fF; interpolated by hand from
+    # the kit's 7 by 7 tables between 0.0531 and 0.1225 ns and 3.52 and 9.35 fF
+    flop = read_flop("dfrtp_1", liberty_path("tt_025C_1v80"))
+    assert flop.area_um2 == pytest.approx(25.024)
+    assert flop.clock_pf * 1000 == pytest.approx(1.788)
+    assert flop.clock_to_q_rise.at(0.06, 0.005) * 1000 == pytest.approx(335.6, abs=0.5)
+    assert flop.clock_to_q_fall.at(0.06, 0.005) * 1000 == pytest.approx(371.3, abs=0.5)
+
+
+@pytest.mark.parametrize("transition, load", [(0.009, 0.005), (0.05, 0.011), (0.05, 0.0009)])
+def test_outside_the_table(transition, load):
+    flop = read_flop("dfrtp_1", CASES / "liberty_small.lib")
+    with pytest.raises(ToolError, match="outside"):
+        flop.clock_to_q_rise.at(transition, load)
+
+
+@pytest.mark.parametrize("case, error, words", [
+    ("liberty_value_count.lib", ToolError, "5 values for a 2 by 2 table"),
+    ("liberty_no_clock_arc.lib", ToolError, "no rising_edge arc"),
+    ("liberty_missing.lib", InputError, "no such Liberty file"),
+])
+def test_bad_liberty(case, error, words):
+    with pytest.raises(error, match=words):
+        read_flop("dfrtp_1", CASES / case)
+
+
+def test_unknown_cell():
+    with pytest.raises(ToolError, match="no cell"):
+        read_flop("dfxtp_9", CASES / "liberty_small.lib")
+
+
+def test_clear_arc():
+    flop = read_flop("dfrtp_1", CASES / "liberty_small.lib")
+    assert flop.clear_to_q_fall.at(0.05, 0.005) == pytest.approx(9.0)

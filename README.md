@@ -6,7 +6,9 @@ by our own generator from a width vector, in a 12-track template of our own, and
 the `signoff` command: Magic and KLayout DRC, netgen LVS against a schematic that is written by
 hand, extraction, LEF against the layout, abutment in every flip, and no likeness to a kit cell.
 
-The library today holds the first four cells. The flip-flops, the views (Liberty, Verilog,
+The library today holds five cells: the first flip-flop DFFRX1 and the inverter, buffer, tap and
+fill cells around it. Each is extracted once with parasitics and measured in ngspice at
+tt_025C_1v80 and ss_100C_1v60. The other flip-flops, the views (Liberty, Verilog,
 datasheets), the tuner and the test block follow, and every part that is not built yet has its
 own row in `signoff/pending`.
 
@@ -14,10 +16,12 @@ own row in `signoff/pending`.
 
 A new machine needs two commands, run from the top of the repository:
 
-    make          # sets up the venv, then builds every cell that exists
-    make test     # pytest, every cell rebuilt from source, signoff run whole, the pending list
+    make          # sets up the venv, builds, extracts and measures every cell that exists
+    make test     # every cell rebuilt and extracted, pytest, the measurements, signoff run
+                  # whole, then the pending list
 
-`make layouts` builds only the .mag, GDS and LEF of every cell. The machine must have Python
+`make layouts` builds only the .mag, GDS and LEF of every cell, and `make extract` adds the
+netlists with parasitics. The machine must have Python
 3.11, Magic, netgen, ngspice, KLayout, Yosys, OpenROAD and the sky130A kit under `$PDK_ROOT`.
 
 The project also needs `signoff`, the sign-off command installed on the machine (read
@@ -34,6 +38,7 @@ as signed off. `SIGNOFF OPEN` means that everything that failed stands on the pe
 | BUFX2 | X = A | A VGND VNB VPB VPWR X | 5 | 9.3840 |
 | TAP | ties the nwell to VPWR and the substrate to VGND | VGND VPWR | 2 | 3.7536 |
 | FILL1 | one site of rails and wells | VGND VNB VPB VPWR | 1 | 1.8768 |
+| DFFRX1 | rising-edge flip-flop, RESET_B low clears Q | CLK D RESET_B VGND VNB VPB VPWR Q | 25 | 46.9200 |
 
 The areas are the `area_um2` figures of `signoff run signoff/eftune.toml` in the CI run named
 under CI and time below.
@@ -47,6 +52,73 @@ Device widths live in `cells/CELL.widths.toml` and the schematics in `cells/CELL
 schematic is a source file and is never derived from the layout. Its devices carry the names of
 the width keys, and its nfets under 0.42 um are `sky130_fd_pr__special_nfet_01v8`, because the
 kit's ngspice models have no `nfet_01v8` bin there.
+
+## DFFRX1
+
+DFFRX1 is a static master-slave flip-flop with transmission gates. A local clock pair makes
+clkn and clkp from CLK. The master passes D while CLK is low, and its NAND with RESET_B drives
+mb, which an inverter and a transmission gate feed back. The slave passes mb while CLK is high,
+and its feedback goes through a second NAND with RESET_B, so RESET_B clears the cell in either
+clock phase. Q is driven by an inverter of its own, so the load never reaches the storage node.
+
+| net | meaning |
+|---|---|
+| clkn, clkp | CLK inverted once and twice |
+| m, mb | master node and its NAND output |
+| mf | master feedback |
+| s, sb, sf | slave node, its inverter and its feedback NAND |
+
+The layout comes from a small column compiler (`eftune/cells/columns.py`). Each diffusion
+island alternates contact and gate columns, nfets on the nfet band and pfets on the pfet band.
+Nets meet on seven met1 rows 0.37 um apart, so that mcon landings on neighbouring rows keep the
+met1 spacing. Contacts reach the rows through vertical li1, and gates through poly pads placed
+on a row. The transmission gates cross their clocks with a poly jog for one clock and li1 and
+met1 for the other. A contact column that carries li1 through the gap sits 0.34 um from its
+gates so that a gate pad can sit on any row beside it. This makes the cell 25 sites wide, 1.9
+times the area of the kit's dfrtp_1.
+
+The flip-flop's pads limit its devices to nfets of 0.52 um and pfets of 0.72 um at most (the
+output and slave inverters' pfets to 0.84 um), and the generator refuses wider ones. Both ends
+of that range (`tests/cases/widths_dffrx1_widest.toml` and `_narrowest.toml`) were drawn and
+passed signoff's drc and abutment checks in one run outside CI
+(`signoff run signoff/eftune.toml -D layout_dir=FOLDER --only drc,abutment`), which CI does not
+repeat.
+
+## Figures
+
+`eftune extract` runs `signoff extract` once for every cell and passes each netlist through the
+guard in `eftune/extract.py`, which refuses an invented body node (VSUBS or a node named by its
+position), a netlist with no capacitor, a missing port or a device outside the template. Then
+`eftune measure` runs one ngspice session per cell and corner, in parallel up to the core count,
+on that netlist and nothing else. Delays are taken at 50 % of VDD, with a 100 ps rail-to-rail
+input ramp and 5 fF on the output.
+
+| figure | INVX1 tt | INVX1 ss | BUFX2 tt | BUFX2 ss | DFFRX1 tt | DFFRX1 ss |
+|---|---|---|---|---|---|---|
+| delay or clock-to-Q, rise (ps) | 89.51 | 117.86 | 108.90 | 161.18 | 374.05 | 611.47 |
+| delay or clock-to-Q, fall (ps) | 53.46 | 74.05 | 127.55 | 183.31 | 387.09 | 658.04 |
+| rise/fall mismatch (%) | | | | | 3.37 | 7.08 |
+| RESET_B to Q, CLK low / high (ps) | | | | | 351.83 / 444.54 | 612.08 / 758.20 |
+| clock-pin capacitance (fF) | | | | | 2.100 | 2.056 |
+| energy per cycle (fJ) | 21.83 | 17.61 | 41.06 | 33.03 | 85.97 | 68.79 |
+
+These figures were printed by `make measure` on the commit that added this table. The
+specification bounds the DFFRX1 mismatch at tt to under 10 %, and signoff's own balance bench
+(`benches/ckq_DFFRX1.sp`, on its own extraction) reads 3.368 %. `runs/measure/DFFRX1.md`, written
+by `eftune report DFFRX1`, sets the flip-flop beside the kit's dfrtp_1 read from the kit's
+Liberty at the same point.
+
+Each bench is a plain ngspice deck in `benches/` with a title line. The models come from the
+corner's own files in the kit's combined library, which load in about 0.4 s against 10 s for
+`.lib sky130.lib.spice`. Runs with a 1 ps step were compared once against the chosen steps in
+scratch runs that are not kept: the gate benches use 1 ps (the 5 ps output fall differed by
+0.57 %), the balance bench 2 ps (mismatch_pct moved 0.42 % at 5 ps and 0.06 % at 2 ps), and the
+reset, clock-capacitance and energy benches 5 ps (within 0.08 % of 1 ps).
+
+Three figures that signoff does not simulate again are held to a second source in
+`tests/test_measure.py`: INVX1's energy against the switched capacitance of its netlist times
+VDD squared, DFFRX1's clock-pin capacitance against W L Cox of the devices on CLK plus the wire
+capacitance on CLK, and the mismatch against the two delays in both orders.
 
 ## Template
 
@@ -83,10 +155,17 @@ Magic has no paint for nsdm, psdm and hvtp and regrows them from diffusion on GD
 | `eftune build CELL [--widths FILE] [--out DIR]` | draws the cell into `build/mag/CELL.mag` and `build/gds/CELL.gds` |
 | `eftune lef [CELL ...]` | Magic's `lef write` on the built cells, and the site LEF, into `build/lef/` |
 | `eftune check CELL` | runs `signoff run signoff/eftune.toml --only drc,abutment,lvs,pex,lef,original` and passes its output and exit code through |
+| `eftune extract [-j N]` | one `signoff extract` of every cell into `build/extracted/`, each netlist guarded |
+| `eftune measure CELL --corner C` | one ngspice session on the extracted netlist; prints the figures and writes `build/measure/CELL/C.json` |
+| `eftune measure --all --corners C1,C2` | every measured cell at every corner, sessions in parallel |
+| `eftune report CELL` | `runs/measure/CELL.md` from the measured figures, beside the kit's flip-flop |
 
-Bad input stops a command with one line and exit 2: an unknown cell, a width under its device
-minimum, off the 0.005 um grid, past the diffusion band, missing or unknown, a length other than
-0.15 um, a garbled file, or a `$PDK_ROOT` that holds no sky130A. Nothing is written then.
+Bad input stops a command with one line and exit 2: an unknown cell or corner, a width under
+its device minimum, off the 0.005 um grid, past the diffusion band, missing or unknown, a length
+other than 0.15 um, a garbled file, a `$PDK_ROOT` that holds no sky130A, or an extracted netlist
+older than its layout. Nothing is written then. An ngspice error, a failed measure or a netlist
+that the guard refuses stops `eftune measure` with exit 1, the run folder and the first error
+line, and no figure.
 `eftune check` judges every cell of the configuration, because signoff does.
 
 ## Sign-off configuration

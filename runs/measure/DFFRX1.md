@@ -1,0 +1,24 @@
+# DFFRX1 figures
+
+Written by `eftune report DFFRX1` from `build/measure/DFFRX1/CORNER.json`, which `eftune measure DFFRX1 --corner CORNER` wrote from the netlist of `eftune extract` (one `signoff extract` call for every cell). The kit's dfrtp_1 figures are read from the kit's Liberty of the same corner, interpolated at a 60 ps input transition (a 100 ps rail-to-rail ramp from 20 to 80 %) and a 5 fF load.
+
+| figure | unit | DFFRX1 tt_025C_1v80 | dfrtp_1 tt_025C_1v80 | DFFRX1 ss_100C_1v60 | dfrtp_1 ss_100C_1v60 |
+|---|---|---|---|---|---|
+| ckq_rise_ps | ps | 374.05 | 335.50 | 611.47 | 658.92 |
+| ckq_fall_ps | ps | 387.09 | 371.28 | 658.04 | 752.50 |
+| mismatch_pct | % | 3.37 | 9.64 | 7.08 | 12.44 |
+| ckq_worst_ps | ps | 387.09 | 371.28 | 658.04 | 752.50 |
+| reset_clk_low_ps | ps | 351.83 | 214.48 | 612.08 | 431.37 |
+| reset_clk_high_ps | ps | 444.54 | 214.48 | 758.20 | 431.37 |
+| clock_cap_ff | fF | 2.10 | 1.79 | 2.06 | 1.69 |
+| energy_fj | fJ | 85.97 | not compared | 68.79 | not compared |
+| area_um2 | um2 | 46.92 | 25.02 | 46.92 | 25.02 |
+
+| session | corner | wall (s) | CPU (s) | peak memory (MB) | run folder |
+|---|---|---|---|---|---|
+| DFFRX1 | tt_025C_1v80 | 4.57 | 4.56 | 38 | build/measure/DFFRX1/tt_025C_1v80 |
+| DFFRX1 | ss_100C_1v60 | 5.10 | 5.08 | 38 | build/measure/DFFRX1/ss_100C_1v60 |
+
+The area is the cell's outline, as signoff's lvs check reports it (DFFRX1.area_um2).
+
+The kit's Liberty has one clear arc for dfrtp_1, so its value stands in both reset rows. Its energy is given as internal power tables, which are not compared here.
