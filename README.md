@@ -102,7 +102,8 @@ input ramp and 5 fF on the output.
 | clock-pin capacitance (fF) | | | | | 2.100 | 2.056 |
 | energy per cycle (fJ) | 21.83 | 17.61 | 41.06 | 33.03 | 85.97 | 68.79 |
 
-These figures were printed by `make measure` on the commit that added this table. The
+These figures were printed by `make measure` on commit b6df8de, and the CI run on that commit
+printed the same. The
 specification bounds the DFFRX1 mismatch at tt to under 10 %, and signoff's own balance bench
 (`benches/ckq_DFFRX1.sp`, on its own extraction) reads 3.368 %. `runs/measure/DFFRX1.md`, written
 by `eftune report DFFRX1`, sets the flip-flop beside the kit's dfrtp_1 read from the kit's
@@ -188,11 +189,13 @@ missing, builds the venv and runs `make test`.
 
 | run | machine (`nproc`) | wall time |
 |---|---|---|
-| `signoff run signoff/eftune.toml`, four cells, run twice in the clean clone below | 8 | 19.8 s and 20.1 s |
-| `bash .ci/run` on a clean clone of main, with HOME unset, venv built from nothing | 8 | 62 s |
+| `signoff run signoff/eftune.toml`, five cells, run twice in the clean clone below | 8 | 22.4 s and 21.6 s |
+| `eftune measure --all --corners tt_025C_1v80,ss_100C_1v60`, six sessions in parallel | 8 | 6.1 s (13.8 s CPU) |
+| `bash .ci/run` on a clean clone of main, with HOME unset, venv built from nothing | 8 | 88 s |
 
-Both rows were measured on commit 47597dd, and pytest took 4.1 s of that CI run. No
-run on 2 cores has been made yet.
+All rows were measured on commit b6df8de, and pytest took 15.7 s of that CI run. The longest
+session, DFFRX1 at ss, took 5.1 s on one core, so six sessions on 2 cores should take about 10 s
+of wall time. No run on 2 cores has been made yet.
 
 ## Packages
 
