@@ -63,6 +63,17 @@ def load(path, keys, template, band=None):
             raise InputError(f"{path}: widths.{key} = {widths[key]} is unknown, "
                              f"the cell has {', '.join(keys)}")
 
+    # tuner knobs name the devices they move
+    tune = data.get("tune", {})
+    if not isinstance(tune, dict):
+        raise InputError(f"{path}: tune must be a table of knobs")
+    for knob, moved in tune.items():
+        if not isinstance(moved, list) or not moved or not all(isinstance(k, str) for k in moved):
+            raise InputError(f"{path}: tune.{knob} must list device keys")
+        for key in moved:
+            if key not in keys:
+                raise InputError(f"{path}: tune.{knob} moves {key}, which the cell does not have")
+
     bounds = limits(template)
     result = {}
     for key in keys:

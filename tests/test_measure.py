@@ -1,4 +1,5 @@
 import json
+import os
 
 import pytest
 
@@ -176,3 +177,16 @@ def test_report_needs_extracted_figures(tmp_path, monkeypatch):
     (tmp_path / "DFFRX1" / f"{TT}.json").write_text(json.dumps({"netlist_kind": "schematic"}))
     with pytest.raises(InputError, match="comes from the schematic"):
         measure.report_text("DFFRX1", [TT], 46.92)
+
+
+def test_netlist_older_than_its_layout(eftune, tmp_path, monkeypatch):
+    good = (ROOT / "build" / "extracted" / "INVX1.spice").read_text()
+    extracted(tmp_path, monkeypatch, good)
+    layouts = tmp_path / "mag"
+    layouts.mkdir()
+    (layouts / "INVX1.mag").write_text("magic\n")
+    os.utime(tmp_path / "extracted" / "INVX1.spice", (1, 1))
+    monkeypatch.setattr(measure, "LAYOUTS", layouts)
+    code, out, err = eftune("measure", "INVX1", "--corner", TT)
+    assert code == 2 and out == ""
+    assert "is older than" in err and "run eftune extract" in err

@@ -48,3 +48,8 @@ def test_bench_that_never_ran_raises():
     with pytest.raises(SimulationError) as caught:
         measures(capture("clean"), {**GATE, "ckq_DFFRX1": ["ckq_rise_ps"]})
     assert caught.value.bench == "ckq_DFFRX1"
+
+
+def test_no_program_size():
+    with pytest.raises(SimulationError, match="program size"):
+        peak_mb("eftune bench gate_INVX1\neftune end gate_INVX1\n")

@@ -69,6 +69,7 @@ DFFRX1_REFUSED = [
     ("widths_dffrx1_nfet_0525.toml", ["widths.MN_Q", "0.525", "0.52 um"]),
     ("widths_dffrx1_pfet_0845.toml", ["widths.MP_Q", "0.845", "0.84 um"]),
     ("widths_dffrx1_pfet_0725.toml", ["widths.MP_TG1", "0.725", "0.72 um"]),
+    ("widths_dffrx1_unknown_knob_key.toml", ["tune.output_p", "MP_QX"]),
 ]
 
 

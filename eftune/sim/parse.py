@@ -106,4 +106,6 @@ def elapsed(log):
 def peak_mb(log):
     """The largest size of the ngspice process, as it reports at the end of the session."""
     sizes = [float(m.group(1)) for m in map(PEAK.match, log.splitlines()) if m]
-    return max(sizes) if sizes else None
+    if not sizes:
+        raise SimulationError("ngspice printed no program size")
+    return max(sizes)
