@@ -103,9 +103,14 @@ input ramp and 5 fF on the output.
 | energy per cycle (fJ) | 21.83 | 17.61 | 41.06 | 33.03 | 85.97 | 68.79 |
 
 These figures were printed by `make measure` on commit b6df8de, and the CI run on that commit
-printed the same. The
-specification bounds the DFFRX1 mismatch at tt to under 10 %, and signoff's own balance bench
-(`benches/ckq_DFFRX1.sp`, on its own extraction) reads 3.368 %. `runs/measure/DFFRX1.md`, written
+printed the same. The specification bounds the DFFRX1 mismatch at tt to under 10 %, and
+signoff's own balance bench (`benches/ckq_DFFRX1.sp`, on its own extraction) read 3.368 % in
+`signoff run signoff/eftune.toml` on the same commit.
+
+The extracted DFFRX1 is much slower than its schematic, which gives 211 and 229 ps clock-to-Q
+at tt (`eftune measure DFFRX1 --corner tt_025C_1v80 --schematic`). The clock pair of 0.42 and
+0.64 um drives about 3.7 fF of wire on each of clkn and clkp, because the clock rows run the
+length of the cell. The widths have not been tuned yet. `runs/measure/DFFRX1.md`, written
 by `eftune report DFFRX1`, sets the flip-flop beside the kit's dfrtp_1 read from the kit's
 Liberty at the same point.
 
