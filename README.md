@@ -197,13 +197,12 @@ missing, builds the venv and runs `make test`.
 | `signoff run signoff/eftune.toml`, five cells, run twice in the clean clone below | 8 | 22.4 s and 21.6 s |
 | `eftune measure --all --corners tt_025C_1v80,ss_100C_1v60`, six sessions in parallel | 8 | 6.1 s (13.8 s CPU) |
 | `bash .ci/run` on a clean clone of main, with HOME unset, venv built from nothing | 8 | 88 s |
-
 | `signoff run signoff/eftune.toml`, the first four cells only, on commit 47597dd | 8 | 19.8 s and 20.1 s |
 | `bash .ci/run` on a clean clone of commit 47597dd (four cells, no measurements) | 8 | 62 s |
 
-The first three rows were measured on commit b6df8de, and pytest took 15.7 s of that CI run. The longest
-session, DFFRX1 at ss, took 5.1 s on one core, so six sessions on 2 cores should take about 10 s
-of wall time. No run on 2 cores has been made yet.
+The first three rows were measured on commit b6df8de, and pytest took 15.7 s of that CI run.
+The longest session, DFFRX1 at ss, took 5.1 s on one core, so six sessions on 2 cores should
+take about 10 s of wall time. No run on 2 cores has been made yet.
 
 ## Packages
 
