@@ -8,15 +8,12 @@ from pathlib import Path
 
 from eftune import template as template_module
 from eftune.errors import InputError, ToolError
-from eftune.netlist import NFET, NFET_NARROW, PFET, Device
+from eftune.netlist import NFET, NFET_NARROW, PFET, Device, micrometres, spice_number
 
 ROOT = template_module.ROOT
 CONFIG = "signoff/eftune.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
 
 # Magic's substrate, also as a flattened subcell's (x1/VSUBS, x1_VSUBS)
 SUBSTRATE = re.compile(r"(?:.*[/_.])?vsubs", re.I)
@@ -241,18 +238,17 @@ def _device(element, allowed, length_nm, where):
 
 
 def _micrometres(text, where):
-    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", text)
     try:
-        return float(match.group(1))
-    except (AttributeError, ValueError):
+        return micrometres(text)
+    except ValueError:
         raise ToolError(f"{where}: cannot read the size {text!r} in um") from None
 
 
 def _value(text, where):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ToolError(f"{where}: cannot read the value {text!r}")
-    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+    try:
+        return spice_number(text)
+    except ValueError:
+        raise ToolError(f"{where}: cannot read the value {text!r}") from None
 
 
 def statements(path):

@@ -7,12 +7,33 @@ from eftune.errors import InputError
 NFET = "sky130_fd_pr__nfet_01v8"
 NFET_NARROW = "sky130_fd_pr__special_nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
-NARROW_BELOW_NM = 420
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
 
 
-def nfet_model(width_nm):
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (2.1e-17, 5f, 11n); ValueError otherwise."""
+    match = NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def micrometres(text):
+    """A device size as the kit's netlists write it, in um with an optional u."""
+    match = re.fullmatch(r"([0-9.eE+-]+)u?", text)
+    if not match:
+        raise ValueError(f"not a size in um: {text!r}")
+    return float(match.group(1))
+
+
+def nfet_model(width_nm, template=None):
     """The model an nfet of this width simulates as: the plain one has no bin under 0.42 um."""
-    return NFET_NARROW if width_nm < NARROW_BELOW_NM else NFET
+    from eftune import template as template_module
+
+    template = template or template_module.load()
+    return NFET_NARROW if width_nm < template.nm("devices", "nfet_narrow_below") else NFET
 
 
 @dataclass
@@ -36,10 +57,9 @@ class Subckt:
 
 
 def _length(text, path, number):
-    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", text)
     try:
-        return round(float(match.group(1)) * 1000)
-    except (AttributeError, ValueError):
+        return round(micrometres(text) * 1000)
+    except ValueError:
         raise InputError(f"{path}:{number}: cannot read the length {text!r}") from None
 
 
@@ -87,6 +107,9 @@ def read_cdl(path):
 
 def check_against_widths(subckt, widths, path="CDL"):
     """Every device of the CDL has its key's width, and every nfet the model of its width."""
+    from eftune import template as template_module
+
+    template = template_module.load()
     problems = []
     names = {d.name for d in subckt.devices}
     for key in widths:
@@ -99,9 +122,9 @@ def check_against_widths(subckt, widths, path="CDL"):
         if device.width_nm != widths[device.name]:
             problems.append(f"{path}:{device.line}: {device.name} w={device.width_nm / 1000} um, "
                             f"the widths file says {widths[device.name] / 1000} um")
-        if device.model in (NFET, NFET_NARROW) and device.model != nfet_model(device.width_nm):
+        if device.model in (NFET, NFET_NARROW) and device.model != nfet_model(device.width_nm, template):
             problems.append(f"{path}:{device.line}: {device.name} at w={device.width_nm / 1000} um "
-                            f"must be {nfet_model(device.width_nm)}")
+                            f"must be {nfet_model(device.width_nm, template)}")
         if device.model not in (NFET, NFET_NARROW, PFET):
             problems.append(f"{path}:{device.line}: {device.name} is a {device.model}, "
                             "which the template does not allow")

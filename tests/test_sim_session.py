@@ -3,7 +3,8 @@ import pytest
 from eftune.extract import read_netlist
 from eftune.measure import CELLS
 from eftune.sim import corners, deck, session
-from eftune.sim.netlist import schematic_spice, spice_number
+from eftune.netlist import spice_number
+from eftune.sim.netlist import schematic_spice
 from eftune.sim.parse import SimulationError
 from eftune.template import ROOT
 

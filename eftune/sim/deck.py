@@ -2,7 +2,7 @@ import re
 
 from eftune import pdk
 from eftune.errors import InputError
-from eftune.sim.netlist import spice_number
+from eftune.netlist import spice_number
 from eftune.template import ROOT
 
 BENCHES = ROOT / "benches"
