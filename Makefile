@@ -10,7 +10,7 @@ SIGNOFF := signoff/eftune.toml
 CORNERS := tt_025C_1v80,ss_100C_1v60
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup layouts views-lef extract measure test pytest signoff pending clean
+.PHONY: all setup layouts views-lef extract measure steps test pytest signoff pending clean
 
 all: setup measure
 
@@ -22,7 +22,10 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # .mag, GDS and LEF of every cell, from source
+# The kit is checked before the old layouts are removed, so that a missing kit removes nothing.
 layouts: setup
+	@if [ -z "$$PDK_ROOT" ]; then echo "make layouts: PDK_ROOT is not set; it must name the folder that holds sky130A" >&2; exit 2; fi
+	@if [ ! -d "$$PDK_ROOT/sky130A/libs.tech" ]; then echo "make layouts: PDK_ROOT=$$PDK_ROOT holds no sky130A" >&2; exit 2; fi
 	rm -rf build/mag build/gds build/lef
 	for cell in $(CELLS); do $(EFTUNE) build $$cell || exit 1; done
 	$(EFTUNE) lef $(CELLS)
@@ -34,6 +37,10 @@ extract: layouts
 # figures of every characterised cell at both corners, sessions in parallel
 measure: extract
 	$(EFTUNE) measure --all --corners $(CORNERS)
+
+# every bench at 1, 2 and 5 ps at tt, to show that each bench's own step is fine enough
+steps: extract
+	$(EFTUNE) steps --corner tt_025C_1v80 --steps 1,2,5
 
 # copies the rebuilt LEF into the committed views
 views-lef: layouts

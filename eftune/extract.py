@@ -18,6 +18,9 @@ EXTRACTED = ROOT / "build" / "extracted"
 # Magic's substrate, also as a flattened subcell's (x1/VSUBS, x1_VSUBS)
 SUBSTRATE = re.compile(r"(?:.*[/_.])?vsubs", re.I)
 
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+UNMATCHED = re.compile(r"FAIL\s+(\S+): the layout does not match the schematic")
+
 
 @dataclass
 class Summary:
@@ -52,7 +55,7 @@ def extract_all(jobs, config=CONFIG):
     """Extracts every cell of the configuration into build/extracted; returns {cell: netlist}."""
     cells = configured_cells(ROOT / config)
     started = time.time()
-    _run_signoff([config, "-j", str(_jobs(jobs))], "signoff extract")
+    _run_signoff([config, "-j", str(_jobs(jobs))], "signoff extract", "cells")
     return _written({cell: EXTRACTED / f"{cell}.spice" for cell in cells}, started)
 
 
@@ -69,7 +72,8 @@ def extract_cells(cells, out, to, jobs=1, config=CONFIG, variables=None):
         arguments += ["-D", f"{name}={value}"]
 
     started = time.time()
-    _run_signoff(arguments, f"signoff extract (logs in {out})")
+    schematics = (variables or {}).get("schematic_dir", "cells")
+    _run_signoff(arguments, f"signoff extract (logs in {out})", schematics)
     return _written({cell: to / f"{cell}.spice" for cell in cells}, started)
 
 
@@ -96,7 +100,7 @@ def _jobs(jobs):
     return jobs
 
 
-def _run_signoff(arguments, what):
+def _run_signoff(arguments, what, schematics):
     command = ["signoff", "extract", *arguments]
     try:
         result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE,
@@ -110,6 +114,12 @@ def _run_signoff(arguments, what):
     if result.returncode == 2:
         raise InputError(last)
     if result.returncode != 0:
+        # a layout drawn from another --widths file lands here, so name the schematic it met
+        unmatched = [match.group(1) for match in map(UNMATCHED.match, lines) if match]
+        if unmatched:
+            names = ", ".join(f"{schematics}/{cell}.cdl" for cell in unmatched)
+            last += (f" (LVS against {names}; a cell drawn from other widths than its "
+                     "schematic's does not extract)")
         raise ToolError(f"{what} exited {result.returncode}: {last}")
 
 
@@ -181,6 +191,12 @@ def guard(path, ports, has_devices=True, template=None):
 
     return Summary(path, netlist.name, netlist.ports, devices, len(capacitors),
                    _capacitance(netlist))
+
+
+def heaviest_nets(capacitance, count=3):
+    """The signal nets with the most capacitance, heaviest first, as (net, farads)."""
+    signals = [(net, farads) for net, farads in capacitance.items() if net not in SUPPLIES]
+    return sorted(signals, key=lambda item: (-item[1], item[0]))[:count]
 
 
 def node_capacitance(path):

@@ -5,7 +5,7 @@ import pytest
 
 from eftune import build as build_module
 from eftune.errors import InputError, ToolError
-from eftune.extract import extract_all, extract_cells, guard, node_capacitance
+from eftune.extract import extract_all, extract_cells, guard, heaviest_nets, node_capacitance
 from eftune.netlist import read_cdl
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -19,8 +19,13 @@ REFUSALS = [
     ("netlist_port_order.spice", 2, ["order"]),
     ("netlist_nfet_lvt.spice", 3, ["sky130_fd_pr__nfet_01v8_lvt"]),
     ("netlist_nfet_0360.spice", 3, ["sky130_fd_pr__nfet_01v8", "w=0.36"]),
+    ("netlist_nfet_0415.spice", 3, ["sky130_fd_pr__nfet_01v8", "w=0.415"]),
+    ("netlist_special_nfet_0355.spice", 3, ["sky130_fd_pr__special_nfet_01v8", "w=0.355"]),
     ("netlist_special_nfet_0420.spice", 3, ["sky130_fd_pr__special_nfet_01v8", "w=0.42"]),
+    ("netlist_pfet_0415.spice", 4, ["sky130_fd_pr__pfet_01v8_hvt", "w=0.415"]),
     ("netlist_length_018.spice", 4, ["l=0.18"]),
+    ("netlist_length_0155.spice", 4, ["l=0.155"]),
+    ("netlist_length_0145.spice", 4, ["l=0.145"]),
     ("netlist_position_body.spice", 4, ["w_n38_420#"]),
     ("netlist_few_nodes.spice", 3, ["four nodes"]),
     ("netlist_no_ends.spice", 2, [".ends"]),
@@ -41,6 +46,22 @@ def test_guard_accepts():
     assert [device.name for device in summary.devices] == ["X0", "X1"]
     assert summary.devices[1].width_nm == 840
     assert summary.capacitors == 12
+
+
+# devices at the limits of the template, widths and lengths in nm
+LIMITS = [
+    ("netlist_nfet_0420.spice", [(420, 150), (840, 150)]),
+    ("netlist_special_nfet_0360.spice", [(360, 150), (840, 150)]),
+    ("netlist_special_nfet_0415.spice", [(415, 150), (840, 150)]),
+    ("netlist_pfet_0420.spice", [(520, 150), (420, 150)]),
+    ("netlist_length_0150.spice", [(520, 150), (840, 150)]),
+]
+
+
+@pytest.mark.parametrize("case, sizes", LIMITS, ids=[case for case, _ in LIMITS])
+def test_guard_accepts_limit(case, sizes):
+    summary = guard(CASES / case, INVX1_PORTS)
+    assert [(device.width_nm, device.length_nm) for device in summary.devices] == sizes
 
 
 def test_node_capacitance():
@@ -119,3 +140,41 @@ def test_signoff_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(InputError, match="not on PATH"):
         extract_cells(["INVX1"], tmp_path / "signoff", tmp_path / "extracted")
+
+
+UNMATCHED = ("FAIL  DFFRX1: the layout does not match the schematic: MN_CLKN is nfet_01v8 "
+             "W=0.42 L=0.15 in the schematic and W=0.52 L=0.15 in the layout")
+
+
+def test_unmatched_layout_names_its_schematic(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", stand_in(tmp_path / "bin", 1, UNMATCHED))
+    with pytest.raises(ToolError) as refusal:
+        extract_all(4)
+    assert str(refusal.value).startswith(f"signoff extract exited 1: {UNMATCHED} (LVS against "
+                                         "cells/DFFRX1.cdl; ")
+
+    with pytest.raises(ToolError, match=re.escape("(LVS against scratch/DFFRX1.cdl; ")):
+        extract_cells(["DFFRX1"], tmp_path / "signoff", tmp_path / "extracted",
+                      variables={"schematic_dir": "scratch"})
+
+
+@pytest.mark.parametrize("capacitance", [
+    {"clkn": 3.7e-15, "VNB": 8.4e-15, "clkp": 3.1e-15, "mb": 2.0e-15, "s": 1.9e-15},
+    {"s": 1.9e-15, "mb": 2.0e-15, "clkp": 3.1e-15, "VNB": 8.4e-15, "clkn": 3.7e-15},
+], ids=["heaviest first", "heaviest last"])
+def test_heaviest_nets_in_either_order(capacitance):
+    assert heaviest_nets(capacitance) == [("clkn", 3.7e-15), ("clkp", 3.1e-15), ("mb", 2.0e-15)]
+    assert heaviest_nets(capacitance, 1) == [("clkn", 3.7e-15)]
+
+
+def test_extract_prints_the_heaviest_nets(eftune, monkeypatch):
+    from eftune import extract
+
+    monkeypatch.setattr(extract, "extract_all", lambda jobs: {
+        "DFFRX1": build_module.ROOT / "build" / "extracted" / "DFFRX1.spice"})
+    code, out, err = eftune("extract")
+    assert code == 0 and err == ""
+    # the clock rows run the length of the cell, so the clock pair is the heaviest
+    assert re.fullmatch(r"DFFRX1: build/extracted/DFFRX1\.spice, 26 devices, \d+ capacitors, "
+                        r"[\d.]+ fF in all; heaviest nets clkn [\d.]+ fF, clkp [\d.]+ fF, "
+                        r"\w+ [\d.]+ fF\n", out), out
