@@ -7,7 +7,7 @@ from eftune import build as build_module
 from eftune import pdk
 from eftune import template as template_module
 from eftune.cells import GENERATORS
-from eftune.errors import InputError, ToolError
+from eftune.errors import InputError, Interrupted, ToolError
 
 CHECKS = "drc,abutment,lvs,pex,lef,original"
 
@@ -60,8 +60,11 @@ def cmd_extract(args):
         schematic = read_cdl(build_module.ROOT / "cells" / f"{cell}.cdl")
         summary = extract.guard(path, schematic.ports, has_devices=bool(schematic.devices))
         total = sum(summary.capacitance.values()) / 2 * 1e15
+        nets = ", ".join(f"{net} {farads * 1e15:.2f} fF"
+                         for net, farads in extract.heaviest_nets(summary.capacitance))
         print(f"{cell}: {path.relative_to(build_module.ROOT)}, {len(summary.devices)} devices, "
-              f"{summary.capacitors} capacitors, {total:.2f} fF in all")
+              f"{summary.capacitors} capacitors, {total:.2f} fF in all"
+              + (f"; heaviest nets {nets}" if nets else ""))
     return 0
 
 
@@ -71,11 +74,17 @@ def cmd_measure(args):
     return measure.command(args.cells, args.all, args.corners, args.schematic)
 
 
+def cmd_steps(args):
+    from eftune import steps
+
+    return steps.command(args.cells, args.corner, args.steps)
+
+
 def cmd_report(args):
     from eftune import measure
 
-    corners = args.corners.split(",")
-    print(measure.write_report(args.cell, corners))
+    measure.cell(args.cell)
+    print(measure.write_report(args.cell, measure.corner_names(args.corners)))
     return 0
 
 
@@ -118,6 +127,13 @@ def parser():
                          "for every cell or for those given as --schematic=C1,C2")
     measure.set_defaults(run=cmd_measure)
 
+    steps = commands.add_parser("steps", help="every bench at several simulator steps, "
+                                "each figure beside its value at the finest")
+    steps.add_argument("cells", nargs="*", help="default: every cell that has benches")
+    steps.add_argument("--corner", default="tt_025C_1v80")
+    steps.add_argument("--steps", default="1,2,5", help="steps in ps, joined by commas")
+    steps.set_defaults(run=cmd_steps)
+
     report = commands.add_parser("report", help="runs/measure/CELL.md from the measured "
                                  "figures, beside the kit's flip-flop")
     report.add_argument("cell")
@@ -136,6 +152,12 @@ def main(argv=None):
     except ToolError as error:
         print(f"eftune: {error}", file=sys.stderr)
         return 1
+    except Interrupted as error:
+        print(f"eftune: {error}", file=sys.stderr)
+        return 130
+    except KeyboardInterrupt:
+        print("eftune: interrupted", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -4,3 +4,7 @@ class InputError(Exception):
 
 class ToolError(Exception):
     """A tool or a run failed: exit 1 with one line."""
+
+
+class Interrupted(Exception):
+    """Ctrl-C: the command has ended what it started and exits 130."""

@@ -1,13 +1,17 @@
+import hashlib
 import json
 import os
 import shutil
+import signal
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import wait as wait_for
 from dataclasses import dataclass
 from pathlib import Path
 
 from eftune import extract
-from eftune.errors import InputError, ToolError
+from eftune.errors import InputError, Interrupted, ToolError
 from eftune.netlist import read_cdl
 from eftune.sim import corners as corners_module
 from eftune.sim import deck as deck_module
@@ -76,9 +80,38 @@ def worst(rise, fall):
 
 
 def cell(name):
-    if name not in CELLS:
-        raise InputError(f"unknown cell {name}; known cells: {', '.join(CELLS)}")
-    return CELLS[name]
+    from eftune.cells import GENERATORS
+
+    if name in CELLS:
+        return CELLS[name]
+    if name in GENERATORS:
+        raise InputError(f"{name} has no benches; cells with benches: {', '.join(CELLS)}")
+    raise InputError(f"unknown cell {name}; known cells: {', '.join(CELLS)}")
+
+
+def corner_names(text):
+    """The corners of a --corners list, each known, in order and once."""
+    names = (text or "").split(",")
+    if not all(name.strip() for name in names):
+        raise InputError(f"--corners {text!r} holds an empty name; give corners joined by single "
+                         "commas, for example tt_025C_1v80,ss_100C_1v60")
+    for name in names:
+        corners_module.corner(name)
+    return list(dict.fromkeys(names))
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def check_fresh(cell_name, netlist):
+    """Refuses an extracted netlist whose layout is missing or newer."""
+    layout = LAYOUTS / f"{cell_name}.mag"
+    if not layout.is_file():
+        raise InputError(f"{shown(layout)} does not exist, so {shown(netlist)} cannot be "
+                         f"checked against it; run eftune build {cell_name} and eftune extract")
+    if layout.stat().st_mtime > netlist.stat().st_mtime:
+        raise InputError(f"{shown(netlist)} is older than {shown(layout)}; run eftune extract")
 
 
 def shown(path):
@@ -95,6 +128,7 @@ class Plan:
     folder: Path
     benches: tuple
     devices: int
+    step_ps: float = None
 
     @property
     def json_path(self):
@@ -107,7 +141,7 @@ class Plan:
         return self.devices * stop / self.corner.vdd
 
 
-def plan(cell_name, corner_name, schematic=False, out=None, benches=None):
+def plan(cell_name, corner_name, schematic=False, out=None, benches=None, step_ps=None):
     """Checks the request and names the netlist and the run folder; runs nothing."""
     definition = cell(cell_name)
     corner = corners_module.corner(corner_name)
@@ -118,12 +152,10 @@ def plan(cell_name, corner_name, schematic=False, out=None, benches=None):
     if not source.is_file():
         raise InputError(f"{shown(source)} does not exist; run eftune extract, or pass "
                          f"--schematic to simulate {shown(SCHEMATICS / f'{cell_name}.cdl')}")
-    layout = LAYOUTS / f"{cell_name}.mag"
-    if not schematic and layout.is_file() and layout.stat().st_mtime > source.stat().st_mtime:
-        raise InputError(f"{shown(source)} is older than {shown(layout)}; run eftune extract")
     if schematic:
         devices = len(read_cdl(source).devices)
     else:
+        check_fresh(cell_name, source)
         devices = sum(element.name[0].lower() in "mx"
                       for element in extract.read_netlist(source).elements)
     deck_module.model_lines(corner)
@@ -131,10 +163,10 @@ def plan(cell_name, corner_name, schematic=False, out=None, benches=None):
     for bench in benches:
         deck_module.bench_text(bench)
     folder = Path(out or OUT) / cell_name / corner.name
-    return Plan(cell_name, corner, source, kind, folder, benches, devices)
+    return Plan(cell_name, corner, source, kind, folder, benches, devices, step_ps)
 
 
-def run(job):
+def run(job, group=None):
     """One ngspice session for one cell at one corner; writes CORNER.json beside the run."""
     definition = CELLS[job.cell]
     job.json_path.unlink(missing_ok=True)
@@ -160,16 +192,19 @@ def run(job):
     figures = [f for f in definition.figures if f.bench in job.benches]
     expected = {bench: [f.name for f in figures if f.bench == bench and not f.derived]
                 for bench in job.benches}
-    decks = {bench: deck_module.deck(deck_module.bench_text(bench), job.corner, netlist_file.name)
-             for bench in job.benches}
+    decks = {}
+    for bench in job.benches:
+        text = deck_module.bench_text(bench)
+        if job.step_ps:
+            text = deck_module.with_step(text, job.step_ps)
+        decks[bench] = deck_module.deck(text, job.corner, netlist_file.name)
     session = session_module.run(job.folder, f"eftune {job.cell} {job.corner.name}", decks,
-                                 expected)
+                                 expected, group=group)
 
     values = {}
     for bench in job.benches:
         values.update(session.values[bench])
-    if "ckq_rise_ps" in values and "ckq_fall_ps" in values:
-        values["ckq_worst_ps"] = worst(values["ckq_rise_ps"], values["ckq_fall_ps"])
+    values = derived(values)
 
     result = {
         "cell": job.cell,
@@ -177,6 +212,7 @@ def run(job):
         "vdd": job.corner.vdd,
         "temp_c": job.corner.temp,
         "netlist": shown(job.source),
+        "netlist_sha256": sha256(netlist_file if job.kind == "extracted" else job.source),
         "netlist_kind": job.kind,
         "run": shown(job.folder),
         "figures": {f.name: values[f.name] for f in figures},
@@ -184,8 +220,18 @@ def run(job):
         "session": {"wall_s": round(session.wall_s, 3), "cpu_s": round(session.cpu_s, 3),
                     "peak_mb": session.peak_mb, "benches": session.times},
     }
-    job.json_path.write_text(json.dumps(result, indent=2) + "\n")
+    partial = job.json_path.with_suffix(".json.partial")
+    partial.write_text(json.dumps(result, indent=2) + "\n")
+    os.replace(partial, job.json_path)
     return result
+
+
+def derived(values):
+    """The measured values with the figures made from them."""
+    values = dict(values)
+    if "ckq_rise_ps" in values and "ckq_fall_ps" in values:
+        values["ckq_worst_ps"] = worst(values["ckq_rise_ps"], values["ckq_fall_ps"])
+    return values
 
 
 def table(result):
@@ -214,9 +260,10 @@ def command(cell_names, every, corner_text, schematic=None):
     cell_names = list(CELLS) if every else list(dict.fromkeys(cell_names))
     if not cell_names:
         raise InputError(f"name a cell or --all; known cells: {', '.join(CELLS)}")
-    known = corners_module.corners()
     if not corner_text:
+        known = corners_module.corners()
         raise InputError(f"name a corner with --corner; known corners: {', '.join(known)}")
+    corner_list = corner_names(corner_text)
     if schematic == "*":
         schematic_cells = set(cell_names)
     else:
@@ -224,11 +271,10 @@ def command(cell_names, every, corner_text, schematic=None):
         for name in schematic_cells:
             cell(name)
     jobs = [plan(name, corner, name in schematic_cells) for name in cell_names
-            for corner in dict.fromkeys(corner_text.split(","))]
-    order = sorted(jobs, key=lambda job: job.weight, reverse=True)
-
-    with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
-        futures = {id(job): pool.submit(run, job) for job in order}
+            for corner in corner_list]
+    for job in jobs:
+        job.json_path.unlink(missing_ok=True)
+    futures = run_all(jobs)
 
     status = 0
     for job in jobs:
@@ -239,6 +285,52 @@ def command(cell_names, every, corner_text, schematic=None):
                   f"{error}", file=sys.stderr)
             status = 1
     return status
+
+
+def run_all(jobs):
+    """Runs the jobs in parallel up to the core count, the longest first; {id(job): future}.
+
+    Ctrl-C cancels the queued jobs, kills every running ngspice, removes the run folder and
+    figures of every job that had not finished and raises Interrupted."""
+    group = session_module.Group()
+    order = sorted(jobs, key=lambda job: job.weight, reverse=True)
+
+    # Only the first Ctrl-C counts. A second one must not cut the clean-up short, because
+    # that left ngspice running with parent 1.
+    interrupted = threading.Event()
+
+    def on_interrupt(number, frame):
+        if not interrupted.is_set():
+            interrupted.set()
+            raise KeyboardInterrupt
+
+    main = threading.current_thread() is threading.main_thread()
+    previous = signal.signal(signal.SIGINT, on_interrupt) if main else None
+    pool = ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1))
+    futures = {}
+    try:
+        for job in order:
+            futures[id(job)] = pool.submit(run, job, group)
+        wait_for(futures.values())
+    except KeyboardInterrupt:
+        interrupted.set()
+        finished = {key for key, future in futures.items()
+                    if future.done() and not future.exception()}
+        group.stop()
+        pool.shutdown(wait=True, cancel_futures=True)
+        unfinished = [job for job in jobs if id(job) not in finished]
+        for job in unfinished:
+            shutil.rmtree(job.folder, ignore_errors=True)
+            job.json_path.unlink(missing_ok=True)
+            job.json_path.with_suffix(".json.partial").unlink(missing_ok=True)
+        raise Interrupted(f"interrupted; {len(unfinished)} of {len(jobs)} sessions stopped or "
+                          "cancelled, their run folders and figures removed") from None
+    finally:
+        pool.shutdown(wait=True)
+        # once interrupted, the command is on its way out with 130 and a later Ctrl-C waits
+        if main:
+            signal.signal(signal.SIGINT, signal.SIG_IGN if interrupted.is_set() else previous)
+    return futures
 
 
 # the kit's flip-flop beside ours, and the point its tables are read at: a 100 ps
@@ -254,18 +346,10 @@ def report_text(cell_name, corner_names, area_um2):
     from eftune import kit
 
     definition = cell(cell_name)
-    kit_cell = KIT_FLOP.get(cell_name)
-    results = {}
     for corner in corner_names:
-        path = OUT / cell_name / f"{corner}.json"
-        try:
-            results[corner] = json.loads(path.read_text())
-        except FileNotFoundError:
-            raise InputError(f"{shown(path)} is missing; run eftune measure {cell_name} "
-                             f"--corner {corner}") from None
-        if results[corner]["netlist_kind"] != "extracted":
-            raise InputError(f"{shown(path)} comes from the schematic; the report needs the "
-                             "extracted netlist")
+        corners_module.corner(corner)
+    kit_cell = KIT_FLOP.get(cell_name)
+    results = {corner: measured(cell_name, corner) for corner in corner_names}
 
     kit_figures = {}
     if kit_cell:
@@ -307,8 +391,8 @@ def report_text(cell_name, corner_names, area_um2):
     for name, unit in rows:
         row = f"| {name} | {unit} |"
         for corner in corner_names:
-            value = area_um2 if name == "area_um2" else results[corner]["figures"].get(name)
-            row += f" {value:.2f} |" if value is not None else " |"
+            value = area_um2 if name == "area_um2" else results[corner]["figures"][name]
+            row += f" {value:.2f} |"
             if kit_cell:
                 theirs = kit_figures[corner].get(name)
                 row += f" {theirs:.2f} |" if theirs is not None else " not compared |"
@@ -320,13 +404,49 @@ def report_text(cell_name, corner_names, area_um2):
         session = results[corner]["session"]
         lines.append(f"| {cell_name} | {corner} | {session['wall_s']:.2f} | {session['cpu_s']:.2f} "
                      f"| {session['peak_mb']:.0f} | {results[corner]['run']} |")
-    lines += ["", f"The area is the cell's outline, as signoff's lvs check reports it "
-              f"({cell_name}.area_um2)."]
+    lines += ["", f"The area is the outline of {cell_name} as the generator draws it from "
+              f"`cells/{cell_name}.widths.toml`."]
     if kit_cell:
         lines += ["", f"The kit's Liberty has one clear arc for {kit_cell}, so its value stands in "
                   "both reset rows. Its energy is given as internal power tables, which are not "
                   "compared here."]
     return "\n".join(lines) + "\n"
+
+
+def measured(cell_name, corner):
+    """The figures of build/measure/CELL/CORNER.json, refused when they are not those of the
+    extracted netlist that is there now."""
+    path = OUT / cell_name / f"{corner}.json"
+    again = f"run eftune measure {cell_name} --corner {corner}"
+    try:
+        result = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(f"{shown(path)} is missing; {again}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise InputError(f"{shown(path)} cannot be read ({error}); {again}") from None
+
+    keys = ("netlist", "netlist_kind", "netlist_sha256", "figures", "session", "run")
+    missing = [key for key in keys if key not in result]
+    if missing or not isinstance(result["figures"], dict):
+        raise InputError(f"{shown(path)} has no {' or '.join(missing or ['figures'])}; {again}")
+    if result["netlist_kind"] != "extracted":
+        raise InputError(f"{shown(path)} comes from the schematic; the report needs the "
+                         "extracted netlist")
+
+    netlist = ROOT / result["netlist"]
+    if not netlist.is_file():
+        raise InputError(f"{shown(path)} was measured on {result['netlist']}, which is missing; "
+                         f"run eftune extract and {again}")
+    if sha256(netlist) != result["netlist_sha256"]:
+        raise InputError(f"{shown(path)} was measured on another {result['netlist']} than the "
+                         f"one there now; {again}")
+    check_fresh(cell_name, netlist)
+
+    for figure in cell(cell_name).figures:
+        value = result["figures"].get(figure.name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise InputError(f"{shown(path)} has no figure {figure.name}; {again}")
+    return result
 
 
 def write_report(cell_name, corner_names):

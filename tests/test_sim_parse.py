@@ -53,3 +53,9 @@ def test_bench_that_never_ran_raises():
 def test_no_program_size():
     with pytest.raises(SimulationError, match="program size"):
         peak_mb("eftune bench gate_INVX1\neftune end gate_INVX1\n")
+
+
+@pytest.mark.parametrize("sizes", [(38.5, 41.25), (41.25, 38.5)])
+def test_peak_is_the_larger_size_in_either_order(sizes):
+    log = "".join(f"Maximum ngspice program size =   {size} MB\n" for size in sizes)
+    assert peak_mb(log) == 41.25
