@@ -24,7 +24,7 @@ the section named beside it.
      - A tuned nfet that crosses 0.42 um is extracted as a different device (special_nfet_01v8 below, nfet_01v8 above) while the CDL keeps its old name. signoff's LVS takes both names as one kind and still passes, but ngspice cannot simulate an nfet_01v8 under 0.42 um.
      - medium
      - The CDL writer picks the nfet name from W whenever it writes a width (the architecture, sections Devices and Schematics).
-     - tests/test_cdl.py, which checks that every CDL width equals its value in the widths file and that the nfet model name follows W, at 0.415 and 0.42 um, for every cell (DFFRX1 included, with nfets at 0.36 and 0.42 um). Every ``eftune measure`` session simulates the extracted netlist, in which Magic names each nfet by its width, and the netlist guard refuses an nfet whose model does not fit its width.
+     - Partly covered. No CDL writer exists yet, because no command writes a width into a CDL before the tuner does. Today every schematic is a source file, and tests/test_cdl.py checks that every CDL width equals its value in the widths file and that the nfet model name follows W, at 0.415 and 0.42 um, for every cell (DFFRX1 included, with nfets at 0.36 and 0.42 um). Every ``eftune measure`` session simulates the extracted netlist, in which Magic names each nfet by its width, and the netlist guard refuses an nfet whose model does not fit its width, with cases just past each limit in tests/test_extract.py. Open: the CDL writer itself, which comes with the tuner.
    * - R3
      - One ngspice session per cell and corner needs about 900 transients for DFFSRX1 (75 delay points, 72 constraint points at about 11 bisection steps, pulse widths and power). At 0.22 s (10 ps step) to 1.95 s (1 ps) each, that is 4.6 to 37 min per corner against the planned 3 CPU minutes, and up to 124 min for four flip-flops at two corners on 2 cores.
      - high

@@ -45,12 +45,31 @@ def bench_text(name):
     return text
 
 
-def tran_stop(text):
-    """The stop time of a bench's .tran line, in seconds."""
+def _tran(text):
     match = re.search(r"^\s*\.tran\s+(\S+)\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise InputError("a bench needs a .tran line")
-    return spice_number(match.group(2))
+    return match
+
+
+def tran_stop(text):
+    """The stop time of a bench's .tran line, in seconds."""
+    return spice_number(_tran(text).group(2))
+
+
+def tran_step(text):
+    """The step of a bench's .tran line, in seconds."""
+    return spice_number(_tran(text).group(1))
+
+
+def with_step(text, step_ps):
+    """The bench with its .tran step and largest step both set to step_ps."""
+    tran = re.compile(r"^(\s*\.tran\s+)(\S+)(\s+\S+)(?:(\s+\S+)(\s+\S+)?)?[ \t]*$",
+                      re.MULTILINE | re.IGNORECASE)
+    if len(tran.findall(text)) != 1:
+        raise InputError("a bench needs exactly one .tran line")
+    step = f"{step_ps:g}p"
+    return tran.sub(lambda m: f"{m.group(1)}{step}{m.group(3)}{m.group(4) or ' 0'} {step}", text)
 
 
 def deck(text, corner, netlist_file):

@@ -2,15 +2,46 @@
 
 eftune sizes and draws static master-slave flip-flops with set and reset for the SKY130 process,
 and ships them with the cells around them as a small standard-cell library. Every cell is drawn
-by our own generator from a width vector, in a 12-track template of our own, and is judged by
-the `signoff` command: Magic and KLayout DRC, netgen LVS against a schematic that is written by
-hand, extraction, LEF against the layout, abutment in every flip, and no likeness to a kit cell.
+by our own generator from a width vector, in a 12-track template of our own, extracted with
+parasitics, measured in ngspice and judged by the `signoff` command: Magic and KLayout DRC,
+netgen LVS against a schematic that is a source file, extraction, LEF against the layout,
+abutment in every flip, and no likeness to a kit cell.
 
-The library today holds five cells: the first flip-flop DFFRX1 and the inverter, buffer, tap and
-fill cells around it. Each is extracted once with parasitics and measured in ngspice at
-tt_025C_1v80 and ss_100C_1v60. The other flip-flops, the views (Liberty, Verilog,
-datasheets), the tuner and the test block follow, and every part that is not built yet has its
-own row in `signoff/pending`.
+## Commands
+
+| command | what it does |
+|---|---|
+| `eftune template show` | prints the template numbers |
+| `eftune build CELL [--widths FILE] [--out DIR]` | draws the cell into `build/mag/CELL.mag` and `build/gds/CELL.gds` |
+| `eftune lef [CELL ...]` | Magic's `lef write` on the built cells, and the site LEF, into `build/lef/` |
+| `eftune check CELL` | runs `signoff run signoff/eftune.toml --only drc,abutment,lvs,pex,lef,original` and passes its output and exit code through |
+| `eftune extract [-j N]` | one `signoff extract` of every cell into `build/extracted/`, each netlist guarded, with the three heaviest signal nets of each cell printed |
+| `eftune measure CELL --corner C` | one ngspice session on the extracted netlist; prints the figures and writes `build/measure/CELL/C.json` |
+| `eftune measure --all --corners C1,C2` | every measured cell at every corner, sessions in parallel |
+| `eftune report CELL` | `runs/measure/CELL.md` from the measured figures, beside the kit's flip-flop |
+| `eftune steps [CELL ...] [--corner C] [--steps 1,2,5]` | every bench at each simulator step, each figure beside its value at the finest step |
+
+The commands run from the top of the repository. `make` installs eftune into the venv `.venv`,
+so call it as `.venv/bin/eftune`, or run `source .venv/bin/activate` once and then `eftune`.
+
+`eftune build CELL --widths FILE` draws the cell from any width vector, but `eftune extract`
+matches every layout against its schematic `cells/CELL.cdl`, whose widths are those of
+`cells/CELL.widths.toml`. A cell drawn from another file therefore fails extraction, and the
+error names the schematic that it was matched against.
+
+Bad input stops a command with one line and exit 2. This covers an unknown cell or corner, a
+cell with no benches, an empty name in a corner list, a width under its device minimum, off the
+0.005 um grid, past the diffusion band, missing or unknown, a length other than 0.15 um, a
+garbled file, a `$PDK_ROOT` that holds no sky130A, and a layout that is missing or newer than
+its extracted netlist. Nothing is written then. An ngspice error, a failed measure or a netlist
+that the guard refuses stops `eftune measure` with exit 1, the run folder and the first error
+line, and no figure. Magic exiting 0 without a LEF that holds `MACRO CELL` fails `eftune lef`
+with exit 1. `eftune check` judges every cell of the configuration, because signoff does.
+
+Ctrl-C during `eftune measure` or `eftune steps` cancels the queued sessions, kills every
+running ngspice with its process group, removes the run folder and `CORNER.json` of every
+session that had not finished, prints one line and exits 130. A second Ctrl-C does not cut
+that clean-up short.
 
 ## Getting started
 
@@ -21,14 +52,22 @@ A new machine needs two commands, run from the top of the repository:
                   # whole, then the pending list
 
 `make layouts` builds only the .mag, GDS and LEF of every cell, and `make extract` adds the
-netlists with parasitics. The machine must have Python
-3.11, Magic, netgen, ngspice, KLayout, Yosys, OpenROAD and the sky130A kit under `$PDK_ROOT`.
+netlists with parasitics. `make layouts` checks `$PDK_ROOT` before it removes the old layouts,
+so a missing kit leaves `build/` as it was. `make steps` runs `eftune steps` at tt. The machine
+must have Python 3.11, Magic, netgen, ngspice, KLayout, Yosys, OpenROAD and the sky130A kit
+under `$PDK_ROOT`.
 
 The project also needs `signoff`, the sign-off command installed on the machine (read
 `signoff help`). It is the judge of this library, and only its last line `SIGNOFF PASS` counts
 as signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, so
 `make test` can pass while the library is not signed off. No release is cut while
 `signoff/pending` holds a row.
+
+The library today holds five cells: the first flip-flop DFFRX1 and the inverter, buffer, tap
+and fill cells around it. Each is measured at tt_025C_1v80 and ss_100C_1v60. The other
+flip-flops, the views (Liberty, Verilog, datasheets), the tuner, the test block, `eftune tune`,
+`eftune views`, `eftune block`, `eftune fmax`, `eftune compare` and the ff corner follow, and
+every part that is not built yet has its own row in `signoff/pending`.
 
 ## Cells
 
@@ -91,7 +130,14 @@ guard in `eftune/extract.py`, which refuses an invented body node (VSUBS or a no
 position), a netlist with no capacitor, a missing port or a device outside the template. Then
 `eftune measure` runs one ngspice session per cell and corner, in parallel up to the core count,
 on that netlist and nothing else. Delays are taken at 50 % of VDD, with a 100 ps rail-to-rail
-input ramp and 5 fF on the output.
+input ramp and 5 fF on the output. Each `CORNER.json` records the sha256 of the netlist that it
+measured, and `eftune report` refuses figures whose netlist is missing or has changed since, or
+whose layout is newer than that netlist.
+
+The energy per cycle is all the charge drawn from VPWR times VDD. For INVX1 and BUFX2 it covers
+one 4 ns cycle of A, and for DFFRX1 two 10 ns clock periods, in which D and Q rise once and fall
+once, divided by two. It holds the C VDD^2 of the 5 fF load, the crowbar current and the leakage
+over the window, so it is not the internal energy of a Liberty table.
 
 | figure | INVX1 tt | INVX1 ss | BUFX2 tt | BUFX2 ss | DFFRX1 tt | DFFRX1 ss |
 |---|---|---|---|---|---|---|
@@ -102,29 +148,44 @@ input ramp and 5 fF on the output.
 | clock-pin capacitance (fF) | | | | | 2.100 | 2.056 |
 | energy per cycle (fJ) | 21.83 | 17.61 | 41.06 | 33.03 | 85.97 | 68.79 |
 
-These figures were printed by `make measure` on commit b6df8de, and the CI run on that commit
-printed the same. The specification bounds the DFFRX1 mismatch at tt to under 10 %, and
+These figures were printed by `make measure` on commit b6df8de, and again, unchanged, by
+`eftune measure --all --corners tt_025C_1v80,ss_100C_1v60` on the commit that added
+`eftune steps`. The specification bounds the DFFRX1 mismatch at tt to under 10 %, and
 signoff's own balance bench (`benches/ckq_DFFRX1.sp`, on its own extraction) read 3.368 % in
 `signoff run signoff/eftune.toml` on the same commit.
 
 The extracted DFFRX1 is much slower than its schematic, which gives 211 and 229 ps clock-to-Q
 at tt (`eftune measure DFFRX1 --corner tt_025C_1v80 --schematic`). The clock pair of 0.42 and
-0.64 um drives about 3.7 fF of wire on each of clkn and clkp, because the clock rows run the
-length of the cell. The widths have not been tuned yet. `runs/measure/DFFRX1.md`, written
+0.64 um drives 3.67 fF of extracted capacitance on clkn and 3.12 fF on clkp (as `eftune
+extract` prints them), because the clock rows run the length of the cell. The widths have not been tuned yet. `runs/measure/DFFRX1.md`, written
 by `eftune report DFFRX1`, sets the flip-flop beside the kit's dfrtp_1 read from the kit's
 Liberty at the same point.
 
 Each bench is a plain ngspice deck in `benches/` with a title line. The models come from the
-corner's own files in the kit's combined library, which load in about 0.4 s against 10 s for
-`.lib sky130.lib.spice`. Runs with a 1 ps step were compared once against the chosen steps in
-scratch runs that are not kept: the gate benches use 1 ps (the 5 ps output fall differed by
-0.57 %), the balance bench 2 ps (mismatch_pct moved 0.42 % at 5 ps and 0.06 % at 2 ps), and the
-reset, clock-capacitance and energy benches 5 ps (within 0.08 % of 1 ps).
+corner's own files in the kit's combined library rather than `.lib sky130.lib.spice`, which
+loads far more than the 1.8 V fets. Each session prints how long its decks took to load
+("decks loaded in 0.26 to 0.40 s" for DFFRX1 at tt in the run above).
 
-Three figures that signoff does not simulate again are held to a second source in
-`tests/test_measure.py`: INVX1's energy against the switched capacitance of its netlist times
-VDD squared, DFFRX1's clock-pin capacitance against W L Cox of the devices on CLK plus the wire
-capacitance on CLK, and the mismatch against the two delays in both orders.
+The largest simulator step of each bench was chosen by `make steps`, which runs every bench at
+1, 2 and 5 ps at tt and prints each figure beside its value at 1 ps. The largest differences
+from 1 ps that it printed on commit STEPS_COMMIT were:
+
+| bench | own step | at 2 ps | at 5 ps |
+|---|---|---|---|
+| gate_INVX1, gate_BUFX2 | 1 ps | 0.090 % (INVX1 transition_fall_ps) | 0.548 % (BUFX2 transition_fall_ps) |
+| ckq_DFFRX1 | 2 ps | 0.078 % (mismatch_pct) | 0.202 % (mismatch_pct) |
+| reset_DFFRX1, clockcap_DFFRX1, energy_DFFRX1 | 5 ps | 0.005 % (clock_cap_ff) | 0.027 % (clock_cap_ff) |
+
+Some figures are not simulated again by signoff, so each is held to a second source:
+
+| figure | second source | test |
+|---|---|---|
+| INVX1 energy | C VDD^2 of the extracted capacitors on Y and the load | `tests/test_measure.py` |
+| DFFRX1 energy | C VDD^2 of the extracted and W L Cox gate capacitance of each node that switches, times how often it charges from VPWR, plus the load, within 1.0 to 1.7 times | `tests/test_benches.py` |
+| DFFRX1 clock-pin capacitance | W L Cox of the devices on CLK plus the extracted capacitance on CLK | `tests/test_measure.py` |
+| mismatch and worst clock-to-Q | a stand-in whose Q edges come at known delays, in both orders, and a max taken in the test | `tests/test_measure.py` |
+| RESET_B to Q, CLK high and low | a stand-in whose two Q falls come at unequal known delays, in both orders | `tests/test_benches.py` |
+| session peak memory | a log with two unequal sizes, in both orders | `tests/test_sim_parse.py` |
 
 ## Template
 
@@ -152,27 +213,6 @@ Magic has no paint for nsdm, psdm and hvtp and regrows them from diffusion on GD
 .mag writer therefore writes the template's implant, hvtp and standard-cell marker rectangles as
 `MASKHINTS_*` properties, and `tests/test_shapes.py` holds the GDS that Magic writes from the
 .mag equal, shape by shape on every layer, to the GDS that eftune writes itself.
-
-## Commands
-
-| command | what it does |
-|---|---|
-| `eftune template show` | prints the template numbers |
-| `eftune build CELL [--widths FILE] [--out DIR]` | draws the cell into `build/mag/CELL.mag` and `build/gds/CELL.gds` |
-| `eftune lef [CELL ...]` | Magic's `lef write` on the built cells, and the site LEF, into `build/lef/` |
-| `eftune check CELL` | runs `signoff run signoff/eftune.toml --only drc,abutment,lvs,pex,lef,original` and passes its output and exit code through |
-| `eftune extract [-j N]` | one `signoff extract` of every cell into `build/extracted/`, each netlist guarded |
-| `eftune measure CELL --corner C` | one ngspice session on the extracted netlist; prints the figures and writes `build/measure/CELL/C.json` |
-| `eftune measure --all --corners C1,C2` | every measured cell at every corner, sessions in parallel |
-| `eftune report CELL` | `runs/measure/CELL.md` from the measured figures, beside the kit's flip-flop |
-
-Bad input stops a command with one line and exit 2: an unknown cell or corner, a width under
-its device minimum, off the 0.005 um grid, past the diffusion band, missing or unknown, a length
-other than 0.15 um, a garbled file, a `$PDK_ROOT` that holds no sky130A, or an extracted netlist
-older than its layout. Nothing is written then. An ngspice error, a failed measure or a netlist
-that the guard refuses stops `eftune measure` with exit 1, the run folder and the first error
-line, and no figure.
-`eftune check` judges every cell of the configuration, because signoff does.
 
 ## Sign-off configuration
 

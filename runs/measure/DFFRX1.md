@@ -16,9 +16,9 @@ Written by `eftune report DFFRX1` from `build/measure/DFFRX1/CORNER.json`, which
 
 | session | corner | wall (s) | CPU (s) | peak memory (MB) | run folder |
 |---|---|---|---|---|---|
-| DFFRX1 | tt_025C_1v80 | 4.57 | 4.56 | 38 | build/measure/DFFRX1/tt_025C_1v80 |
-| DFFRX1 | ss_100C_1v60 | 5.10 | 5.08 | 38 | build/measure/DFFRX1/ss_100C_1v60 |
+| DFFRX1 | tt_025C_1v80 | 4.70 | 4.69 | 38 | build/measure/DFFRX1/tt_025C_1v80 |
+| DFFRX1 | ss_100C_1v60 | 4.71 | 4.69 | 38 | build/measure/DFFRX1/ss_100C_1v60 |
 
-The area is the cell's outline, as signoff's lvs check reports it (DFFRX1.area_um2).
+The area is the outline of DFFRX1 as the generator draws it from `cells/DFFRX1.widths.toml`.
 
 The kit's Liberty has one clear arc for dfrtp_1, so its value stands in both reset rows. Its energy is given as internal power tables, which are not compared here.
