@@ -149,26 +149,26 @@ over the window, so it is not the internal energy of a Liberty table.
 | energy per cycle (fJ) | 21.83 | 17.61 | 41.06 | 33.03 | 85.97 | 68.79 |
 
 These figures were printed by `make measure` on commit b6df8de, and again, unchanged, by
-`eftune measure --all --corners tt_025C_1v80,ss_100C_1v60` on the commit that added
-`eftune steps`. The specification bounds the DFFRX1 mismatch at tt to under 10 %, and
-signoff's own balance bench (`benches/ckq_DFFRX1.sp`, on its own extraction) read 3.368 % in
-`signoff run signoff/eftune.toml` on the same commit.
+`eftune measure --all --corners tt_025C_1v80,ss_100C_1v60` on commit f8cecf9. The
+specification bounds the DFFRX1 mismatch at tt to under 10 %, and signoff's own balance bench
+(`benches/ckq_DFFRX1.sp`, on its own extraction) read 3.368 % in `signoff run
+signoff/eftune.toml` on commit b6df8de and in the CI run named under CI and time.
 
 The extracted DFFRX1 is much slower than its schematic, which gives 211 and 229 ps clock-to-Q
 at tt (`eftune measure DFFRX1 --corner tt_025C_1v80 --schematic`). The clock pair of 0.42 and
 0.64 um drives 3.67 fF of extracted capacitance on clkn and 3.12 fF on clkp (as `eftune
-extract` prints them), because the clock rows run the length of the cell. The widths have not been tuned yet. `runs/measure/DFFRX1.md`, written
-by `eftune report DFFRX1`, sets the flip-flop beside the kit's dfrtp_1 read from the kit's
-Liberty at the same point.
+extract` prints them), because the clock rows run the length of the cell. The widths have not
+been tuned yet. `runs/measure/DFFRX1.md`, written by `eftune report DFFRX1`, sets the
+flip-flop beside the kit's dfrtp_1 read from the kit's Liberty at the same point.
 
 Each bench is a plain ngspice deck in `benches/` with a title line. The models come from the
 corner's own files in the kit's combined library rather than `.lib sky130.lib.spice`, which
 loads far more than the 1.8 V fets. Each session prints how long its decks took to load
-("decks loaded in 0.26 to 0.40 s" for DFFRX1 at tt in the run above).
+("decks loaded in 0.23 to 0.28 s" for DFFRX1 at tt in that run on commit f8cecf9).
 
 The largest simulator step of each bench was chosen by `make steps`, which runs every bench at
 1, 2 and 5 ps at tt and prints each figure beside its value at 1 ps. The largest differences
-from 1 ps that it printed on commit STEPS_COMMIT were:
+from 1 ps that it printed on commit f8cecf9 were:
 
 | bench | own step | at 2 ps | at 5 ps |
 |---|---|---|---|
