@@ -152,7 +152,7 @@ These figures were printed by `make measure` on commit b6df8de, and again, uncha
 `eftune measure --all --corners tt_025C_1v80,ss_100C_1v60` on commit f8cecf9. The
 specification bounds the DFFRX1 mismatch at tt to under 10 %, and signoff's own balance bench
 (`benches/ckq_DFFRX1.sp`, on its own extraction) read 3.368 % in `signoff run
-signoff/eftune.toml` on commit b6df8de and in the CI run named under CI and time.
+signoff/eftune.toml` on commit b6df8de and again in the CI run on commit 2905d71.
 
 The extracted DFFRX1 is much slower than its schematic, which gives 211 and 229 ps clock-to-Q
 at tt (`eftune measure DFFRX1 --corner tt_025C_1v80 --schematic`). The clock pair of 0.42 and
@@ -232,17 +232,17 @@ the pin labels survive, and it still passes.
 `.ci/run` installs the apt packages it uses (make, patch), stops with a clear line if a tool is
 missing, builds the venv and runs `make test`.
 
-| run | machine (`nproc`) | wall time |
-|---|---|---|
-| `signoff run signoff/eftune.toml`, five cells, run twice in the clean clone below | 8 | 22.4 s and 21.6 s |
-| `eftune measure --all --corners tt_025C_1v80,ss_100C_1v60`, six sessions in parallel | 8 | 6.1 s (13.8 s CPU) |
-| `bash .ci/run` on a clean clone of main, with HOME unset, venv built from nothing | 8 | 88 s |
-| `signoff run signoff/eftune.toml`, the first four cells only, on commit 47597dd | 8 | 19.8 s and 20.1 s |
-| `bash .ci/run` on a clean clone of commit 47597dd (four cells, no measurements) | 8 | 62 s |
+| run | commit | machine (`nproc`) | wall time |
+|---|---|---|---|
+| `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 190 passed in 19.8 s) | 2905d71 | 8 | 85 s |
+| `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 15.7 s) | b6df8de | 8 | 88 s |
+| `signoff run signoff/eftune.toml`, five cells, run twice in that clean clone | b6df8de | 8 | 22.4 s and 21.6 s |
+| `eftune measure --all --corners tt_025C_1v80,ss_100C_1v60`, six sessions in parallel | b6df8de | 8 | 6.1 s (13.8 s CPU) |
+| `signoff run signoff/eftune.toml`, the first four cells only | 47597dd | 8 | 19.8 s and 20.1 s |
+| `bash .ci/run` on a clean clone (four cells, no measurements) | 47597dd | 8 | 62 s |
 
-The first three rows were measured on commit b6df8de, and pytest took 15.7 s of that CI run.
-The longest session, DFFRX1 at ss, took 5.1 s on one core, so six sessions on 2 cores should
-take about 10 s of wall time. No run on 2 cores has been made yet.
+The longest session, DFFRX1 at ss, took 5.1 s on one core on commit b6df8de, so six sessions
+on 2 cores should take about 10 s of wall time. No run on 2 cores has been made yet.
 
 ## Packages
 
