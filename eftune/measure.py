@@ -214,6 +214,7 @@ def run(job, group=None):
         "netlist": shown(job.source),
         "netlist_sha256": sha256(netlist_file if job.kind == "extracted" else job.source),
         "netlist_kind": job.kind,
+        "bench_sha256": {bench: sha256(deck_module.bench_path(bench)) for bench in job.benches},
         "run": shown(job.folder),
         "figures": {f.name: values[f.name] for f in figures},
         "units": {f.name: f.unit for f in figures},
@@ -415,7 +416,7 @@ def report_text(cell_name, corner_names, area_um2):
 
 def measured(cell_name, corner):
     """The figures of build/measure/CELL/CORNER.json, refused when they are not those of the
-    extracted netlist that is there now."""
+    extracted netlist and the benches that are there now."""
     path = OUT / cell_name / f"{corner}.json"
     again = f"run eftune measure {cell_name} --corner {corner}"
     try:
@@ -425,10 +426,13 @@ def measured(cell_name, corner):
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise InputError(f"{shown(path)} cannot be read ({error}); {again}") from None
 
-    keys = ("netlist", "netlist_kind", "netlist_sha256", "figures", "session", "run")
+    keys = ("netlist", "netlist_kind", "netlist_sha256", "bench_sha256", "figures", "session",
+            "run")
     missing = [key for key in keys if key not in result]
-    if missing or not isinstance(result["figures"], dict):
-        raise InputError(f"{shown(path)} has no {' or '.join(missing or ['figures'])}; {again}")
+    missing += [key for key in ("figures", "bench_sha256")
+                if key in result and not isinstance(result[key], dict)]
+    if missing:
+        raise InputError(f"{shown(path)} has no {' or '.join(missing)}; {again}")
     if result["netlist_kind"] != "extracted":
         raise InputError(f"{shown(path)} comes from the schematic; the report needs the "
                          "extracted netlist")
@@ -441,6 +445,11 @@ def measured(cell_name, corner):
         raise InputError(f"{shown(path)} was measured on another {result['netlist']} than the "
                          f"one there now; {again}")
     check_fresh(cell_name, netlist)
+
+    for bench in cell(cell_name).benches:
+        if result["bench_sha256"].get(bench) != sha256(deck_module.bench_path(bench)):
+            raise InputError(f"{shown(path)} was not measured with the "
+                             f"{shown(deck_module.bench_path(bench))} there now; {again}")
 
     for figure in cell(cell_name).figures:
         value = result["figures"].get(figure.name)

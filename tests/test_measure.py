@@ -222,14 +222,23 @@ def test_report_of_fresh_figures(eftune, reported):
     assert "| delay_rise_ps | ps |" in (measure.REPORTS / "INVX1.md").read_text()
 
 
+def edit_json(json_path, change):
+    result = json.loads(json_path.read_text())
+    change(result)
+    json_path.write_text(json.dumps(result))
+
+
 @pytest.mark.parametrize("spoil, words", [
     (lambda json_path, netlist: netlist.unlink(), "which is missing"),
     (lambda json_path, netlist: netlist.write_text(netlist.read_text()[:200]),
      "on another"),
     (lambda json_path, netlist: netlist.write_text(netlist.read_text() + "* one more line\n"),
      "on another"),
-], ids=["netlist deleted", "netlist truncated", "netlist changed"])
-def test_report_refuses_figures_of_another_netlist(eftune, reported, spoil, words):
+    (lambda json_path, netlist: edit_json(json_path, lambda result: result["bench_sha256"].update(
+        gate_INVX1=hashlib.sha256(b"an older bench").hexdigest())),
+     "was not measured with the benches/gate_INVX1.sp there now"),
+], ids=["netlist deleted", "netlist truncated", "netlist changed", "bench changed"])
+def test_report_refuses_figures_of_another_netlist_or_bench(eftune, reported, spoil, words):
     json_path, netlist = reported
     spoil(json_path, netlist)
     code, out, err = eftune("report", "INVX1", "--corners", TT)
@@ -238,18 +247,15 @@ def test_report_refuses_figures_of_another_netlist(eftune, reported, spoil, word
     assert not (measure.REPORTS / "INVX1.md").exists()
 
 
-def edit_json(json_path, change):
-    result = json.loads(json_path.read_text())
-    change(result)
-    json_path.write_text(json.dumps(result))
-
-
 @pytest.mark.parametrize("change, words", [
     (lambda result: result["figures"].pop("energy_fj"), "has no figure energy_fj"),
     (lambda result: result["figures"].update(energy_fj="21.8"), "has no figure energy_fj"),
     (lambda result: result.pop("netlist_sha256"), "has no netlist_sha256"),
+    (lambda result: result.pop("bench_sha256"), "has no bench_sha256"),
+    (lambda result: result.update(bench_sha256="0" * 64), "has no bench_sha256"),
     (lambda result: result.update(netlist_kind="schematic"), "comes from the schematic"),
-], ids=["figure missing", "figure as text", "no checksum", "schematic"])
+], ids=["figure missing", "figure as text", "no checksum", "no bench checksum",
+        "bench checksum as text", "schematic"])
 def test_report_refuses_incomplete_figures(eftune, reported, change, words):
     json_path, _ = reported
     edit_json(json_path, change)

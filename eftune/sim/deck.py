@@ -33,8 +33,12 @@ def model_lines(corner):
     return lines
 
 
+def bench_path(name):
+    return BENCHES / f"{name}.sp"
+
+
 def bench_text(name):
-    path = BENCHES / f"{name}.sp"
+    path = bench_path(name)
     try:
         text = path.read_text()
     except FileNotFoundError:

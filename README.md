@@ -130,9 +130,9 @@ guard in `eftune/extract.py`, which refuses an invented body node (VSUBS or a no
 position), a netlist with no capacitor, a missing port or a device outside the template. Then
 `eftune measure` runs one ngspice session per cell and corner, in parallel up to the core count,
 on that netlist and nothing else. Delays are taken at 50 % of VDD, with a 100 ps rail-to-rail
-input ramp and 5 fF on the output. Each `CORNER.json` records the sha256 of the netlist that it
-measured, and `eftune report` refuses figures whose netlist is missing or has changed since, or
-whose layout is newer than that netlist.
+input ramp and 5 fF on the output. Each `CORNER.json` records the sha256 of the netlist and of
+every bench that it measured with, and `eftune report` refuses figures whose netlist is missing
+or has changed since, whose bench has changed, or whose layout is newer than that netlist.
 
 The energy per cycle is all the charge drawn from VPWR times VDD. For INVX1 and BUFX2 it covers
 one 4 ns cycle of A, and for DFFRX1 two 10 ns clock periods, in which D and Q rise once and fall

@@ -16,8 +16,8 @@ Written by `eftune report DFFRX1` from `build/measure/DFFRX1/CORNER.json`, which
 
 | session | corner | wall (s) | CPU (s) | peak memory (MB) | run folder |
 |---|---|---|---|---|---|
-| DFFRX1 | tt_025C_1v80 | 4.70 | 4.69 | 38 | build/measure/DFFRX1/tt_025C_1v80 |
-| DFFRX1 | ss_100C_1v60 | 4.71 | 4.69 | 38 | build/measure/DFFRX1/ss_100C_1v60 |
+| DFFRX1 | tt_025C_1v80 | 4.60 | 4.59 | 38 | build/measure/DFFRX1/tt_025C_1v80 |
+| DFFRX1 | ss_100C_1v60 | 3.97 | 3.96 | 38 | build/measure/DFFRX1/ss_100C_1v60 |
 
 The area is the outline of DFFRX1 as the generator draws it from `cells/DFFRX1.widths.toml`.
 
