@@ -21,9 +21,11 @@ def test_with_step(line, stepped):
 
 @pytest.mark.parametrize("text", ["title\n.end\n", "title\n.tran 1p 2n\n.tran 1p 3n\n.end\n"],
                          ids=["no tran", "two tran"])
-def test_with_step_needs_one_tran(text):
-    with pytest.raises(InputError, match="exactly one .tran"):
-        deck.with_step(text, 1)
+def test_a_bench_needs_one_tran(text):
+    for read in (lambda: deck.with_step(text, 1), lambda: deck.tran_stop(text),
+                 lambda: deck.tran_step(text)):
+        with pytest.raises(InputError, match="exactly one .tran"):
+            read()
 
 
 @pytest.mark.parametrize("text", ["1,2,5", "5,2,1", "2,5,1"])

@@ -49,31 +49,34 @@ def bench_text(name):
     return text
 
 
+# .tran TSTEP TSTOP [TSTART [TMAX]]
+TRAN = re.compile(r"^(\s*\.tran\s+)(\S+)(\s+)(\S+)(\s+\S+)?(\s+\S+)?[ \t]*$",
+                  re.MULTILINE | re.IGNORECASE)
+
+
 def _tran(text):
-    match = re.search(r"^\s*\.tran\s+(\S+)\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise InputError("a bench needs a .tran line")
-    return match
+    matches = list(TRAN.finditer(text))
+    if len(matches) != 1:
+        raise InputError("a bench needs exactly one .tran line")
+    return matches[0]
 
 
 def tran_stop(text):
     """The stop time of a bench's .tran line, in seconds."""
-    return spice_number(_tran(text).group(2))
+    return spice_number(_tran(text).group(4))
 
 
 def tran_step(text):
     """The step of a bench's .tran line, in seconds."""
-    return spice_number(_tran(text).group(1))
+    return spice_number(_tran(text).group(2))
 
 
 def with_step(text, step_ps):
     """The bench with its .tran step and largest step both set to step_ps."""
-    tran = re.compile(r"^(\s*\.tran\s+)(\S+)(\s+\S+)(?:(\s+\S+)(\s+\S+)?)?[ \t]*$",
-                      re.MULTILINE | re.IGNORECASE)
-    if len(tran.findall(text)) != 1:
-        raise InputError("a bench needs exactly one .tran line")
+    match = _tran(text)
     step = f"{step_ps:g}p"
-    return tran.sub(lambda m: f"{m.group(1)}{step}{m.group(3)}{m.group(4) or ' 0'} {step}", text)
+    line = f"{match.group(1)}{step}{match.group(3)}{match.group(4)}{match.group(5) or ' 0'} {step}"
+    return text[:match.start()] + line + text[match.end():]
 
 
 def deck(text, corner, netlist_file):
