@@ -10,9 +10,9 @@ SIGNOFF := signoff/eftune.toml
 CORNERS := tt_025C_1v80,ss_100C_1v60
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup layouts views-lef extract measure steps test pytest signoff pending clean
+.PHONY: all setup layouts views-lef extract measure views views-update steps test pytest signoff ff pending clean
 
-all: setup measure
+all: setup measure views
 
 setup: $(VENV)/.installed
 
@@ -38,6 +38,22 @@ extract: layouts
 measure: extract
 	$(EFTUNE) measure --all --corners $(CORNERS)
 
+# Liberty at both corners, Verilog and datasheets, into build/views
+views: extract
+	$(EFTUNE) views --corners $(CORNERS)
+
+# copies the rebuilt views into the committed ones
+views-update:
+	mkdir -p views/lib views/verilog views/datasheets
+	cp build/views/lib/*.lib views/lib/
+	cp build/views/verilog/*.v views/verilog/
+	cp build/views/datasheets/*.md views/datasheets/
+
+# the specification's third corner: its Liberty under build/ff, and signoff with it
+ff: extract
+	$(EFTUNE) views --corners ff_n40C_1v95 --out build/ff
+	signoff run signoff/eftune-ff.toml; status=$$?; cat signoff/pending; exit $$status
+
 # every bench at 1, 2 and 5 ps at tt, to show that each bench's own step is fine enough
 steps: extract
 	$(EFTUNE) steps --corner tt_025C_1v80 --steps 1,2,5
@@ -51,6 +67,7 @@ test: setup
 	$(MAKE) extract
 	$(PYTHON) -m pytest -q
 	$(EFTUNE) measure --all --corners $(CORNERS)
+	$(EFTUNE) views --corners $(CORNERS)
 	signoff run $(SIGNOFF); status=$$?; cat signoff/pending; exit $$status
 
 pytest: setup extract

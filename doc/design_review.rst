@@ -29,7 +29,7 @@ the section named beside it.
      - One ngspice session per cell and corner needs about 900 transients for DFFSRX1 (75 delay points, 72 constraint points at about 11 bisection steps, pulse widths and power). At 0.22 s (10 ps step) to 1.95 s (1 ps) each, that is 4.6 to 37 min per corner against the planned 3 CPU minutes, and up to 124 min for four flip-flops at two corners on 2 cores.
      - high
      - The corner's model files are included instead of ``.lib`` (0.3 s against 9 s to load), the largest step is fixed at 5 ps after a convergence run, each bisection starts from its neighbour with a 50 ps bracket, and rise and fall are searched together. The budget is a count of transients times a measured time, and sessions run in parallel with the longest first (the architecture, sections Figures and CI and budgets).
-     - Open. The characterisation budget report with transient counts and CPU time per flip-flop and corner, and the CI time row in the README, will cover it.
+     - ``eftune views --corners tt_025C_1v80,ss_100C_1v60`` prints the transients, CPU seconds, wall seconds and peak memory of every session, and the README's characterisation budget table keeps them with the run that printed them. The models come from the corner's own files, the largest step is fixed (2 ps for tables, 5 ps for pass-or-fail runs), every search starts from its neighbour's answer and rise and fall are searched in one transient. Open: a run on 2 cores, and the four flip-flops, of which only DFFRX1 exists.
    * - R4
      - Two ``signoff extract`` runs of one cell without ``--out`` share a log folder. Of four started together, three exited 2 ("another run is using ..."), so CI's parallel tt and ss sessions of DFFRX1 would collide and tuner workers would lose 27 % (2 workers) to 89 % (8 workers) of their evaluations.
      - high
@@ -44,12 +44,12 @@ the section named beside it.
      - The constraint search had no sign and no checked bracket. Six of the nine entries in the kit's dfrtp_1 hold table are negative (down to -187 ps), and a search over separations of zero or more reports them as 0. A 1 ps bisection can also report 3 ps for a true 2 ps, and the cell then still works 30 % short of the reported value, which signoff's arcs check does not allow.
      - high
      - The search moves a signed offset of the data edge against CLK and simulates both bracket ends first. It stops with exit 1 naming the table point unless the near end fails and the far end passes, and it bisects to 0.1 ps (the architecture, section Figures).
-     - Open. Unit tests of the constraint search with thresholds at -60, 0 and +2 ps and with a bracket that does not enclose the threshold, and signoff's arcs check, will cover it.
+     - tests/test_search.py (thresholds at -60, 0 and +2 ps within 0.1 ps and never below, a threshold 200 ps from the start, thresholds past the limit on either side, unequal rise and fall in both orders), and signoff's arcs check, which works DFFRX1 at each constraint of its tables at tt and ss in ``make test`` and disturbs it 30 % short of it.
    * - R7
      - ngspice keeps every transient's vectors until the session ends, about 0.4 MB per 8 ns run at 5 ps and 33 MB per 40 ns run at 1 ps. One DFFSRX1 session grows to about 0.9 GB (8 GB at 1 ps) against the planned 80 MB, and eight sessions at once can exhaust 24 GiB.
      - medium
      - ``destroy all`` runs after each run's measures are read, and the memory budget was restated (the architecture, sections Devices and CI and budgets).
-     - Partly covered. Every session ends each bench with ``destroy all``, and ``eftune measure`` records each session's peak memory (38 MB for DFFRX1 at tt and at ss, in the DFFRX1 report under runs/measure). Open: the peak memory of the largest session of the full characterisation (constraint searches), which does not exist yet.
+     - Every ``eftune measure`` session ends each bench with ``destroy all``, and every ``eftune views`` session frees the vectors of each transient once its measures are read. The peak memory of each characterisation session is printed and kept in the README's budget table (about 50 MB for DFFRX1, the largest).
    * - R8
      - At ``--budget 1`` the tuner gives Sobol a share of 0, or 1 plus an uncounted starting design, which makes 2 evaluations against a budget of 1. A failing starting design leaves every normalised objective dividing by a missing value.
      - medium
@@ -65,3 +65,34 @@ The planted fault in which the .mag writer drops its port records was expected t
 signoff lvs, but the run showed that signoff's lvs still passes, because it goes through Magic's
 GDS where the pin labels survive, and that the rebuilt check catches it instead, because Magic's
 ``lef write`` then gives a LEF with no PIN.
+
+Second round: views and the test block
+--------------------------------------
+
+Held before the views and johnson8 work, with one reviewer who had no part in the plan. Rows
+from that round are added here as their work lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R11
+     - The setup of DFFRX1 at tt moves 81 to 191 ps between neighbouring table points (13.9 ps at CLK 0.01 ns and D 0.01 ns, 204.6 ps at D 0.5 ns, -99.5 ps at CLK 0.5 ns), and the kit's dfrtp_1 tables move up to 307 ps at tt and about 1 ns at ss. A 50 ps bracket around the neighbour's answer fails at the second point, so the characterisation stops.
+     - high
+     - The search widens the failing end of its bracket outward, doubling the step, until the near end fails and the far end passes, and stops with exit 1 naming the table point only past the input ramp plus clock-to-Q (the architecture, section Figures).
+     - tests/test_search.py (thresholds 200 ps above and below the start, and past the limit on either side), and ``eftune views`` at tt and ss in ``make test``.
+   * - R12
+     - A datasheet that names its commit can never equal its rebuilt copy, so datasheets were left out of ``[[rebuilt]]``, and a changed width vector would leave a stale datasheet under a green CI.
+     - medium
+     - Datasheets name the command and the Liberty files they were read from, with no commit and no date, and stand under ``[[rebuilt]]`` (the architecture, section Views).
+     - signoff's rebuilt check on views/datasheets in ``make test``, and tests/test_datasheet.py, which holds a datasheet free of a date or commit and equal when written twice.
+   * - R13
+     - signoff's arcs check holds rise plus fall energy and three leakage states to a factor of 1.35, so a Liberty writer that swaps Q's rise_power and fall_power, or two leakage ``when`` labels, passes every check.
+     - medium
+     - The project's own second-source test at one point for DFFRX1 at tt: each power edge against a run of that edge alone, one leakage state against an operating point, one rise and one fall constraint against a direct run.
+     - tests/test_second_source.py.

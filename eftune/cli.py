@@ -88,6 +88,12 @@ def cmd_report(args):
     return 0
 
 
+def cmd_views(args):
+    from eftune import views
+
+    return views.command(args.corners, views.check_out(args.out) if args.out else None)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="eftune", description="SKY130 flip-flops, sized and drawn")
     commands = top.add_subparsers(dest="command", required=True)
@@ -139,6 +145,12 @@ def parser():
     report.add_argument("cell")
     report.add_argument("--corners", default="tt_025C_1v80,ss_100C_1v60")
     report.set_defaults(run=cmd_report)
+    views = commands.add_parser("views", help="characterise every cell and write Liberty, "
+                                "Verilog and datasheets into build/views")
+    views.add_argument("--corners", default="tt_025C_1v80,ss_100C_1v60")
+    views.add_argument("--out", help="folder for lib/, verilog/ and datasheets/, "
+                       "default build/views; views writes the committed ones")
+    views.set_defaults(run=cmd_views)
     return top
 
 

@@ -85,8 +85,7 @@ class KitFlop:
     clear_to_q_fall: Table = None
 
 
-def read_flop(cell, path):
-    """Area, CLK capacitance and the CLK-to-Q tables of one kit flip-flop."""
+def _cell(cell, path):
     path = Path(path)
     try:
         text = path.read_text()
@@ -97,7 +96,44 @@ def read_flop(cell, path):
     if not match:
         raise ToolError(f"{path}: no cell {name}")
     where = f"{path}: {name}"
-    body = _group(text, match.start(), where)
+    return _group(text, match.start(), where), where
+
+
+def read_checks(cell, path):
+    """{(timing_type, "rise" or "fall"): Table} of D against CLK and RESET_B against CLK,
+    indexed by CLK transition, then the constrained pin's, and {pin: capacitance in pF}."""
+    body, where = _cell(cell, path)
+    checks = {}
+    capacitance = {}
+    for pin, kinds in (("D", ("setup_rising", "hold_rising")),
+                       ("RESET_B", ("recovery_rising", "removal_rising"))):
+        found = re.search(rf"\bpin\s*\(\s*\"{pin}\"\s*\)", body)
+        if not found:
+            raise ToolError(f"{where}: no pin {pin}")
+        pin_body = _group(body, found.start(), where)
+        value = re.search(r"^\s*capacitance\s*:\s*([0-9.eE+-]+)\s*;", pin_body, re.M)
+        if not value:
+            raise ToolError(f"{where}: pin {pin} has no capacitance")
+        capacitance[pin] = float(value.group(1))
+        for kind in kinds:
+            group = None
+            for timing in re.finditer(r"\btiming\s*\(\s*\)", pin_body):
+                text = _group(pin_body, timing.start(), where)
+                if (re.search(r'related_pin\s*:\s*"CLK"', text)
+                        and re.search(rf'timing_type\s*:\s*"{kind}"', text)):
+                    group = text
+            if group is None:
+                raise ToolError(f"{where}: pin {pin} has no {kind} group")
+            for edge in ("rise", "fall"):
+                if re.search(rf"\b{edge}_constraint\s*\(", group):
+                    checks[(kind, edge)] = _table(group, f"{edge}_constraint",
+                                                  f"{where} {pin} {kind}")
+    return checks, capacitance
+
+
+def read_flop(cell, path):
+    """Area, CLK capacitance and the CLK-to-Q tables of one kit flip-flop."""
+    body, where = _cell(cell, path)
 
     area = re.search(r"\barea\s*:\s*([0-9.eE+-]+)\s*;", body)
     clock = re.search(r"\bpin\s*\(\s*\"CLK\"\s*\)", body)

@@ -288,7 +288,7 @@ def command(cell_names, every, corner_text, schematic=None):
     return status
 
 
-def run_all(jobs):
+def run_all(jobs, runner=None):
     """Runs the jobs in parallel up to the core count, the longest first; {id(job): future}.
 
     Ctrl-C cancels the queued jobs, kills every running ngspice, removes the run folder and
@@ -311,7 +311,7 @@ def run_all(jobs):
     futures = {}
     try:
         for job in order:
-            futures[id(job)] = pool.submit(run, job, group)
+            futures[id(job)] = pool.submit(runner or run, job, group)
         wait_for(futures.values())
     except KeyboardInterrupt:
         interrupted.set()

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from eftune.errors import InputError, ToolError
-from eftune.kit import liberty_path, read_flop
+from eftune.kit import liberty_path, read_checks, read_flop
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -63,3 +63,19 @@ def test_unknown_cell():
 def test_clear_arc():
     flop = read_flop("dfrtp_1", CASES / "liberty_small.lib")
     assert flop.clear_to_q_fall.at(0.05, 0.005) == pytest.approx(9.0)
+
+
+def test_kit_checks_at_the_first_entry():
+    checks, capacitance = read_checks("dfrtp_1", liberty_path("tt_025C_1v80"))
+    at = {key: table.at(0.01, 0.01) * 1000 for key, table in checks.items()}
+    # as printed in the kit's Liberty, first entry of each table
+    assert at == pytest.approx({("setup_rising", "rise"): 56.9316, ("setup_rising", "fall"): 106.9805,
+                                ("hold_rising", "rise"): -32.1797, ("hold_rising", "fall"): -39.5039,
+                                ("recovery_rising", "rise"): -228.7129,
+                                ("removal_rising", "rise"): 301.0723}, abs=1e-3)
+    assert capacitance == {"D": 0.001977, "RESET_B": 0.003596}
+
+
+def test_kit_checks_need_every_group():
+    with pytest.raises(ToolError, match="no pin D"):
+        read_checks("dfrtp_1", CASES / "liberty_small.lib")

@@ -109,8 +109,8 @@ def test_clock_cap_against_gate_and_wire_capacitance(dffrx1, gate_farads):
 @pytest.mark.parametrize("arguments, words", [
     (["measure", "NOCELL", "--corner", TT], "unknown cell NOCELL; known cells: INVX1, BUFX2, DFFRX1"),
     (["measure", "TAP", "--corner", TT], "TAP has no benches; cells with benches: INVX1, BUFX2"),
-    (["measure", "INVX1", "--corner", "ff_n40C_1v95"],
-     "unknown corner ff_n40C_1v95; known corners: tt_025C_1v80, ss_100C_1v60"),
+    (["measure", "INVX1", "--corner", "xx_000C_0v00"],
+     "unknown corner xx_000C_0v00; known corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95"),
     (["measure", "INVX1", "--corners", f"{TT},"], f"--corners '{TT},' holds an empty name"),
     (["measure", "INVX1", "--corners", f"{TT},,{SS}"], "holds an empty name"),
     (["report", "DFFRX1", "--corners", f"{TT},"], "holds an empty name"),
@@ -126,10 +126,10 @@ def test_bad_names(eftune, arguments, words):
 
 def test_report_names_an_unknown_corner_before_any_file(eftune, tmp_path, monkeypatch):
     monkeypatch.setattr(measure, "OUT", tmp_path)
-    code, out, err = eftune("report", "DFFRX1", "--corners", "ff_n40C_1v95")
+    code, out, err = eftune("report", "DFFRX1", "--corners", "xx_000C_0v00")
     assert code == 2 and out == ""
-    assert err == ("eftune: unknown corner ff_n40C_1v95; known corners: tt_025C_1v80, "
-                   "ss_100C_1v60\n")
+    assert err == ("eftune: unknown corner xx_000C_0v00; known corners: tt_025C_1v80, "
+                   "ss_100C_1v60, ff_n40C_1v95\n")
 
 
 def stale_figures(tmp_path, monkeypatch):

@@ -1,0 +1,195 @@
+from eftune import library
+from eftune.errors import InputError
+from eftune.verilog import CONSTRAINT, DELAY, WIDTH, check, entry_of, liberty_value, quantity, where
+
+ROW_HEIGHT_UM = 4.08
+
+SUMMARY = {
+    "INVX1": "INVX1 is an inverter (Y = !A) with one nfet and one pfet.",
+    "BUFX2": "BUFX2 is a buffer (X = A). An input inverter drives an output inverter whose nfet is "
+             "twice as wide as that of INVX1.",
+    "TAP": "TAP ties the n-well to VPWR and the substrate to VGND. The logic cells are tapless, so a TAP "
+           "must be placed in every row. It holds no transistors.",
+    "FILL1": "FILL1 is one site wide and carries the rails and wells across a gap in a row. "
+             "It holds no transistors.",
+    "DFFRX1": "DFFRX1 is a D flip-flop that takes D into Q on the rising edge of CLK. Its clear is "
+              "asynchronous and active low. While RESET_B is low, Q is 0 whatever CLK and D do, and after "
+              "RESET_B rises, Q stays 0 until the next rising edge of CLK.",
+}
+FUNCTION = {
+    "INVX1": ["| A | Y |", "|---|---|", "| 0 | 1 |", "| 1 | 0 |"],
+    "BUFX2": ["| A | X |", "|---|---|", "| 0 | 0 |", "| 1 | 1 |"],
+    "DFFRX1": ["| CLK | D | RESET_B | Q |", "|---|---|---|---|", "| rising | 0 | 1 | 0 |", "| rising | 1 | 1 | 1 |",
+               "| not rising | any | 1 | Q held |", "| any | any | 0 | 0 |"],
+}
+DIRECTIONS = {"primary_power": "power", "primary_ground": "ground", "nwell": "n-well", "pwell": "p-well"}
+
+
+def transition_entry(pin):
+    return f"{pin} transition {quantity(library.TRANSITIONS_NS[DELAY[0]], 'ns')}"
+
+
+def delay_entry(pin):
+    return f"{transition_entry(pin)}, load {quantity(library.LOADS_PF[DELAY[1]], 'pf')}"
+
+
+def check_entry(clock, pin):
+    axis = library.CONSTRAINT_TRANSITIONS_NS
+    return (f"{clock} transition {quantity(axis[CONSTRAINT[0]], 'ns')}, "
+            f"{pin} transition {quantity(axis[CONSTRAINT[1]], 'ns')}")
+
+
+def width_entry(pin):
+    return f"{pin} transition {quantity(library.CONSTRAINT_TRANSITIONS_NS[WIDTH[0]], 'ns')}"
+
+
+def rows(cell):
+    """Label, table entry and source of each main figure, in ns, fJ or nW."""
+    if cell.ff is None:
+        output = next(iter(cell.outputs))
+        timing = (output, "A", "combinational")
+        return [
+            (f"Delay A to {output}, {output} rising (ns)", delay_entry("A"), (*timing, "cell_rise", DELAY)),
+            (f"Delay A to {output}, {output} falling (ns)", delay_entry("A"), (*timing, "cell_fall", DELAY)),
+            (f"Transition of {output} rising (ns)", delay_entry("A"), (*timing, "rise_transition", DELAY)),
+            (f"Transition of {output} falling (ns)", delay_entry("A"), (*timing, "fall_transition", DELAY)),
+        ]
+    clock = ("Q", "CLK", "rising_edge")
+    return [
+        ("Clock to Q, Q rising (ns)", delay_entry("CLK"), (*clock, "cell_rise", DELAY)),
+        ("Clock to Q, Q falling (ns)", delay_entry("CLK"), (*clock, "cell_fall", DELAY)),
+        ("Clear, RESET_B falling to Q falling (ns)", delay_entry("RESET_B"),
+         ("Q", "RESET_B", "clear", "cell_fall", DELAY)),
+        ("Setup, D rising (ns)", check_entry("CLK", "D"), ("D", "CLK", "setup_rising", "rise_constraint", CONSTRAINT)),
+        ("Setup, D falling (ns)", check_entry("CLK", "D"), ("D", "CLK", "setup_rising", "fall_constraint", CONSTRAINT)),
+        ("Hold, D rising (ns)", check_entry("CLK", "D"), ("D", "CLK", "hold_rising", "rise_constraint", CONSTRAINT)),
+        ("Hold, D falling (ns)", check_entry("CLK", "D"), ("D", "CLK", "hold_rising", "fall_constraint", CONSTRAINT)),
+        ("Recovery, RESET_B rising (ns)", check_entry("CLK", "RESET_B"),
+         ("RESET_B", "CLK", "recovery_rising", "rise_constraint", CONSTRAINT)),
+        ("Removal, RESET_B rising (ns)", check_entry("CLK", "RESET_B"),
+         ("RESET_B", "CLK", "removal_rising", "rise_constraint", CONSTRAINT)),
+        ("Minimum pulse width, CLK high (ns)", width_entry("CLK"),
+         ("CLK", "CLK", "min_pulse_width", "rise_constraint", WIDTH)),
+        ("Minimum pulse width, CLK low (ns)", width_entry("CLK"),
+         ("CLK", "CLK", "min_pulse_width", "fall_constraint", WIDTH)),
+        ("Minimum pulse width, RESET_B low (ns)", width_entry("RESET_B"),
+         ("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", WIDTH)),
+        ("Leakage (nW)", "least to greatest over the states of the Liberty file", "leakage"),
+        ("Internal energy, CLK to Q rising (fJ)", delay_entry("CLK"), (*clock, "rise_power", DELAY)),
+        ("Internal energy, CLK to Q falling (fJ)", delay_entry("CLK"), (*clock, "fall_power", DELAY)),
+        ("Internal energy, CLK rising with Q steady (fJ)", transition_entry("CLK"), ("CLK", "rise_pj")),
+        ("Internal energy, CLK falling with Q steady (fJ)", transition_entry("CLK"), ("CLK", "fall_pj")),
+    ]
+
+
+def pin_entry(cell_name, figures, pin, key=None):
+    pins = figures.get("pins") if isinstance(figures.get("pins"), dict) else {}
+    if not isinstance(pins.get(pin), dict):
+        raise InputError(f"{where(cell_name, figures)}: the figures hold no pin {pin}")
+    if key is None:
+        return pins[pin]
+    power = pins[pin].get("power") if isinstance(pins[pin].get("power"), dict) else {}
+    return entry_of(power.get(key), DELAY[:1], f"{where(cell_name, figures)}: internal power {key} of pin {pin}")
+
+
+def figure(cell_name, figures, source):
+    if source == "leakage":
+        states = figures.get("leakage")
+        if not isinstance(states, list) or not states:
+            raise InputError(f"{where(cell_name, figures)}: the figures hold no leakage")
+        values = [entry_of(state.get("nw") if isinstance(state, dict) else None, (),
+                           f"{where(cell_name, figures)}: leakage of state {number}")
+                  for number, state in enumerate(states)]
+        return f"{min(values):.3f} to {max(values):.3f}"
+    if len(source) == 2:
+        return f"{pin_entry(cell_name, figures, *source) * 1000:.2f}"
+    value = liberty_value(cell_name, figures, *source)
+    return f"{value * 1000:.2f}" if source[3].endswith("_power") else f"{value:.4f}"
+
+
+def capacitance(cell_name, figures, pin):
+    entry = pin_entry(cell_name, figures, pin)
+    rise, fall = (entry_of(entry.get(f"{edge}_capacitance_pf"), (),
+                           f"{where(cell_name, figures)}: {edge}_capacitance_pf of pin {pin}")
+                  for edge in ("rise", "fall"))
+    return f"{rise * 1000:.2f} / {fall * 1000:.2f}"
+
+
+def table(head, lines):
+    return [f"| {' | '.join(head)} |", "|" + "---|" * len(head)] + [f"| {' | '.join(line)} |" for line in lines]
+
+
+def text(cell_name, figures_by_corner, liberty_names, command):
+    """views/datasheets/CELL.md from the figures of each corner and the Liberty file each went into."""
+    cell = library.cell(cell_name)
+    if cell_name not in SUMMARY or (cell.has_logic and cell_name not in FUNCTION):
+        raise InputError(f"{cell_name}: the datasheet writer holds no description of this cell")
+    if not figures_by_corner:
+        raise InputError(f"{cell_name}: no corner to write a datasheet from")
+    for corner in figures_by_corner:
+        if corner not in liberty_names:
+            raise InputError(f"{cell_name}: no Liberty file named for corner {corner}")
+    for corner in liberty_names:
+        if corner not in figures_by_corner:
+            raise InputError(f"{cell_name}: no figures for corner {corner} of {liberty_names[corner]}")
+
+    # corners and sizes
+    corners, areas = [], []
+    for corner, figures in figures_by_corner.items():
+        if cell.has_logic:
+            check(cell_name, figures)
+        elif not isinstance(figures, dict) or figures.get("cell") != cell_name:
+            raise InputError(f"{cell_name} at {corner}: the figures are not of {cell_name}")
+        facts = figures.get("corner") if isinstance(figures.get("corner"), dict) else {}
+        if facts.get("name") != corner:
+            raise InputError(f"{cell_name}: the figures given for corner {corner} are of {facts.get('name')!r}")
+        vdd, temperature = (entry_of(facts.get(key), (), f"{where(cell_name, figures)}: corner {key}")
+                            for key in ("vdd", "temp"))
+        if not facts.get("process"):
+            raise InputError(f"{where(cell_name, figures)}: the corner names no process")
+        corners.append([corner, facts["process"], f"{vdd:.2f}", f"{temperature:g}", f"`{liberty_names[corner]}`"])
+        areas.append(entry_of(figures.get("area_um2"), (), f"{where(cell_name, figures)}: area_um2"))
+    if max(areas) - min(areas) > 1e-9:
+        shown = ", ".join(f"{area:.12g}" for area in areas)
+        raise InputError(f"{cell_name}: area_um2 differs between corners ({shown})")
+
+    lines = [f"# {cell_name}", "", SUMMARY[cell_name], "",
+             f"The figures below come from the Liberty file of each corner, written by `{command}`.", ""]
+    lines += table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Liberty file"], corners)
+    if cell.has_logic:
+        lines += ["", "## Function", ""] + FUNCTION[cell_name]
+
+    # pins
+    names = list(figures_by_corner)
+    head = ["Pin", "Direction"]
+    if cell.has_logic:
+        head += [f"Capacitance at {corner} (fF)" for corner in names]
+    pins = []
+    for pin in cell.ports:
+        if pin in library.PG_TYPES:
+            pins.append([pin, DIRECTIONS[library.PG_TYPES[pin]]] + [""] * (len(head) - 2))
+        elif pin in cell.inputs:
+            pins.append([pin, "input"] + [capacitance(cell_name, figures_by_corner[corner], pin) for corner in names])
+        else:
+            pins.append([pin, "output"] + [""] * len(names))
+    lines += ["", "## Pins", ""]
+    if cell.has_logic:
+        lines += ["Input capacitance is given as rise / fall.", ""]
+    lines += table(head, pins)
+
+    area = areas[0]
+    lines += ["", "## Size", "", f"The cell is {area / ROW_HEIGHT_UM:.2f} um wide and {ROW_HEIGHT_UM:.2f} um high "
+              f"(one row), with an area of {area:.4f} um2."]
+
+    if cell.has_logic:
+        figures_rows = [[name, entry] + [figure(cell_name, figures_by_corner[corner], source) for corner in names]
+                        for name, entry, source in rows(cell)]
+        lines += ["", "## Timing and power", ""]
+        lines += table(["Figure", "Table entry"] + names, figures_rows)
+        if cell.ff is not None:
+            lines += ["", "A positive setup or recovery means that D or RESET_B must settle before the rising edge "
+                      "of CLK. A positive hold or removal means that it must stay until after the edge, and a "
+                      "negative one that it may change before the edge.", "",
+                      "Internal energy is the energy drawn from the supplies on one edge, less leakage and less "
+                      "the C VDD^2 that charges the load."]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,231 @@
+import math
+import re
+from collections import namedtuple
+
+from eftune import library
+from eftune.errors import InputError
+
+# one Liberty table entry behind a value of a specify block
+Source = namedtuple("Source", "pin related_pin timing_type table entry value")
+
+DELAY = library.VERILOG_DELAY_ENTRY
+CONSTRAINT = library.VERILOG_CONSTRAINT_ENTRY
+WIDTH = CONSTRAINT[:1]
+
+AXES = {"transition_ns": library.TRANSITIONS_NS, "load_pf": library.LOADS_PF,
+        "constraint_ns": library.CONSTRAINT_TRANSITIONS_NS}
+SUPPLY_NETS = {"primary_power": "supply1", "nwell": "supply1", "primary_ground": "supply0", "pwell": "supply0"}
+POLARITY = {"positive_unate": "+", "negative_unate": "-", "non_unate": ""}
+CONSTRAINT_KEYS = {"rise_constraint": "rise_ns", "fall_constraint": "fall_ns"}
+WIDTH_KEYS = {"rise_constraint": "high_ns", "fall_constraint": "low_ns"}
+POWER_KEYS = {"rise_power": "rise_pj", "fall_power": "fall_pj"}
+
+
+def where(cell_name, figures):
+    corner = figures.get("corner") if isinstance(figures, dict) else None
+    name = corner.get("name") if isinstance(corner, dict) else None
+    return f"{cell_name} at {name}" if name else cell_name
+
+
+def entry_of(values, entry, label):
+    """One entry of a table of the figures; a missing or non-numeric entry is refused, never read as 0."""
+    if values is None:
+        raise InputError(f"{label} is missing")
+    value = values
+    for position in entry:
+        if not isinstance(value, (list, tuple)) or not 0 <= position < len(value):
+            raise InputError(f"{label} has no entry {list(entry)}")
+        value = value[position]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InputError(f"{label} {list(entry)} is {value!r}, not a number")
+    return float(value)
+
+
+def check(cell_name, figures):
+    """Figures of the named cell, taken on the library's own axes."""
+    if not isinstance(figures, dict):
+        raise InputError(f"{cell_name}: figures are {type(figures).__name__}, not a mapping")
+    if figures.get("cell") != cell_name:
+        raise InputError(f"{where(cell_name, figures)}: the figures are of {figures.get('cell')!r}")
+    index = figures.get("index") if isinstance(figures.get("index"), dict) else {}
+    for key, axis in AXES.items():
+        values = index.get(key)
+        if (not isinstance(values, list) or len(values) != len(axis)
+                or not all(isinstance(value, (int, float)) and math.isclose(value, step, rel_tol=1e-9)
+                           for value, step in zip(values, axis))):
+            raise InputError(f"{where(cell_name, figures)}: index {key} is {values}, "
+                             f"the library's axis is {list(axis)}")
+
+
+def find(cell_name, figures, group, **match):
+    items = [item for item in figures.get(group) or ()
+             if isinstance(item, dict) and all(item.get(key) == value for key, value in match.items())]
+    if len(items) != 1:
+        wanted = ", ".join(f"{key} {value}" for key, value in match.items())
+        raise InputError(f"{where(cell_name, figures)}: the figures hold {len(items)} {group} "
+                         f"with {wanted}, not one")
+    return items[0]
+
+
+def liberty_value(cell_name, figures, pin, related_pin, timing_type, table, entry):
+    """The figure behind one entry of a Liberty table (pin, its timing group, the table)."""
+    label = f"{where(cell_name, figures)}: {table} of {pin} ({timing_type} on {related_pin})"
+    if timing_type == "min_pulse_width":
+        values = find(cell_name, figures, "pulse_widths", pin=pin).get(WIDTH_KEYS[table])
+    elif table in CONSTRAINT_KEYS:
+        item = find(cell_name, figures, "constraints", pin=pin, related_pin=related_pin, timing_type=timing_type)
+        values = item.get(CONSTRAINT_KEYS[table])
+    else:
+        item = find(cell_name, figures, "arcs", pin=pin, related_pin=related_pin, timing_type=timing_type)
+        group = item.get("power") if table in POWER_KEYS else item.get("tables")
+        values = group.get(POWER_KEYS.get(table, table)) if isinstance(group, dict) else None
+    return entry_of(values, entry, label)
+
+
+def flip_flop(cell):
+    """Output, state, clock, data and clear pins of a rising-edge flip-flop with an active-low clear."""
+    clock, data, clear = cell.ff["clocked_on"], cell.ff["next_state"], cell.ff.get("clear") or ""
+    if not (re.fullmatch(r"\w+", clock) and re.fullmatch(r"!\w+", clear)):
+        raise InputError(f"{cell.name}: the model writer knows rising-edge flip-flops with an active-low clear only")
+    output, state = next(iter(cell.outputs.items()))
+    return output, state, clock, data, clear[1:]
+
+
+def statements(cell_name, figures):
+    """Specify statements, each a template with one {} per value and the Liberty tables behind them."""
+    cell = library.cell(cell_name)
+    found = []
+    if cell.ff is None:
+        for output in cell.outputs:
+            for pin in cell.inputs:
+                arc = find(cell_name, figures, "arcs", pin=output, related_pin=pin, timing_type="combinational")
+                if arc.get("timing_sense") not in POLARITY:
+                    raise InputError(f"{where(cell_name, figures)}: arc {output} from {pin} has timing_sense "
+                                     f"{arc.get('timing_sense')!r}")
+                found.append((f"({pin} {POLARITY[arc['timing_sense']]}=> {output}) = ({{}}, {{}});",
+                              [(output, pin, "combinational", "cell_rise", DELAY),
+                               (output, pin, "combinational", "cell_fall", DELAY)]))
+        return found
+
+    output, _, clock, data, clear = flip_flop(cell)
+    found.append((f"(posedge {clock} => ({output} +: {data})) = ({{}}, {{}});",
+                  [(output, clock, "rising_edge", "cell_rise", DELAY),
+                   (output, clock, "rising_edge", "cell_fall", DELAY)]))
+    found.append((f"(negedge {clear} => ({output} +: {clear})) = ({{}});"
+                  f"  // one value, as in the kit's models: {output} only falls here",
+                  [(output, clear, "clear", "cell_fall", DELAY)]))
+    for data_edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        found.append((f"$setuphold(posedge {clock}, {data_edge} {data}, {{}}, {{}});",
+                      [(data, clock, "setup_rising", table, CONSTRAINT),
+                       (data, clock, "hold_rising", table, CONSTRAINT)]))
+    found.append((f"$recrem(posedge {clear}, posedge {clock}, {{}}, {{}});",
+                  [(clear, clock, "recovery_rising", "rise_constraint", CONSTRAINT),
+                   (clear, clock, "removal_rising", "rise_constraint", CONSTRAINT)]))
+    for width_edge, pin, table in (("posedge", clock, "rise_constraint"), ("negedge", clock, "fall_constraint"),
+                                   ("negedge", clear, "fall_constraint")):
+        found.append((f"$width({width_edge} {pin}, {{}});", [(pin, pin, "min_pulse_width", table, WIDTH)]))
+    return found
+
+
+def delay_sources(cell_name, figures):
+    """Every specify statement of the cell's model with the Liberty table entries of its values."""
+    if not library.cell(cell_name).has_logic:
+        return []
+    check(cell_name, figures)
+    written = []
+    for template, keys in statements(cell_name, figures):
+        sources = [Source(*key, liberty_value(cell_name, figures, *key)) for key in keys]
+        for source in sources:
+            # A negative path delay is refused because a simulator cannot schedule an output before its cause.
+            if source.table.startswith("cell_") and source.value < 0:
+                raise InputError(f"{where(cell_name, figures)}: {source.table} of {source.pin} from "
+                                 f"{source.related_pin} {list(source.entry)} is {source.value} ns, "
+                                 "negative, and cannot go into a specify path")
+        written.append((template, sources))
+    return written
+
+
+def verilog_expression(cell_name, function):
+    if not re.fullmatch(r"[A-Za-z0-9_!&|^() ]+", function):
+        raise InputError(f"{cell_name}: function {function!r} holds operators the model writer does not know")
+    return function
+
+
+def ports(cell):
+    lines, inside = [], False
+    for number, port in enumerate(cell.ports):
+        supply = port in library.PG_TYPES
+        if supply != inside:
+            lines.append("`ifdef USE_POWER_PINS" if supply else "`endif")
+            inside = supply
+        lines.append(f"    {port}{',' if number < len(cell.ports) - 1 else ''}")
+    if inside:
+        lines.append("`endif")
+    return lines
+
+
+def declarations(cell):
+    lines = [f"    {'input' if port in cell.inputs else 'output'} {port};"
+             for port in cell.ports if port not in library.PG_TYPES]
+    lines.append("`ifdef USE_POWER_PINS")
+    lines += [f"    input {port};" for port in cell.pg_pins]
+    lines.append("`else")
+    lines += [f"    {SUPPLY_NETS[library.PG_TYPES[port]]} {port};" for port in cell.pg_pins]
+    lines.append("`endif")
+    return lines
+
+
+def logic(cell):
+    if cell.ff is None:
+        return [f"    assign {output} = {verilog_expression(cell.name, function)};"
+                for output, function in cell.outputs.items()]
+    output, state, clock, data, clear = flip_flop(cell)
+    return [
+        f"    reg {state};",
+        "",
+        f"    always @(posedge {clock} or negedge {clear})",
+        f"        if (!{clear})",
+        f"            {state} <= 1'b0;",
+        "        else",
+        f"            {state} <= {data};",
+        "",
+        f"    buf ({output}, {state});",
+    ]
+
+
+def quantity(value, unit):
+    return f"{value * 1000:g} fF" if unit == "pf" else f"{value:g} ns"
+
+
+def text(cell_name, figures, liberty_name, command):
+    """views/verilog/CELL.v: the cell's model with the specify values of one Liberty file."""
+    cell = library.cell(cell_name)
+    written = delay_sources(cell_name, figures)
+    if cell.has_logic:
+        head = f"// Written by {command}; specify values from {liberty_name}"
+    else:
+        head = f"// Written by {command}; {cell_name} holds no logic and no specify block"
+
+    lines = [head, "`timescale 1ns/1ps", "", "`celldefine", f"module {cell_name} ("]
+    lines += ports(cell)
+    lines.append(");")
+    lines += declarations(cell)
+    if cell.has_logic:
+        lines += [""] + logic(cell)
+
+        # specify values
+        delay = (f"input transition {quantity(library.TRANSITIONS_NS[DELAY[0]], 'ns')}, "
+                 f"load {quantity(library.LOADS_PF[DELAY[1]], 'pf')}")
+        lines += ["", "    specify", f"        // delays at {delay}"]
+        checks = False
+        for template, sources in written:
+            if template.startswith("$") and not checks:
+                transition = quantity(library.CONSTRAINT_TRANSITIONS_NS[CONSTRAINT[0]], "ns")
+                constrained = quantity(library.CONSTRAINT_TRANSITIONS_NS[CONSTRAINT[1]], "ns")
+                lines += ["", f"        // checks at clock transition {transition}, "
+                              f"constrained pin transition {constrained}"]
+                checks = True
+            lines.append("        " + template.format(*(f"{source.value:.4f}" for source in sources)))
+        lines.append("    endspecify")
+    lines += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)

@@ -1,0 +1,127 @@
+import sys
+from pathlib import Path
+
+from eftune import characterise, datasheet, kit, liberty, library, verilog
+from eftune.errors import InputError, ToolError
+from eftune.measure import KIT_FLOP, KIT_LOAD_PF, KIT_TRANSITION_NS, corner_names, run_all, shown
+from eftune.template import ROOT
+
+OUT = ROOT / "build" / "views"
+TYPICAL = "tt_025C_1v80"
+SIGNED = ("tt_025C_1v80", "ss_100C_1v60")
+
+
+def liberty_name(corner):
+    """The committed Liberty file that every view cites, wherever this run writes."""
+    return f"views/lib/{library.NAME}__{corner}.lib"
+
+
+def command(corner_text, out=None, char_out=None):
+    corners = corner_names(corner_text)
+    out = Path(out or OUT)
+    words = f"eftune views --corners {','.join(corners)}"
+    jobs = [characterise.plan(cell, corner, char_out) for corner in corners
+            for cell in library.CELLS]
+    futures = run_all(jobs, runner=characterise.run)
+
+    status = 0
+    results = {}
+    for job in jobs:
+        try:
+            result = futures[id(job)].result()
+        except ToolError as error:
+            print(f"eftune: {job.cell} at {job.corner.name} failed in {shown(job.folder)}: "
+                  f"{error}", file=sys.stderr)
+            status = 1
+            continue
+        results[(job.cell, job.corner.name)] = result
+        session = result["session"]
+        if session["transients"]:
+            print(f"{job.cell} at {job.corner.name}: {session['transients']} transients, "
+                  f"{session['cpu_s']:.1f} s CPU, {session['wall_s']:.1f} s wall, "
+                  f"{session['peak_mb']:.0f} MB at most; run {session['run']}")
+    if status:
+        return status
+
+    # Liberty, one file a corner
+    (out / "lib").mkdir(parents=True, exist_ok=True)
+    written = {}
+    for corner in corners:
+        cells = [results[(cell, corner)] for cell in library.CELLS]
+        path = out / "lib" / f"{library.NAME}__{corner}.lib"
+        path.write_text(liberty.text(corner, cells, words))
+        written[corner] = path
+        print(shown(path))
+
+    # Verilog from the typical Liberty, datasheets from both signed corners
+    read = {corner: liberty.read(path)["cells"] for corner, path in written.items()}
+    if TYPICAL in read:
+        (out / "verilog").mkdir(parents=True, exist_ok=True)
+        for cell in library.CELLS:
+            path = out / "verilog" / f"{cell}.v"
+            path.write_text(verilog.text(cell, read[TYPICAL][cell], liberty_name(TYPICAL), words))
+            print(shown(path))
+    else:
+        print(f"eftune: no Verilog written, because {TYPICAL} is not among the corners")
+    for cell, kit_cell in KIT_FLOP.items():
+        for corner in read:
+            if corner in SIGNED:
+                print(comparison(cell, read[corner][cell], kit_cell, corner))
+    if all(corner in read for corner in SIGNED):
+        (out / "datasheets").mkdir(parents=True, exist_ok=True)
+        for cell in library.CELLS:
+            path = out / "datasheets" / f"{cell}.md"
+            path.write_text(datasheet.text(cell, {c: read[c][cell] for c in SIGNED},
+                                           {c: liberty_name(c) for c in SIGNED}, words))
+            print(shown(path))
+    else:
+        print(f"eftune: no datasheets written, because they need {' and '.join(SIGNED)}")
+    return 0
+
+
+def comparison(cell, figures, kit_cell, corner):
+    """Our Liberty beside the kit's at the balance point and the first constraint entry."""
+    flop = kit.read_flop(kit_cell, kit.liberty_path(corner))
+    checks, capacitance = kit.read_checks(kit_cell, kit.liberty_path(corner))
+    i = library.TRANSITIONS_NS.index(KIT_TRANSITION_NS)
+    j = library.LOADS_PF.index(KIT_LOAD_PF)
+    clock = library.CONSTRAINT_TRANSITIONS_NS[0]
+    arcs = {arc["related_pin"]: arc["tables"] for arc in figures["arcs"]}
+    constraints = {entry["timing_type"]: entry for entry in figures["constraints"]}
+
+    def capacitance_ff(pin):
+        entry = figures["pins"][pin]
+        return (entry["rise_capacitance_pf"] + entry["fall_capacitance_pf"]) / 2 * 1000
+
+    rows = [("clock to Q, Q rising (ps)", arcs["CLK"]["cell_rise"][i][j] * 1000,
+             flop.clock_to_q_rise.at(KIT_TRANSITION_NS, KIT_LOAD_PF) * 1000),
+            ("clock to Q, Q falling (ps)", arcs["CLK"]["cell_fall"][i][j] * 1000,
+             flop.clock_to_q_fall.at(KIT_TRANSITION_NS, KIT_LOAD_PF) * 1000),
+            ("RESET_B to Q (ps)", arcs["RESET_B"]["cell_fall"][i][j] * 1000,
+             flop.clear_to_q_fall.at(KIT_TRANSITION_NS, KIT_LOAD_PF) * 1000)]
+    for kind, edge, words in (("setup_rising", "rise", "setup, D rising"),
+                              ("setup_rising", "fall", "setup, D falling"),
+                              ("hold_rising", "rise", "hold, D rising"),
+                              ("hold_rising", "fall", "hold, D falling"),
+                              ("recovery_rising", "rise", "recovery"),
+                              ("removal_rising", "rise", "removal")):
+        rows.append((f"{words} (ps)", constraints[kind][f"{edge}_ns"][0][0] * 1000,
+                     checks[(kind, edge)].at(clock, clock) * 1000))
+    rows += [("CLK capacitance (fF)", capacitance_ff("CLK"), flop.clock_pf * 1000),
+             ("D capacitance (fF)", capacitance_ff("D"), capacitance["D"] * 1000),
+             ("RESET_B capacitance (fF)", capacitance_ff("RESET_B"), capacitance["RESET_B"] * 1000),
+             ("area (um2)", figures["area_um2"], flop.area_um2)]
+
+    lines = [f"{cell} beside the kit's {kit_cell} at {corner}: delays at a {KIT_TRANSITION_NS} ns "
+             f"input transition and {KIT_LOAD_PF * 1000:g} fF, constraints at {clock} ns on "
+             "both pins",
+             f"| figure | {cell} | {kit_cell} |", "|---|---|---|"]
+    lines += [f"| {name} | {ours:.2f} | {theirs:.2f} |" for name, ours, theirs in rows]
+    return "\n".join(lines)
+
+
+def check_out(out):
+    path = Path(out)
+    if path.exists() and not path.is_dir():
+        raise InputError(f"--out {out} is a file, not a folder")
+    return path

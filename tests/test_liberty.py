@@ -1,0 +1,394 @@
+import itertools
+import math
+import re
+
+import pytest
+
+from eftune import library, liberty
+from eftune.errors import InputError, ToolError
+from eftune.sim import corners
+
+TT = "tt_025C_1v80"
+COMMAND = "eftune views --corners tt_025C_1v80,ss_100C_1v60"
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+FLOP_STATES = ("RESET_B&CLK&D&Q", "RESET_B&!CLK&!D&!Q", "!RESET_B&CLK&!D&!Q", "RESET_B&CLK&!D&Q")
+
+
+def figures_set(corner_name=TT):
+    """Figures of every cell in which no two numbers are equal, so that a table in the wrong group shows."""
+    corner = corners.corner(corner_name)
+    counter = itertools.count(1)
+
+    def number():
+        return round(0.01 + next(counter) * 0.000137, 7)
+
+    def row(size):
+        return [number() for _ in range(size)]
+
+    def grid(rows, columns):
+        return [row(columns) for _ in range(rows)]
+
+    loads, transitions, constraint = len(library.LOADS_PF), len(library.TRANSITIONS_NS), 3
+    head = {"corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+            "netlist": "build/extracted/CELL.spice", "netlist_sha256": "0" * 64, "session": {"transients": 1}}
+    index = {"transition_ns": list(library.TRANSITIONS_NS), "load_pf": list(library.LOADS_PF),
+             "constraint_ns": list(library.CONSTRAINT_TRANSITIONS_NS)}
+    cells = []
+    for name, output, sense in (("INVX1", "Y", "negative_unate"), ("BUFX2", "X", "positive_unate")):
+        arc = {"pin": output, "related_pin": "A", "timing_type": "combinational", "timing_sense": sense,
+               "when": None, "tables": {table: grid(transitions, loads) for table in DELAY_TABLES},
+               "power": {"rise_pj": grid(transitions, loads), "fall_pj": grid(transitions, loads)}}
+        cells.append({"cell": name, **head, "area_um2": 5.52, "index": index,
+                      "pins": {"A": {"rise_capacitance_pf": number(), "fall_capacitance_pf": number()}},
+                      "arcs": [arc], "constraints": [], "pulse_widths": [],
+                      # a value under 1e-4 is written with an exponent
+                      "leakage": [{"when": "!A", "nw": 1.5e-05}, {"when": "A", "nw": number()}]})
+    cells.append({"cell": "TAP", **head, "area_um2": 1.38})
+    cells.append({"cell": "FILL1", **head, "area_um2": 0.46})
+
+    pins = {pin: {"rise_capacitance_pf": number(), "fall_capacitance_pf": number(),
+                  "power": {"when": "!RESET_B" if pin == "CLK" else None,
+                            "rise_pj": row(transitions), "fall_pj": row(transitions)}}
+            for pin in ("CLK", "D", "RESET_B")}
+    pins["D"]["power"]["rise_pj"] = [-value for value in pins["D"]["power"]["rise_pj"]]
+    arcs = [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+             "when": None, "tables": {table: grid(transitions, loads) for table in DELAY_TABLES},
+             "power": {"rise_pj": grid(transitions, loads), "fall_pj": grid(transitions, loads)}},
+            {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "timing_sense": "positive_unate",
+             "when": None, "tables": {"cell_fall": grid(transitions, loads), "fall_transition": grid(transitions, loads)},
+             "power": {"fall_pj": grid(transitions, loads)}}]
+    constraints = [{"pin": "D", "related_pin": "CLK", "timing_type": kind,
+                    "rise_ns": grid(constraint, constraint), "fall_ns": grid(constraint, constraint)}
+                   for kind in ("setup_rising", "hold_rising")]
+    constraints += [{"pin": "RESET_B", "related_pin": "CLK", "timing_type": kind, "rise_ns": grid(constraint, constraint)}
+                    for kind in ("recovery_rising", "removal_rising")]
+    pulses = [{"pin": "CLK", "high_ns": row(constraint), "low_ns": row(constraint)},
+              {"pin": "RESET_B", "low_ns": row(constraint)}]
+    cells.append({"cell": "DFFRX1", **head, "area_um2": 46.92, "index": index, "pins": pins, "arcs": arcs,
+                  "constraints": constraints, "pulse_widths": pulses,
+                  "leakage": [{"when": when, "nw": number()} for when in FLOP_STATES]})
+    return cells
+
+
+def by_name(cells):
+    return {figures["cell"]: figures for figures in cells}
+
+
+def groups(text, head):
+    """Bodies of the groups that open with head, in the order of the text."""
+    found = []
+    for match in re.finditer(re.escape(head) + r"\s*\{", text):
+        depth = 0
+        for position in range(match.end() - 1, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[position], 0)
+            if not depth:
+                found.append(text[match.end():position])
+                break
+    return found
+
+
+def table(body, name):
+    """The rows of a table, read by regular expression rather than by the module."""
+    found = re.findall(rf'\b{name} \("\w+"\) \{{.*?values \((.*?)\);', body, re.S)
+    assert len(found) == 1, f"{len(found)} {name} tables"
+    return [[float(value) for value in line.split(",")] for line in re.findall(r'"([^"]*)"', found[0])]
+
+
+def timing(body, **attributes):
+    chosen = [group for group in groups(body, "timing ()")
+              if all(f'{key} : "{value}";' in group for key, value in attributes.items())]
+    assert len(chosen) == 1
+    return chosen[0]
+
+
+@pytest.fixture
+def written():
+    cells = figures_set()
+    return cells, liberty.text(TT, cells, COMMAND)
+
+
+def test_round_trip(tmp_path, written):
+    cells, text = written
+    path = tmp_path / "eftune__tt_025C_1v80.lib"
+    path.write_text(text)
+    read = liberty.read(path)
+    assert read["library"] == "eftune__tt_025C_1v80"
+    assert read["corner"] == {"name": TT, "process": "tt", "vdd": 1.8, "temp": 25.0}
+    assert list(read["cells"]) == ["INVX1", "BUFX2", "TAP", "FILL1", "DFFRX1"]
+    for figures in cells:
+        wanted = {key: value for key, value in figures.items() if key not in ("session", "netlist", "netlist_sha256")}
+        assert read["cells"][figures["cell"]] == wanted
+
+
+def test_tables_land_in_their_groups(written):
+    cells, text = written
+    flop, inverter = by_name(cells)["DFFRX1"], by_name(cells)["INVX1"]
+    cell = groups(text, 'cell ("DFFRX1")')[0]
+    output = groups(cell, 'pin ("Q")')[0]
+
+    clocked = timing(output, related_pin="CLK", timing_type="rising_edge")
+    for name in DELAY_TABLES:
+        assert table(clocked, name) == flop["arcs"][0]["tables"][name]
+    cleared = timing(output, related_pin="RESET_B", timing_type="clear")
+    assert table(cleared, "cell_fall") == flop["arcs"][1]["tables"]["cell_fall"]
+    assert "cell_rise" not in cleared and "rise_transition" not in cleared
+
+    powers = groups(output, "internal_power ()")
+    assert [re.search(r'related_pin : "(\w+)"', power).group(1) for power in powers] == ["CLK", "RESET_B"]
+    assert table(powers[0], "rise_power") == flop["arcs"][0]["power"]["rise_pj"]
+    assert table(powers[0], "fall_power") == flop["arcs"][0]["power"]["fall_pj"]
+    assert table(powers[1], "fall_power") == flop["arcs"][1]["power"]["fall_pj"]
+    assert "rise_power" not in powers[1]
+
+    gate = groups(groups(text, 'cell ("INVX1")')[0], 'pin ("Y")')[0]
+    assert table(gate, "rise_power") == inverter["arcs"][0]["power"]["rise_pj"]
+    assert table(gate, "fall_transition") == inverter["arcs"][0]["tables"]["fall_transition"]
+
+    # the input's own energy, with its condition
+    clock = groups(cell, 'pin ("CLK")')[0]
+    clock_power = groups(clock, "internal_power ()")[0]
+    assert 'when : "!RESET_B";' in clock_power
+    assert table(clock_power, "rise_power") == [flop["pins"]["CLK"]["power"]["rise_pj"]]
+    assert table(clock_power, "fall_power") == [flop["pins"]["CLK"]["power"]["fall_pj"]]
+    data_power = groups(groups(cell, 'pin ("D")')[0], "internal_power ()")[0]
+    assert "when" not in data_power
+    assert table(data_power, "rise_power") == [flop["pins"]["D"]["power"]["rise_pj"]]
+
+
+def test_constraints_keep_the_related_pin_first(written):
+    cells, text = written
+    flop = by_name(cells)["DFFRX1"]
+    template = groups(text, 'lu_table_template ("constraint_3x3")')[0]
+    assert re.search(r'variable_1 : "related_pin_transition";\s*variable_2 : "constrained_pin_transition";', template)
+    cell = groups(text, 'cell ("DFFRX1")')[0]
+    data, clear, clock = (groups(cell, f'pin ("{pin}")')[0] for pin in ("D", "RESET_B", "CLK"))
+
+    for k, kind in enumerate(("setup_rising", "hold_rising")):
+        check = timing(data, related_pin="CLK", timing_type=kind)
+        # rows run along the related (CLK) transition
+        assert table(check, "rise_constraint") == flop["constraints"][k]["rise_ns"]
+        assert table(check, "fall_constraint") == flop["constraints"][k]["fall_ns"]
+    for k, kind in enumerate(("recovery_rising", "removal_rising"), 2):
+        check = timing(clear, related_pin="CLK", timing_type=kind)
+        assert table(check, "rise_constraint") == flop["constraints"][k]["rise_ns"]
+        assert "fall_constraint" not in check
+
+    width = timing(clock, timing_type="min_pulse_width", related_pin="CLK", related_output_pin="Q")
+    assert table(width, "rise_constraint") == [flop["pulse_widths"][0]["high_ns"]]
+    assert table(width, "fall_constraint") == [flop["pulse_widths"][0]["low_ns"]]
+    width = timing(clear, timing_type="min_pulse_width", related_pin="RESET_B", related_output_pin="Q")
+    assert table(width, "fall_constraint") == [flop["pulse_widths"][1]["low_ns"]]
+    assert "rise_constraint" not in width
+
+
+def test_when_labels_keep_their_values(written):
+    cells, text = written
+    for name in ("INVX1", "DFFRX1"):
+        states = by_name(cells)[name]["leakage"]
+        cell = groups(text, f'cell ("{name}")')[0]
+        found = [(re.search(r'when : "([^"]+)"', state).group(1), float(re.search(r"value : (\S+);", state).group(1)))
+                 for state in groups(cell, "leakage_power ()")]
+        assert found == [(state["when"], state["nw"]) for state in states]
+        mean = float(re.search(r"cell_leakage_power : (\S+);", cell).group(1))
+        assert mean == pytest.approx(sum(state["nw"] for state in states) / len(states), rel=1e-9)
+
+
+def test_pins_and_pg_pins(written):
+    cells, text = written
+    flop = by_name(cells)["DFFRX1"]
+    cell = groups(text, 'cell ("DFFRX1")')[0]
+    clock = groups(cell, 'pin ("CLK")')[0]
+    rise, fall = flop["pins"]["CLK"]["rise_capacitance_pf"], flop["pins"]["CLK"]["fall_capacitance_pf"]
+    assert float(re.search(r"\bcapacitance : (\S+);", clock).group(1)) == pytest.approx((rise + fall) / 2)
+    assert 'clock : "true";' in clock and 'clock : "false";' in groups(cell, 'pin ("D")')[0]
+    assert re.search(r'ff \("IQ","IQ_N"\) \{\s*clear : "!RESET_B";\s*clocked_on : "CLK";\s*next_state : "D";', cell)
+    assert f"max_capacitance : {max(library.LOADS_PF)};" in groups(cell, 'pin ("Q")')[0]
+    assert re.findall(r'pg_pin \("(\w+)"\)', cell) == ["VGND", "VNB", "VPB", "VPWR"]
+    assert re.search(r'pg_type : "primary_power";\s*related_bias_pin : "VPB";', groups(cell, 'pg_pin ("VPWR")')[0])
+    assert re.search(r'pg_type : "pwell";\s*physical_connection : "device_layer";', groups(cell, 'pg_pin ("VNB")')[0])
+
+    tap, fill = groups(text, 'cell ("TAP")')[0], groups(text, 'cell ("FILL1")')[0]
+    assert re.findall(r'pg_pin \("(\w+)"\)', tap) == ["VGND", "VPWR"]
+    assert "related_bias_pin" not in tap
+    assert re.findall(r'pg_pin \("(\w+)"\)', fill) == ["VGND", "VNB", "VPB", "VPWR"]
+    for body in (tap, fill):
+        assert "pin (" not in body.replace("pg_pin (", "") and "leakage" not in body
+
+
+def test_first_line_and_a_second_build():
+    text = liberty.text(TT, figures_set(), COMMAND)
+    assert text.splitlines()[0] == (f"/* Written by {COMMAND} from the ngspice figures of each cell; "
+                                    "do not edit */")
+    assert liberty.text(TT, figures_set(), COMMAND) == text
+    assert "/work" not in text and "/tmp" not in text
+
+
+def test_ss_corner():
+    text = liberty.text("ss_100C_1v60", figures_set("ss_100C_1v60"), COMMAND)
+    header = text.split("cell (")[0]
+    assert 'library ("eftune__ss_100C_1v60")' in header
+    assert re.search(r'operating_conditions \("ss_100C_1v60"\) \{\s*process : 1;\s*temperature : 100;\s*'
+                     r'voltage : 1.6;', header)
+    assert 'voltage_map ("VPWR", 1.6);' in header and 'voltage_map ("VNB", 0);' in header
+
+
+# refusals of the figures
+
+def drop(path):
+    def change(cells):
+        *parents, last = path
+        target = by_name(cells)
+        for key in parents:
+            target = target[key]
+        del target[last]
+    return change
+
+
+def put(path, value):
+    def change(cells):
+        *parents, last = path
+        target = by_name(cells)
+        for key in parents:
+            target = target[key]
+        target[last] = value
+    return change
+
+
+REFUSED = [
+    (drop(["DFFRX1", "arcs", 0, "tables", "cell_rise"]),
+     "DFFRX1 at tt_025C_1v80: arc Q from CLK (rising_edge) has no cell_rise"),
+    (drop(["DFFRX1", "arcs", 1]), "DFFRX1 at tt_025C_1v80: no arc Q from RESET_B (clear)"),
+    (drop(["DFFRX1", "arcs", 1, "power"]), "arc Q from RESET_B (clear) has no fall_pj"),
+    (drop(["DFFRX1", "constraints", 1]), "no hold_rising of D to CLK"),
+    (drop(["DFFRX1", "constraints", 2, "rise_ns"]), "recovery_rising of RESET_B to CLK has no rise_ns"),
+    (drop(["DFFRX1", "pulse_widths", 0, "low_ns"]), "pulse width of CLK has no low_ns"),
+    (drop(["DFFRX1", "pulse_widths", 1]), "no pulse width of RESET_B"),
+    (drop(["DFFRX1", "pins", "RESET_B"]), "DFFRX1 at tt_025C_1v80: pins has no RESET_B"),
+    (drop(["INVX1", "pins", "A", "fall_capacitance_pf"]), "INVX1 at tt_025C_1v80: pin A has no fall_capacitance_pf"),
+    (drop(["DFFRX1", "pins", "D", "power", "fall_pj"]), "pin D power has no fall_pj"),
+    (drop(["BUFX2", "area_um2"]), "BUFX2 at tt_025C_1v80 has no area_um2"),
+    (drop(["TAP", "area_um2"]), "TAP at tt_025C_1v80 has no area_um2"),
+    (drop(["BUFX2", "leakage"]), "BUFX2 at tt_025C_1v80 has no leakage"),
+    (put(["DFFRX1", "arcs", 0, "tables", "cell_rise", 2, 3], None), "cell_rise[2][3] is None, not a number"),
+    (put(["DFFRX1", "arcs", 0, "power", "fall_pj", 0, 4], math.nan), "fall_pj[0][4] is nan, not a number"),
+    (put(["INVX1", "arcs", 0, "tables", "rise_transition", 4, 0], math.inf), "rise_transition[4][0] is inf"),
+    (put(["INVX1", "arcs", 0, "tables", "cell_fall", 1, 1], "0.2"), "cell_fall[1][1] is '0.2', not a number"),
+    (put(["INVX1", "arcs", 0, "tables", "cell_fall", 1, 1], True), "cell_fall[1][1] is True, not a number"),
+    (put(["BUFX2", "arcs", 0, "tables", "cell_fall", 1], [0.1, 0.2, 0.3, 0.4]), "cell_fall[1] holds 4 entries, not 5"),
+    (put(["BUFX2", "arcs", 0, "tables", "cell_fall"], [[0.1] * 5] * 4), "cell_fall holds 4 entries, not 5"),
+    (put(["DFFRX1", "constraints", 0, "rise_ns"], [[0.1] * 3] * 5), "setup_rising of D to CLK: rise_ns holds 5"),
+    (put(["DFFRX1", "pulse_widths", 0, "high_ns"], [0.1, 0.2]), "pulse width of CLK: high_ns holds 2 entries"),
+    (put(["DFFRX1", "pins", "CLK", "power", "rise_pj", 2], None), "pin CLK: rise_pj[2] is None"),
+    (put(["DFFRX1", "pins", "CLK", "rise_capacitance_pf"], math.nan), "pin CLK: rise_capacitance_pf is nan"),
+    (put(["DFFRX1", "leakage", 1, "nw"], None), "DFFRX1 at tt_025C_1v80: leakage RESET_B&!CLK&!D&!Q is None"),
+    (put(["DFFRX1", "index", "load_pf"], [0.0005, 0.005, 0.02, 0.06, 0.2]), "index load_pf is"),
+    (put(["INVX1", "index", "transition_ns"], [0.01, 0.06, 0.2, 0.6]), "index transition_ns holds 4 entries"),
+    (put(["DFFRX1", "arcs", 0, "timing_sense"], "negative"), "timing_sense 'negative' is not one of"),
+    (put(["DFFRX1", "arcs", 0, "when"], 'D"'), "when 'D\"' is not a Liberty condition"),
+    (put(["DFFRX1", "leakage", 0, "when"], None), "leakage state 0: when None is not a Liberty condition"),
+    (put(["DFFRX1", "leakage", 1, "when"], FLOP_STATES[0]), "a leakage state is given twice"),
+    (put(["DFFRX1", "arcs", 0, "related_pin"], "Q"), "arc Q from Q (rising_edge) is not one of DFFRX1"),
+    (put(["DFFRX1", "pins", "Q"], {}), "pin Q is not an input of DFFRX1"),
+    (put(["DFFRX1", "cell"], "DFFRX9"), "figures of DFFRX9, which is not a cell of the library"),
+    (put(["FILL1", "cell"], "TAP"), "figures of TAP at tt_025C_1v80 are given twice"),
+]
+
+
+@pytest.mark.parametrize("change, words", REFUSED, ids=[words for _, words in REFUSED])
+def test_broken_figures(change, words):
+    cells = figures_set()
+    change(cells)
+    with pytest.raises(ToolError, match=re.escape(words)):
+        liberty.text(TT, cells, COMMAND)
+
+
+@pytest.mark.parametrize("name, kept, passes", [("DFFRX1", 3, True), ("DFFRX1", 2, False),
+                                                 ("INVX1", 2, True), ("INVX1", 1, False)])
+def test_leakage_states(name, kept, passes):
+    cells = figures_set()
+    by_name(cells)[name]["leakage"] = by_name(cells)[name]["leakage"][:kept]
+    if passes:
+        liberty.text(TT, cells, COMMAND)
+    else:
+        with pytest.raises(ToolError, match=f"{name} at tt_025C_1v80: leakage holds {kept} states, fewer than"):
+            liberty.text(TT, cells, COMMAND)
+
+
+def test_unknown_corner():
+    with pytest.raises(InputError, match="unknown corner xx_000C_0v00; known corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95"):
+        liberty.text("xx_000C_0v00", figures_set(), COMMAND)
+
+
+def test_corner_mismatch():
+    cells = figures_set()
+    cells[-1] = figures_set("ss_100C_1v60")[-1]
+    with pytest.raises(ToolError, match=re.escape("DFFRX1 at tt_025C_1v80: the figures are of corner ss_100C_1v60")):
+        liberty.text(TT, cells, COMMAND)
+
+    # same name, other supply
+    cells = figures_set()
+    cells[0]["corner"]["vdd"] = 1.6
+    with pytest.raises(ToolError, match="INVX1 at tt_025C_1v80: the figures are of corner tt_025C_1v80"):
+        liberty.text(TT, cells, COMMAND)
+
+
+def test_command_in_a_comment():
+    with pytest.raises(InputError, match="cannot stand in a Liberty comment"):
+        liberty.text(TT, figures_set(), "eftune views */ library")
+
+
+# refusals of a Liberty file
+
+def line_of(text, needle, skip=0):
+    return [k for k, line in enumerate(text.splitlines(), 1) if needle in line][skip]
+
+
+def test_garbled_files(tmp_path, written):
+    cells, text = written
+    path = tmp_path / "broken.lib"
+    lines = text.splitlines()
+
+    # cut inside the DFFRX1 cell
+    cut = line_of(text, 'pin ("D")')
+    path.write_text("\n".join(lines[:cut]) + "\n")
+    with pytest.raises(ToolError, match=re.escape(f"{path}:{cut}: the file ends inside pin (D)")):
+        liberty.read(path)
+
+    # cut inside a string: the second entry of the first row of INVX1's rise_power
+    value = format(by_name(cells)["INVX1"]["arcs"][0]["power"]["rise_pj"][0][1], ".10g")
+    at = line_of(text, value)
+    path.write_text(text[:text.index(value)])
+    with pytest.raises(ToolError, match=re.escape(f"{path}:{at}: cannot read")):
+        liberty.read(path)
+
+    # a number short in that row
+    path.write_text(text.replace(f"{value}, ", ""))
+    with pytest.raises(ToolError, match=re.escape(f"{path}:{at}: the values of rise_power are not a 5 by 5 table")):
+        liberty.read(path)
+
+    # an attribute without its value, and a word for a number
+    at = line_of(text, "area : 46.92;")
+    path.write_text(text.replace("area : 46.92;", "area : ;"))
+    with pytest.raises(ToolError, match=re.escape(f"{path}:{at}: area : ; ")):
+        liberty.read(path)
+    path.write_text(text.replace("area : 46.92;", "area : big;"))
+    with pytest.raises(ToolError, match=re.escape(f"{path}:{at}: 'big' is not a list of numbers")):
+        liberty.read(path)
+
+    # a } too many
+    path.write_text(text + "}\n")
+    with pytest.raises(ToolError, match=re.escape(f"{path}:{len(lines) + 1}: a }} that closes no group")):
+        liberty.read(path)
+
+    # a missing table is refused as in the figures, at the cell's line
+    at = line_of(text, 'cell ("DFFRX1")')
+    clocked = timing(groups(groups(text, 'cell ("DFFRX1")')[0], 'pin ("Q")')[0], timing_type="rising_edge")
+    path.write_text(text.replace(clocked, clocked.replace("cell_rise (", "cell_rose (")))
+    words = f"{path}:{at}: DFFRX1 at tt_025C_1v80: arc Q from CLK (rising_edge) has no cell_rise"
+    with pytest.raises(ToolError, match=re.escape(words)):
+        liberty.read(path)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(InputError, match="no such Liberty file"):
+        liberty.read(tmp_path / "none.lib")

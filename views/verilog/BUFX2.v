@@ -1,0 +1,36 @@
+// Written by eftune views --corners tt_025C_1v80,ss_100C_1v60; specify values from views/lib/eftune__tt_025C_1v80.lib
+`timescale 1ns/1ps
+
+`celldefine
+module BUFX2 (
+    A,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    X
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    input VGND;
+    input VNB;
+    input VPB;
+    input VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+
+    assign X = (A);
+
+    specify
+        // delays at input transition 0.06 ns, load 5 fF
+        (A +=> X) = (0.1089, 0.1275);
+    endspecify
+endmodule
+`endcelldefine

@@ -20,6 +20,7 @@ abutment in every flip, and no likeness to a kit cell.
 | `eftune measure --all --corners C1,C2` | every measured cell at every corner, sessions in parallel |
 | `eftune report CELL` | `runs/measure/CELL.md` from the measured figures, beside the kit's flip-flop |
 | `eftune steps [CELL ...] [--corner C] [--steps 1,2,5]` | every bench at each simulator step, each figure beside its value at the finest step |
+| `eftune views [--corners C1,C2] [--out DIR]` | characterises every cell at each corner and writes the Liberty, Verilog and datasheets into `build/views/` (default corners tt_025C_1v80,ss_100C_1v60) |
 
 The commands run from the top of the repository. `make` installs eftune into the venv `.venv`,
 so call it as `.venv/bin/eftune`, or run `source .venv/bin/activate` once and then `eftune`.
@@ -47,15 +48,16 @@ that clean-up short.
 
 A new machine needs two commands, run from the top of the repository:
 
-    make          # sets up the venv, builds, extracts and measures every cell that exists
-    make test     # every cell rebuilt and extracted, pytest, the measurements, signoff run
-                  # whole, then the pending list
+    make          # sets up the venv, builds, extracts, measures and characterises every
+                  # cell that exists, and writes the views into build/views
+    make test     # every cell rebuilt and extracted, pytest, the measurements, the views at
+                  # both corners, signoff run whole, then the pending list
 
 `make layouts` builds only the .mag, GDS and LEF of every cell, and `make extract` adds the
 netlists with parasitics. `make layouts` checks `$PDK_ROOT` before it removes the old layouts,
 so a missing kit leaves `build/` as it was. `make steps` runs `eftune steps` at tt. The machine
-must have Python 3.11, Magic, netgen, ngspice, KLayout, Yosys, OpenROAD and the sky130A kit
-under `$PDK_ROOT`.
+must have Python 3.11, Magic, netgen, ngspice, KLayout, Yosys, OpenROAD, Icarus Verilog and the
+sky130A kit under `$PDK_ROOT`.
 
 The project also needs `signoff`, the sign-off command installed on the machine (read
 `signoff help`). It is the judge of this library, and only its last line `SIGNOFF PASS` counts
@@ -64,10 +66,17 @@ as signed off. `SIGNOFF OPEN` means that everything that failed stands on the pe
 `signoff/pending` holds a row.
 
 The library today holds five cells: the first flip-flop DFFRX1 and the inverter, buffer, tap
-and fill cells around it. Each is measured at tt_025C_1v80 and ss_100C_1v60. The other
-flip-flops, the views (Liberty, Verilog, datasheets), the tuner, the test block, `eftune tune`,
-`eftune views`, `eftune block`, `eftune fmax`, `eftune compare` and the ff corner follow, and
-every part that is not built yet has its own row in `signoff/pending`.
+and fill cells around it. Each is characterised at tt_025C_1v80 and ss_100C_1v60, and its
+Liberty, Verilog model and datasheet are committed under `views/`. The other flip-flops, the
+tuner, the test block, `eftune tune`, `eftune block`, `eftune fmax` and `eftune compare` follow,
+and every part that is not built yet has its own row in `signoff/pending`.
+
+`make views` runs `eftune views` at both corners into `build/views/`, and `make views-update`
+copies the result over the committed `views/lib`, `views/verilog` and `views/datasheets`, which
+signoff's rebuilt check then holds to every later build. `make ff` characterises every cell at
+the specification's third corner, ff_n40C_1v95, writes its Liberty under `build/ff/lib/` and
+runs `signoff run signoff/eftune-ff.toml`, which adds that corner to the configuration. The ff
+Liberty is not committed, because CI does not rebuild it.
 
 ## Cells
 
@@ -187,6 +196,184 @@ Some figures are not simulated again by signoff, so each is held to a second sou
 | RESET_B to Q, CLK high and low | a stand-in whose two Q falls come at unequal known delays, in both orders | `tests/test_benches.py` |
 | session peak memory | a log with two unequal sizes, in both orders | `tests/test_sim_parse.py` |
 
+## Views
+
+`eftune views` characterises every cell at each corner and writes the library's views from the
+figures. It runs one ngspice session per cell and corner, in parallel up to the core count with
+DFFRX1 first, on the netlist that `eftune extract` wrote with `signoff extract`. The session is
+interactive: eftune loads one deck with the cell, its supplies, a PWL source on every input and
+a capacitor on the output, and then for every run it alters the sources and the load, runs a
+transient, reads the measures and frees the vectors with `destroy all`. The models come from
+the corner's own files, and every session runs with `set num_threads=1`.
+
+| view | file | what it holds |
+|---|---|---|
+| Liberty | `views/lib/eftune__CORNER.lib` | NLDM in the kit's units (ns, pF, V, mA, nW), pg_pins, the `ff` group, every arc, setup and hold, recovery and removal, min_pulse_width, internal power and leakage by state; TAP and FILL1 with area and pg_pins only |
+| Verilog | `views/verilog/CELL.v` | one module per cell, supply ports under `USE_POWER_PINS`, and a `specify` block from the tt Liberty |
+| datasheet | `views/datasheets/CELL.md` | function table, pins with capacitance, size and the main figures at both corners |
+
+Each view's first line names the command that wrote it, and the Verilog and datasheets name the
+Liberty file that their figures were read from. None holds a date or a commit, so the rebuilt
+views equal the committed ones, which signoff's rebuilt check holds them to.
+
+### Tables
+
+Delay, transition and power tables run over 5 input transitions by 5 loads: 0.01, 0.06, 0.2,
+0.6 and 1.5 ns, and 0.5, 5, 20, 60 and 175 fF. The grid holds the balance point (a 60 ps
+transition, which is the 100 ps rail-to-rail ramp of the balance bench, into 5 fF). Delays are
+taken at 50 % and transitions from 20 to 80 %, and every input is a straight ramp whose 20 to
+80 % time is the table's index. Constraint and pulse-width tables run over 0.01, 0.5 and 1.5 ns
+of the clock's transition by the constrained pin's, with 5 fF on Q.
+
+The clear arc (RESET_B falling to Q falling) must be that of the slowest side state. At the
+lightest load of each transition, all four states of CLK and D are simulated and the slowest is
+kept for the rest of that row. CLK high is the slowest state (445 ps against 352 ps with CLK
+low at tt), because the clear then reaches Q through the master's NAND and the open slave
+transmission gate rather than through the slave's own NAND.
+
+The internal energy of an output edge is the energy drawn from VPWR over that edge's window,
+less the leakage and less the energy that charged the load. The load's share is C VDD times the
+rise of the output within the window, because a heavy load is still charging when its window
+ends. An input pin's energy is taken from its edges that move no output (CLK with D equal to Q,
+D with CLK low, RESET_B with Q already clear), at 5 fF.
+
+A pin's capacitance is the charge that its source delivers over a full swing divided by VDD,
+rising and falling, with a 60 ps ramp. D is measured with CLK low, when the master's
+transmission gate is open and D also charges the master node (5.5 fF, against 1.2 fF with CLK
+high), so that a timing tool never sees less than the pin can draw.
+
+Leakage is the power from every source in each state of the cell, by an operating point. A
+transient sets each state, and the nodes at that moment seed the operating point, because a
+latch has two solutions and a current read off a transient still holds the slow charging of
+nodes such as the one between two off nfets. ngspice's default gmin of 1e-12 S stays in place,
+and at that gmin the figure is mostly gmin current. For INVX1 with A high, signoff's arcs check
+printed 5.889 pW at the default gmin and 2.653 pW at 1e-15 S, in a run on an earlier Liberty
+whose leakage was still read off a transient (11.21 pW, which failed).
+
+### Constraints and pulse widths
+
+A constraint is the signed offset of the constrained pin's 50 % point against CLK's 50 % point
+at which the cell still passes. Passing means that Q ends within 10 % of its right rail and
+that clock-to-Q is no more than 10 % over its value at a long separation (at the same CLK
+transition and 5 fF).
+
+| constraint | what moves | passes when |
+|---|---|---|
+| setup, D rising or falling | D, before CLK by the offset | Q takes the new D |
+| hold, D rising or falling | D, after CLK by the offset | Q takes the old D |
+| recovery | RESET_B rising, before CLK by the offset | Q takes D = 1 |
+| removal | RESET_B rising, after CLK by the offset | Q stays under VDD/2 throughout and ends clear |
+| min_pulse_width of CLK high and low | the pulse's width | Q takes D, for D = 1 and D = 0, the wider kept |
+| min_pulse_width of RESET_B low | the pulse's width | Q clears, with CLK low and high, the wider kept |
+
+The search (`eftune/search.py`) starts from the answer of the neighbouring table point and
+simulates both ends of a 100 ps bracket around it. While the near end passes or the far end
+fails, the failing end moves outward and the step doubles. A bracket that would go past the
+limit, which is the slower input's full ramp plus clock-to-Q at that CLK transition, stops the
+command with exit 1 and names the table point and both ends. The bracket is then bisected to
+0.1 ps, and the passing end is the answer. Rise and fall are searched together, with one slot
+each in one transient. signoff's arcs check works the cell at each constraint and disturbs it
+30 % short of it, so an answer must be tight as well as safe.
+
+### Steps and repeats
+
+The largest simulator step is 2 ps for the delay and power tables and 5 ps for the pass-or-fail
+runs of the searches. In a convergence run of DFFRX1's clock-to-Q run at tt with the largest
+step from 0.5 to 20 ps, made while the characteriser was written and not repeated in CI, a
+45 ps transition moved 0.6 % at 5 ps and 0.07 % at 2 ps against 1 ps, and every delay moved
+less than 0.05 % at 5 ps.
+
+ngspice now and then stops a transient with "timestep too small" at a corner of a PWL source
+(seen at ss with the 2 ps step). eftune then runs the same transient again with both steps 5 %
+longer, at most twice, and counts the repeats in the session's `repeated` figure.
+
+### Verilog and datasheets
+
+The `specify` block of each model takes its values from `views/lib/eftune__tt_025C_1v80.lib`.
+Delays are the entries at a 0.06 ns input transition and 5 fF, and setup, hold, recovery,
+removal and pulse widths the entries at 0.01 ns on both pins. `tests/test_verilog.py` holds
+every value of DFFRX1's block, INVX1's and BUFX2's to the Liberty entry that it names, and runs
+each model in Icarus Verilog with and without `-gspecify` and `USE_POWER_PINS`. The DFFRX1
+model is an edge-triggered register with an asynchronous clear, and the clear arc carries one
+value, as in the kit's models, because Q only falls there.
+
+The datasheets read both Liberty files and give the function table, the pins with their
+capacitance at each corner, the size and the main figures at each corner, each with its table
+entry.
+
+### Budget
+
+`eftune views --corners tt_025C_1v80,ss_100C_1v60` printed these sessions on 8 cores
+(`nproc`), and took 16 min 5 s of wall time, with `eftune views --corners ff_n40C_1v95 --out
+build/ff` running beside it. Transients count every run, repeats included.
+
+| cell | corner | transients | repeated | CPU (s) | peak memory (MB) |
+|---|---|---|---|---|---|
+| INVX1 | tt_025C_1v80 | 27 | 0 | 2.7 | 38 |
+| INVX1 | ss_100C_1v60 | 31 | 4 | 3.6 | 38 |
+| BUFX2 | tt_025C_1v80 | 27 | 0 | 3.4 | 41 |
+| BUFX2 | ss_100C_1v60 | 30 | 3 | 5.9 | 41 |
+| DFFRX1 | tt_025C_1v80 | 637 | 0 | 783.8 | 96 |
+| DFFRX1 | ss_100C_1v60 | 683 | 4 | 960.1 | 95 |
+| INVX1 | ff_n40C_1v95 | 27 | 0 | 2.2 | 38 |
+| BUFX2 | ff_n40C_1v95 | 27 | 0 | 4.0 | 42 |
+| DFFRX1 | ff_n40C_1v95 | 619 | 0 | 753.1 | 96 |
+
+Of DFFRX1's transients at tt, 582 belong to the 42 searches (36 constraint points and 6 pulse
+widths), at 12 to 17 runs each, 50 to the delay and power tables, and the other 5 to the
+reference clock-to-Q, the capacitances and the leakage states. The plan counted about
+550 transients and 5 to 6 CPU minutes for a DFFRX1 corner. The count holds, but a transient
+costs about 1.2 s on average against the planned 0.2 to 0.5 s, because every search run holds
+two slots with a clock pulse each to load Q and waits long enough for 1.5 ns ramps. The
+DFFRX1 sessions at tt and ss run side by side, so the characterisation's wall time is that of
+DFFRX1 at ss, and it would be the same on 2 cores.
+
+### DFFRX1 beside dfrtp_1
+
+`eftune views` prints DFFRX1's Liberty figures beside the kit's dfrtp_1, read from the kit's
+Liberty of the same corner, with delays at the balance point (a 0.06 ns transition into 5 fF)
+and constraints at 0.01 ns on both pins, where both libraries have a table entry. At tt:
+
+| figure | DFFRX1 | dfrtp_1 |
+|---|---|---|
+| clock to Q, Q rising (ps) | 374.00 | 335.50 |
+| clock to Q, Q falling (ps) | 387.09 | 371.28 |
+| RESET_B to Q (ps) | 444.61 | 214.48 |
+| setup, D rising (ps) | 13.87 | 56.93 |
+| setup, D falling (ps) | 95.80 | 106.98 |
+| hold, D rising (ps) | 47.66 | -32.18 |
+| hold, D falling (ps) | -6.93 | -39.50 |
+| recovery (ps) | -44.34 | -228.71 |
+| removal (ps) | 81.35 | 301.07 |
+| CLK capacitance (fF) | 2.10 | 1.79 |
+| D capacitance (fF) | 5.53 | 1.98 |
+| RESET_B capacitance (fF) | 3.69 | 3.60 |
+| area (um2) | 46.92 | 25.02 |
+
+DFFRX1 clears twice as slowly as dfrtp_1 and its D pin draws almost three times the charge,
+because D drives the master's transmission gate and node directly. Its hold of D rising is
+positive (48 ps), where dfrtp_1 may let D change 32 ps before the edge.
+
+### Second sources
+
+signoff re-simulates delays, slews and constraints, but holds energy, capacitance and leakage
+only to a factor of 1.35, so the project checks them itself at one point.
+
+| figure | second source | test |
+|---|---|---|
+| DFFRX1 Q rise and fall power of the CLK arc, at the table point where they differ most | a run of each edge alone, with its window held until Q has settled and the full C VDD^2 taken off the rise; each Liberty value within 10 % and nearer its own edge than the other | `tests/test_second_source.py` |
+| DFFRX1 leakage of `!RESET_B&!CLK&D&!Q` | an `.op` of that state in a deck of its own, within 10 % and nearer than any other state | `tests/test_second_source.py` |
+| DFFRX1 setup of D rising and falling and hold of D rising, at 0.01 ns | a direct run at the Liberty value (must pass) and at 2 ps less (must fail) | `tests/test_second_source.py` |
+| every Verilog delay and check | the Liberty entry that it names | `tests/test_verilog.py` |
+| the clear arc's side state and the pulse widths | unequal delays and widths in both orders | `tests/test_characterise.py` |
+
+Two of the direct runs are misses, kept as expected failures in the test. With D at exactly the
+Liberty value, the setup of D falling (95.80 ps at tt) and the hold of D rising (47.66 ps) fail
+by 0.4 to 1.5 mV of Q against the 50 % mark at the push-out limit. In that bench, with a 1 ps
+step and its own reference clock-to-Q, the threshold lies 0.1 to 0.5 ps past the Liberty value.
+The runs 2 ps short fail as they must, and signoff's arcs check, which works the cell at each
+constraint, passes.
+
 ## Template
 
 `template/eftune12t.toml` holds every number of the template and `eftune template show` prints
@@ -217,8 +404,11 @@ Magic has no paint for nsdm, psdm and hvtp and regrows them from diffusion on GD
 ## Sign-off configuration
 
 `signoff/eftune.toml` includes the locked `signoff/eftune.limits.toml` (corners and the
-specification's balance rows) and lists the cells, their .mag layouts, schematics and LEFs, the
-tap cell, the committed LEF views that must equal the rebuilt ones, and the planted faults.
+specification's balance rows) and lists the cells, their .mag layouts, schematics, LEFs and
+Verilog models, the tap cell, the Liberty of each corner, the committed views that must equal
+the rebuilt ones (LEF, Liberty, Verilog and datasheets), and the planted faults.
+`signoff/eftune-ff.toml` includes it and adds ff_n40C_1v95 with the Liberty under `build/ff/`.
+It keeps the name `eftune`, so that the locked limits and the pending rows apply to it too.
 
 | fault | patch | caught by |
 |---|---|---|
