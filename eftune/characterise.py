@@ -582,13 +582,9 @@ def constraints_flop(bench):
         references[transition_ns] = {"rise": values["cell_rise"] * NS,
                                      "fall": values["cell_fall"] * NS}
 
-    kinds = (("D", "setup_rising", ("rise", "fall"), setup_probe),
-             ("D", "hold_rising", ("rise", "fall"), hold_probe),
-             ("RESET_B", "recovery_rising", ("rise",), recovery_probe),
-             ("RESET_B", "removal_rising", ("rise",), removal_probe))
     constraints = []
     searches = []
-    for pin, kind, edges, make_probe in kinds:
+    for kind, (pin, edges, _) in CONSTRAINTS.items():
         tables = {edge: _table(len(axis), len(axis)) for edge in edges}
         row_start = {edge: FIRST_GUESS[kind] for edge in edges}
         for i, clock_ns in enumerate(axis):
@@ -598,7 +594,8 @@ def constraints_flop(bench):
                 limit = max(clock_ns, data_ns) * NS * FULL_RAMP + max(reference.values())
                 point = (f"{bench.cell.name} {bench.corner.name} {kind} {pin}: CLK {clock_ns} ns, "
                          f"{pin} {data_ns} ns")
-                probe = make_probe(bench, clock_ns * NS, data_ns * NS, load_pf, reference, limit)
+                probe = constraint_probe(kind, bench, clock_ns * NS, data_ns * NS, load_pf,
+                                         reference, limit)
                 found, calls = search(probe, start, SEARCH_STEP, limit, point=point)
                 searches.append({"kind": kind, "point": [clock_ns, data_ns], "calls": calls})
                 for edge in edges:
@@ -686,7 +683,6 @@ class Slots:
             # a failed delay only means that Q never moved; a level must always be read
             if value is None and not name.endswith("_d"):
                 raise SimulationError(f"measure {name} printed no value")
-        values = {name: value for name, value in values.items()}
         return {edge: all(check(values) for check in checks)
                 for edge, checks in self.checks.items()}
 
@@ -739,53 +735,41 @@ def _release(slots, offset, times, removal):
     slots.run.time = end + 0.1 * NS
 
 
-def _timing(bench, clock_t, data_t, load_pf, reference, limit):
+def _setup(slots, offsets, times):
+    _capture(slots, "rise", 1, offsets["rise"], times, hold=False)
+    _capture(slots, "fall", 0, offsets["fall"], times, hold=False)
+
+
+def _hold(slots, offsets, times):
+    # hold of D rising: Q takes 0 and D rises after the edge
+    _capture(slots, "rise", 0, offsets["rise"], times, hold=True)
+    _capture(slots, "fall", 1, offsets["fall"], times, hold=True)
+
+
+def _recovery(slots, offsets, times):
+    _release(slots, offsets["rise"], times, removal=False)
+
+
+def _removal(slots, offsets, times):
+    _release(slots, offsets["rise"], times, removal=True)
+
+
+# each constraint: its pin, its edges and the slots of one probe run
+CONSTRAINTS = {"setup_rising": ("D", ("rise", "fall"), _setup),
+               "hold_rising": ("D", ("rise", "fall"), _hold),
+               "recovery_rising": ("RESET_B", ("rise",), _recovery),
+               "removal_rising": ("RESET_B", ("rise",), _removal)}
+
+
+def constraint_probe(kind, bench, clock_t, data_t, load_pf, reference, limit):
+    """The probe of one table point: offsets in, passed or failed for each edge out."""
     wait = settle(load_pf, bench.corner) + max(clock_t, data_t) * FULL_RAMP
-    return clock_t, data_t, reference, limit, wait
-
-
-def setup_probe(bench, clock_t, data_t, load_pf, reference, limit):
-    times = _timing(bench, clock_t, data_t, load_pf, reference, limit)
+    times = clock_t, data_t, reference, limit, wait
+    _, _, place = CONSTRAINTS[kind]
 
     def probe(offsets):
         slots = Slots(bench, load_pf)
-        _capture(slots, "rise", 1, offsets["rise"], times, hold=False)
-        _capture(slots, "fall", 0, offsets["fall"], times, hold=False)
-        return slots.results()
-
-    return probe
-
-
-def hold_probe(bench, clock_t, data_t, load_pf, reference, limit):
-    times = _timing(bench, clock_t, data_t, load_pf, reference, limit)
-
-    def probe(offsets):
-        # hold of D rising: Q takes 0 and D rises after the edge
-        slots = Slots(bench, load_pf)
-        _capture(slots, "rise", 0, offsets["rise"], times, hold=True)
-        _capture(slots, "fall", 1, offsets["fall"], times, hold=True)
-        return slots.results()
-
-    return probe
-
-
-def recovery_probe(bench, clock_t, reset_t, load_pf, reference, limit):
-    times = _timing(bench, clock_t, reset_t, load_pf, reference, limit)
-
-    def probe(offsets):
-        slots = Slots(bench, load_pf)
-        _release(slots, offsets["rise"], times, removal=False)
-        return slots.results()
-
-    return probe
-
-
-def removal_probe(bench, clock_t, reset_t, load_pf, reference, limit):
-    times = _timing(bench, clock_t, reset_t, load_pf, reference, limit)
-
-    def probe(offsets):
-        slots = Slots(bench, load_pf)
-        _release(slots, offsets["rise"], times, removal=True)
+        place(slots, offsets, times)
         return slots.results()
 
     return probe

@@ -70,3 +70,55 @@ def test_comparison_takes_the_balance_point_and_the_first_constraint_entry():
         arcs["RESET_B"]["cell_fall"][1][1] * 1000, abs=0.005)
     assert float(rows["setup, D falling (ps)"]) == pytest.approx(
         setup["fall_ns"][0][0] * 1000, abs=0.005)
+
+
+class StandInBench(characterise.Bench):
+    """The measures of one probe run given in advance, with no ngspice."""
+
+    def __init__(self, values):
+        self.cell = library.CELLS["DFFRX1"]
+        self.vdd = 1.8
+        self.values = values
+        self.pipe = type("Pipe", (), {"clear": lambda self: None})()
+
+    def run(self, waves, load_pf, stop, step):
+        pass
+
+    def measure(self, specs, may_fail=False):
+        assert set(specs) == set(self.values)
+        return dict(self.values)
+
+
+def slot_results(delay, level, most=400e-12, high=True):
+    slots = characterise.Slots(StandInBench({"rise_d": delay, "rise_v": level}), 0.005)
+    slots.expect_delay("rise", 2e-9, 0.01e-9, True, most)
+    slots.expect_level("rise", 5e-9, high)
+    return slots.results()["rise"]
+
+
+@pytest.mark.parametrize("delay, level, passed", [
+    (400e-12, 1.62, True), (400.1e-12, 1.62, False), (None, 1.62, False),
+    (300e-12, 1.6199, False),
+], ids=["at the push-out", "just past it", "Q never moved", "just short of the rail"])
+def test_a_slot_passes_within_its_push_out_and_rail(delay, level, passed):
+    assert slot_results(delay, level) is passed
+
+
+@pytest.mark.parametrize("level, passed", [(0.18, True), (0.1801, False)])
+def test_a_low_slot_ends_within_a_tenth_of_vdd(level, passed):
+    assert slot_results(300e-12, level, high=False) is passed
+
+
+def test_a_slot_whose_level_was_not_read_fails():
+    from eftune.sim.parse import SimulationError
+
+    with pytest.raises(SimulationError, match="rise_v printed no value"):
+        slot_results(300e-12, None)
+
+
+@pytest.mark.parametrize("highest, passed", [(0.8999, True), (0.9, False)])
+def test_removal_needs_q_under_half_vdd_throughout(highest, passed):
+    slots = characterise.Slots(StandInBench({"rise_m": highest, "rise_v": 0.0}), 0.005)
+    slots.expect_low_throughout("rise", 1e-9, 5e-9)
+    slots.expect_level("rise", 5e-9, False)
+    assert slots.results()["rise"] is passed

@@ -248,7 +248,8 @@ latch has two solutions and a current read off a transient still holds the slow 
 nodes such as the one between two off nfets. ngspice's default gmin of 1e-12 S stays in place,
 and at that gmin the figure is mostly gmin current. For INVX1 with A high, signoff's arcs check
 printed 5.889 pW at the default gmin and 2.653 pW at 1e-15 S, in a run on an earlier Liberty
-whose leakage was still read off a transient (11.21 pW, which failed).
+whose leakage was still read off a transient (11.21 pW, which failed). DFFRX1 has twelve
+states, and INVX1 and BUFX2 have two each, which is every state that a one-input cell has.
 
 ### Constraints and pulse widths
 
@@ -303,21 +304,25 @@ entry.
 
 ### Budget
 
-`eftune views --corners tt_025C_1v80,ss_100C_1v60` printed these sessions on 8 cores
-(`nproc`), and took 16 min 5 s of wall time, with `eftune views --corners ff_n40C_1v95 --out
-build/ff` running beside it. Transients count every run, repeats included.
+The sessions below were printed by `eftune views --corners tt_025C_1v80,ss_100C_1v60` in the CI
+run on commit 5dba5b7 (8 cores by `nproc`), and by `make ff` on the same commit, run beside it.
+`eftune views` at both corners took about 16 min of wall time there, set by DFFRX1 at ss
+(951 s). Transients count every run, repeats included.
 
 | cell | corner | transients | repeated | CPU (s) | peak memory (MB) |
 |---|---|---|---|---|---|
-| INVX1 | tt_025C_1v80 | 27 | 0 | 2.7 | 38 |
-| INVX1 | ss_100C_1v60 | 31 | 4 | 3.6 | 38 |
-| BUFX2 | tt_025C_1v80 | 27 | 0 | 3.4 | 41 |
-| BUFX2 | ss_100C_1v60 | 30 | 3 | 5.9 | 41 |
-| DFFRX1 | tt_025C_1v80 | 637 | 0 | 783.8 | 96 |
-| DFFRX1 | ss_100C_1v60 | 683 | 4 | 960.1 | 95 |
-| INVX1 | ff_n40C_1v95 | 27 | 0 | 2.2 | 38 |
-| BUFX2 | ff_n40C_1v95 | 27 | 0 | 4.0 | 42 |
-| DFFRX1 | ff_n40C_1v95 | 619 | 0 | 753.1 | 96 |
+| INVX1 | tt_025C_1v80 | 27 | 0 | 3.4 | 38 |
+| INVX1 | ss_100C_1v60 | 31 | 4 | 4.6 | 38 |
+| BUFX2 | tt_025C_1v80 | 27 | 0 | 5.0 | 41 |
+| BUFX2 | ss_100C_1v60 | 30 | 3 | 7.0 | 42 |
+| DFFRX1 | tt_025C_1v80 | 637 | 0 | 783.5 | 96 |
+| DFFRX1 | ss_100C_1v60 | 683 | 4 | 948.2 | 95 |
+| INVX1 | ff_n40C_1v95 | 27 | 0 | 3.2 | 38 |
+| BUFX2 | ff_n40C_1v95 | 27 | 0 | 3.9 | 42 |
+| DFFRX1 | ff_n40C_1v95 | 619 | 0 | 720.9 | 96 |
+
+The repeats are the "timestep too small" stops above, read from each session's
+`build/views/char/CELL/CORNER.json` of the same runs.
 
 Of DFFRX1's transients at tt, 582 belong to the 42 searches (36 constraint points and 6 pulse
 widths), at 12 to 17 runs each, 50 to the delay and power tables, and the other 5 to the
@@ -332,7 +337,8 @@ DFFRX1 at ss, and it would be the same on 2 cores.
 
 `eftune views` prints DFFRX1's Liberty figures beside the kit's dfrtp_1, read from the kit's
 Liberty of the same corner, with delays at the balance point (a 0.06 ns transition into 5 fF)
-and constraints at 0.01 ns on both pins, where both libraries have a table entry. At tt:
+and constraints at 0.01 ns on both pins, where both libraries have a table entry. At tt, as
+the CI run on commit 5dba5b7 printed them:
 
 | figure | DFFRX1 | dfrtp_1 |
 |---|---|---|
@@ -424,6 +430,8 @@ missing, builds the venv and runs `make test`.
 
 | run | commit | machine (`nproc`) | wall time |
 |---|---|---|---|
+| `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 431 passed and 2 expected failures in 50.2 s; the views at both corners) | 5dba5b7 | 8 | 17 min 55 s |
+| `make ff` (the views at ff_n40C_1v95 and `signoff run signoff/eftune-ff.toml`, SIGNOFF OPEN on routed and spec only) | 5dba5b7 | 8 | 12 min 41 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 190 passed in 19.8 s) | 2905d71 | 8 | 85 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 15.7 s) | b6df8de | 8 | 88 s |
 | `signoff run signoff/eftune.toml`, five cells, run twice in that clean clone | b6df8de | 8 | 22.4 s and 21.6 s |
@@ -431,8 +439,10 @@ missing, builds the venv and runs `make test`.
 | `signoff run signoff/eftune.toml`, the first four cells only | 47597dd | 8 | 19.8 s and 20.1 s |
 | `bash .ci/run` on a clean clone (four cells, no measurements) | 47597dd | 8 | 62 s |
 
-The longest session, DFFRX1 at ss, took 5.1 s on one core on commit b6df8de, so six sessions
-on 2 cores should take about 10 s of wall time. No run on 2 cores has been made yet.
+The longest session is now DFFRX1's characterisation at ss, 951 s on one core in the CI run on
+commit 5dba5b7. Its tt session runs beside it, and the gates take seconds, so on 2 cores the
+views should take about the same 16 min and CI about 18 min. No run on 2 cores has been made
+yet.
 
 ## Packages
 
