@@ -1,12 +1,15 @@
-import itertools
 import math
 import re
+import sys
+from pathlib import Path
 
 import pytest
 
 from eftune import library, liberty
 from eftune.errors import InputError, ToolError
-from eftune.sim import corners
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "verilog"))
+from synthetic_figures import figures  # noqa: E402
 
 TT = "tt_025C_1v80"
 COMMAND = "eftune views --corners tt_025C_1v80,ss_100C_1v60"
@@ -15,59 +18,23 @@ FLOP_STATES = ("RESET_B&CLK&D&Q", "RESET_B&!CLK&!D&!Q", "!RESET_B&CLK&!D&!Q", "R
 
 
 def figures_set(corner_name=TT):
-    """Figures of every cell in which no two numbers are equal, so that a table in the wrong group shows."""
-    corner = corners.corner(corner_name)
-    counter = itertools.count(1)
+    """Figures of every cell in which no two numbers are equal, so that a table in the wrong group
+    shows, with a few values that the writer must handle with care."""
+    cells = [figures(name, corner_name) for name in library.CELLS]
+    cells = {data["cell"]: data for data in cells}
 
-    def number():
-        return round(0.01 + next(counter) * 0.000137, 7)
+    # the reader gives a gate empty lists of constraints and pulse widths
+    for gate in ("INVX1", "BUFX2"):
+        cells[gate].update(constraints=[], pulse_widths=[])
 
-    def row(size):
-        return [number() for _ in range(size)]
-
-    def grid(rows, columns):
-        return [row(columns) for _ in range(rows)]
-
-    loads, transitions, constraint = len(library.LOADS_PF), len(library.TRANSITIONS_NS), 3
-    head = {"corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
-            "netlist": "build/extracted/CELL.spice", "netlist_sha256": "0" * 64, "session": {"transients": 1}}
-    index = {"transition_ns": list(library.TRANSITIONS_NS), "load_pf": list(library.LOADS_PF),
-             "constraint_ns": list(library.CONSTRAINT_TRANSITIONS_NS)}
-    cells = []
-    for name, output, sense in (("INVX1", "Y", "negative_unate"), ("BUFX2", "X", "positive_unate")):
-        arc = {"pin": output, "related_pin": "A", "timing_type": "combinational", "timing_sense": sense,
-               "when": None, "tables": {table: grid(transitions, loads) for table in DELAY_TABLES},
-               "power": {"rise_pj": grid(transitions, loads), "fall_pj": grid(transitions, loads)}}
-        cells.append({"cell": name, **head, "area_um2": 5.52, "index": index,
-                      "pins": {"A": {"rise_capacitance_pf": number(), "fall_capacitance_pf": number()}},
-                      "arcs": [arc], "constraints": [], "pulse_widths": [],
-                      # a value under 1e-4 is written with an exponent
-                      "leakage": [{"when": "!A", "nw": 1.5e-05}, {"when": "A", "nw": number()}]})
-    cells.append({"cell": "TAP", **head, "area_um2": 1.38})
-    cells.append({"cell": "FILL1", **head, "area_um2": 0.46})
-
-    pins = {pin: {"rise_capacitance_pf": number(), "fall_capacitance_pf": number(),
-                  "power": {"when": "!RESET_B" if pin == "CLK" else None,
-                            "rise_pj": row(transitions), "fall_pj": row(transitions)}}
-            for pin in ("CLK", "D", "RESET_B")}
-    pins["D"]["power"]["rise_pj"] = [-value for value in pins["D"]["power"]["rise_pj"]]
-    arcs = [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
-             "when": None, "tables": {table: grid(transitions, loads) for table in DELAY_TABLES},
-             "power": {"rise_pj": grid(transitions, loads), "fall_pj": grid(transitions, loads)}},
-            {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "timing_sense": "positive_unate",
-             "when": None, "tables": {"cell_fall": grid(transitions, loads), "fall_transition": grid(transitions, loads)},
-             "power": {"fall_pj": grid(transitions, loads)}}]
-    constraints = [{"pin": "D", "related_pin": "CLK", "timing_type": kind,
-                    "rise_ns": grid(constraint, constraint), "fall_ns": grid(constraint, constraint)}
-                   for kind in ("setup_rising", "hold_rising")]
-    constraints += [{"pin": "RESET_B", "related_pin": "CLK", "timing_type": kind, "rise_ns": grid(constraint, constraint)}
-                    for kind in ("recovery_rising", "removal_rising")]
-    pulses = [{"pin": "CLK", "high_ns": row(constraint), "low_ns": row(constraint)},
-              {"pin": "RESET_B", "low_ns": row(constraint)}]
-    cells.append({"cell": "DFFRX1", **head, "area_um2": 46.92, "index": index, "pins": pins, "arcs": arcs,
-                  "constraints": constraints, "pulse_widths": pulses,
-                  "leakage": [{"when": when, "nw": number()} for when in FLOP_STATES]})
-    return cells
+    # a value under 1e-4 is written with an exponent, and an energy may be negative
+    cells["INVX1"]["leakage"][0]["nw"] = 1.5e-05
+    flop = cells["DFFRX1"]
+    flop["pins"]["D"]["power"]["rise_pj"] = [-value for value in flop["pins"]["D"]["power"]["rise_pj"]]
+    flop["pins"]["CLK"]["power"]["when"] = "!RESET_B"
+    for state, when in zip(flop["leakage"], FLOP_STATES):
+        state["when"] = when
+    return list(cells.values())
 
 
 def by_name(cells):
