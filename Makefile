@@ -10,9 +10,9 @@ SIGNOFF := signoff/eftune.toml
 CORNERS := tt_025C_1v80,ss_100C_1v60
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup layouts views-lef extract measure views views-update steps test pytest signoff ff pending clean
+.PHONY: all setup layouts views-lef extract measure views views-update block fmax steps test pytest signoff ff pending clean
 
-all: setup measure views
+all: setup measure views block
 
 setup: $(VENV)/.installed
 
@@ -54,6 +54,14 @@ ff: extract
 	$(EFTUNE) views --corners ff_n40C_1v95 --out build/ff
 	signoff run signoff/eftune-ff.toml; status=$$?; cat signoff/pending; exit $$status
 
+# the test block: Yosys, OpenROAD and the GDS into build/johnson8, then OpenSTA at tt and ss
+block: layouts
+	$(EFTUNE) block johnson8 -j $(JOBS)
+
+# the shortest clock period of the routed block from ngspice, beside OpenSTA's
+fmax:
+	$(EFTUNE) fmax johnson8
+
 # every bench at 1, 2 and 5 ps at tt, to show that each bench's own step is fine enough
 steps: extract
 	$(EFTUNE) steps --corner tt_025C_1v80 --steps 1,2,5
@@ -65,12 +73,15 @@ views-lef: layouts
 # the pending list is printed last, whatever signoff said
 test: setup
 	$(MAKE) extract
+	$(EFTUNE) block johnson8 -j $(JOBS)
 	$(PYTHON) -m pytest -q
+	$(EFTUNE) fmax johnson8
 	$(EFTUNE) measure --all --corners $(CORNERS)
 	$(EFTUNE) views --corners $(CORNERS)
 	signoff run $(SIGNOFF); status=$$?; cat signoff/pending; exit $$status
 
 pytest: setup extract
+	$(EFTUNE) block johnson8 -j $(JOBS)
 	$(PYTHON) -m pytest -q
 
 signoff: layouts

@@ -94,6 +94,12 @@ def cmd_views(args):
     return views.command(args.corners, views.check_out(args.out) if args.out else None)
 
 
+def cmd_block(args):
+    from eftune import block
+
+    return block.command(args)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="eftune", description="SKY130 flip-flops, sized and drawn")
     commands = top.add_subparsers(dest="command", required=True)
@@ -151,6 +157,13 @@ def parser():
     views.add_argument("--out", help="folder for lib/, verilog/ and datasheets/, "
                        "default build/views; views writes the committed ones")
     views.set_defaults(run=cmd_views)
+
+    block = commands.add_parser("block", help="synthesise, place, route and stream a test "
+                                "block into build/DESIGN")
+    block.add_argument("design", help="johnson8")
+    block.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+                       help="OpenROAD threads")
+    block.set_defaults(run=cmd_block)
     return top
 
 
