@@ -81,6 +81,11 @@ from that round are added here as their work lands.
      - severity
      - fix
      - test or run that covers it
+   * - R10
+     - Yosys's ``abc`` against a Liberty file of INVX1, BUFX2, DFFRX1, TAP and FILL1 stops with "Library with only 2 cell classes cannot be used", so johnson8 cannot be mapped until a tie cell or a two-input gate exists.
+     - high
+     - johnson8 instantiates INVX1 and BUFX2 by name, and ``dfflibmap`` maps the eight flip-flops from the RTL, so nothing is left for ``abc`` (the architecture, section Test block).
+     - ``eftune block johnson8`` in ``make test``: the Yosys log of johnson8 says "Don't call ABC as there is nothing to map" and ``stat`` lists 8 DFFRX1, 2 BUFX2 and 1 INVX1 (run at 865028b). The failure itself was run again at 865028b on a scratch flip-flop with an inferred exclusive-or: ``abc`` stopped with the same message.
    * - R11
      - The setup of DFFRX1 at tt moves 81 to 191 ps between neighbouring table points (13.9 ps at CLK 0.01 ns and D 0.01 ns, 204.6 ps at D 0.5 ns, -99.5 ps at CLK 0.5 ns), and the kit's dfrtp_1 tables move up to 307 ps at tt and about 1 ns at ss. A 50 ps bracket around the neighbour's answer fails at the second point, so the characterisation stops.
      - high

@@ -98,7 +98,7 @@ def synthesise(block, jobs):
     log = block.folder / "yosys.log"
     scratch = block.folder / "tmp"
     scratch.mkdir(parents=True, exist_ok=True)
-    # Yosys keeps a cache of converted Liberty files under TMPDIR, shared with other users' runs
+    # Yosys caches converted Liberty files under TMPDIR, and each block keeps its own
     env = dict(os.environ, TMPDIR=str(scratch))
     _run(["yosys", "-q", "-l", str(log), f"flow/{block.design}.ys"], "yosys", log, env)
     cells, area = read_stat(log.read_text(), block.design)

@@ -100,6 +100,12 @@ def cmd_block(args):
     return block.command(args)
 
 
+def cmd_fmax(args):
+    from eftune import fmax
+
+    return fmax.command(args)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="eftune", description="SKY130 flip-flops, sized and drawn")
     commands = top.add_subparsers(dest="command", required=True)
@@ -164,6 +170,12 @@ def parser():
     block.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
                        help="OpenROAD threads")
     block.set_defaults(run=cmd_block)
+
+    fmax = commands.add_parser("fmax", help="the shortest clock period of a routed block from "
+                               "ngspice on its extraction, beside OpenSTA's")
+    fmax.add_argument("design", help="johnson8")
+    fmax.add_argument("--corner", default="tt_025C_1v80")
+    fmax.set_defaults(run=cmd_fmax)
     return top
 
 

@@ -132,11 +132,15 @@ def _written(netlists, started):
     return netlists
 
 
-def guard(path, ports, has_devices=True, template=None):
+def guard(path, ports, has_devices=True, template=None, port_order=True, inner_by_position=False):
     """Refuses a netlist that we must not simulate; returns a Summary of the one it accepts.
 
     `ports` is the schematic's port list in order. A cell drawn with no device (TAP, FILL1)
     is guarded with has_devices=False: it may then have no capacitor, and any device is refused.
+    A flat block, whose ports come in Magic's order and whose inner nets carry no label, is
+    guarded with port_order=False and inner_by_position=True. A node named by position is
+    then let through on a device's drain, gate or source and on a capacitor, never on a port
+    or a device body.
     """
     netlist = read_netlist(path)
     path = netlist.path
@@ -149,8 +153,10 @@ def guard(path, ports, has_devices=True, template=None):
     for node in netlist.ports:
         _check_node(node, header)
     for element in netlist.elements:
-        for node in element.nodes:
-            _check_node(node, f"{path}:{element.line}")
+        where = f"{path}:{element.line}"
+        for number, node in enumerate(element.nodes):
+            is_body = element.name[0].lower() in "mx" and number == 3
+            _check_node(node, where, inner_by_position and not is_body)
 
     # ports, in any case as ngspice reads them
     written = [port.lower() for port in netlist.ports]
@@ -163,7 +169,7 @@ def guard(path, ports, has_devices=True, template=None):
     if extra:
         raise ToolError(f"{header}: .subckt {netlist.name} has {' '.join(extra)}, "
                          "which the schematic's ports do not")
-    if written != wanted:
+    if port_order and written != wanted:
         raise ToolError(f"{header}: .subckt {netlist.name} has its ports in the order "
                          f"{' '.join(netlist.ports)}, the schematic's order is {' '.join(ports)}")
 
@@ -224,11 +230,11 @@ def allowed_widths(template):
     }
 
 
-def _check_node(node, where):
+def _check_node(node, where, by_position=False):
     if SUBSTRATE.fullmatch(node):
         raise ToolError(f"{where}: node {node} is Magic's substrate, not a body port")
     # any node with a '#' is one that Magic named by position (a_123_45#, w_n38_420#)
-    if "#" in node:
+    if "#" in node and not by_position:
         raise ToolError(f"{where}: node {node} is named by its position, not by the schematic")
 
 

@@ -178,3 +178,48 @@ def test_extract_prints_the_heaviest_nets(eftune, monkeypatch):
     assert re.fullmatch(r"DFFRX1: build/extracted/DFFRX1\.spice, 26 devices, \d+ capacitors, "
                         r"[\d.]+ fF in all; heaviest nets clkn [\d.]+ fF, clkp [\d.]+ fF, "
                         r"\w+ [\d.]+ fF\n", out), out
+
+
+
+# a flat block: ports in Magic's order, inner nets named by position
+BLOCK_PORTS = ["A", "Y", "VGND", "VPWR"]
+BLOCK = {"port_order": False, "inner_by_position": True}
+
+
+def test_guard_accepts_block():
+    summary = guard(CASES / "fmax_netlist_block.spice", BLOCK_PORTS, **BLOCK)
+    assert [device.name for device in summary.devices] == ["X0", "X1", "X2", "X3"]
+    assert summary.capacitors == 3
+    assert summary.capacitance["a_120_340#"] == pytest.approx(0.53e-15)
+
+
+@pytest.mark.parametrize("keywords, line, words", [
+    ({"port_order": True, "inner_by_position": True}, 2, ["order Y VGND VPWR A"]),
+    ({"port_order": False, "inner_by_position": False}, 3, ["a_120_340#", "position"]),
+], ids=["ports in order", "no position-named nodes"])
+def test_guard_block_needs_both_keywords(keywords, line, words):
+    path = CASES / "fmax_netlist_block.spice"
+    with pytest.raises(ToolError, match=re.escape(f"{path}:{line}:")) as refusal:
+        guard(path, BLOCK_PORTS, **keywords)
+    for word in words:
+        assert word in str(refusal.value)
+
+
+BLOCK_REFUSALS = [
+    ("fmax_netlist_block_position_body.spice", BLOCK_PORTS, 4, ["w_n38_420#"]),
+    ("fmax_netlist_block_position_port.spice", ["a_120_340#", "Y", "VGND", "VPWR"], 2,
+     ["a_120_340#"]),
+    ("fmax_netlist_block_vsubs.spice", BLOCK_PORTS, 5, ["VSUBS"]),
+    ("fmax_netlist_block_no_capacitor.spice", BLOCK_PORTS, 2, ["no capacitor"]),
+    ("fmax_netlist_block.spice", BLOCK_PORTS + ["B"], 2, ["lacks", "B"]),
+]
+
+
+@pytest.mark.parametrize("case, ports, line, words", BLOCK_REFUSALS,
+                         ids=[case for case, _, _, _ in BLOCK_REFUSALS])
+def test_guard_refuses_block(case, ports, line, words):
+    path = CASES / case
+    with pytest.raises(ToolError, match=re.escape(f"{path}:{line}:")) as refusal:
+        guard(path, ports, **BLOCK)
+    for word in words:
+        assert word in str(refusal.value)

@@ -21,6 +21,8 @@ abutment in every flip, and no likeness to a kit cell.
 | `eftune report CELL` | `runs/measure/CELL.md` from the measured figures, beside the kit's flip-flop |
 | `eftune steps [CELL ...] [--corner C] [--steps 1,2,5]` | every bench at each simulator step, each figure beside its value at the finest step |
 | `eftune views [--corners C1,C2] [--out DIR]` | characterises every cell at each corner and writes the Liberty, Verilog and datasheets into `build/views/` (default corners tt_025C_1v80,ss_100C_1v60) |
+| `eftune block johnson8 [-j N]` | maps the test block with Yosys, places and routes it with OpenROAD, streams its GDS and times it with OpenSTA at tt and ss, one line per stage, into `build/johnson8/` |
+| `eftune fmax johnson8` | extracts the routed block with Magic, simulates it in ngspice at tt, and prints the shortest clock period beside OpenSTA's into `runs/fmax/johnson8.md` |
 
 The commands run from the top of the repository. `make` installs eftune into the venv `.venv`,
 so call it as `.venv/bin/eftune`, or run `source .venv/bin/activate` once and then `eftune`.
@@ -49,14 +51,15 @@ that clean-up short.
 A new machine needs two commands, run from the top of the repository:
 
     make          # sets up the venv, builds, extracts, measures and characterises every
-                  # cell that exists, and writes the views into build/views
-    make test     # every cell rebuilt and extracted, pytest, the measurements, the views at
-                  # both corners, signoff run whole, then the pending list
+                  # cell that exists, writes the views into build/views, and builds johnson8
+    make test     # every cell rebuilt and extracted, the test block, pytest, eftune fmax,
+                  # the measurements, the views at both corners, signoff run whole, then
+                  # the pending list
 
 `make layouts` builds only the .mag, GDS and LEF of every cell, and `make extract` adds the
 netlists with parasitics. `make layouts` checks `$PDK_ROOT` before it removes the old layouts,
 so a missing kit leaves `build/` as it was. `make steps` runs `eftune steps` at tt. The machine
-must have Python 3.11, Magic, netgen, ngspice, KLayout, Yosys, OpenROAD, Icarus Verilog and the
+must have Python 3.11, Magic, netgen, ngspice, KLayout, Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog and the
 sky130A kit under `$PDK_ROOT`.
 
 The project also needs `signoff`, the sign-off command installed on the machine (read
@@ -67,9 +70,10 @@ as signed off. `SIGNOFF OPEN` means that everything that failed stands on the pe
 
 The library today holds five cells: the first flip-flop DFFRX1 and the inverter, buffer, tap
 and fill cells around it. Each is characterised at tt_025C_1v80 and ss_100C_1v60, and its
-Liberty, Verilog model and datasheet are committed under `views/`. The other flip-flops, the
-tuner, the test block, `eftune tune`, `eftune block`, `eftune fmax` and `eftune compare` follow,
-and every part that is not built yet has its own row in `signoff/pending`.
+Liberty, Verilog model and datasheet are committed under `views/`. The test block johnson8 is
+built from them, placed, routed, signed off and timed. The other flip-flops, the tuner,
+`eftune tune` and `eftune compare` follow, and every part that is not built yet has its own row
+in `signoff/pending`.
 
 `make views` runs `eftune views` at both corners into `build/views/`, and `make views-update`
 copies the result over the committed `views/lib`, `views/verilog` and `views/datasheets`, which
@@ -380,6 +384,46 @@ step and its own reference clock-to-Q, the threshold lies 0.1 to 0.5 ps past the
 The runs 2 ps short fail as they must, and signoff's arcs check, which works the cell at each
 constraint, passes.
 
+## Test block
+
+johnson8 is the specification's test block, an 8-bit Johnson counter with an active-low
+asynchronous reset (`rtl/johnson8.v`). Its eight flip-flops are inferred from the RTL and mapped
+to DFFRX1 by Yosys's `dfflibmap`. The feedback inverter (INVX1) and the clock and reset buffers
+(BUFX2) are instantiated by name, because `abc` refuses a Liberty file with only two cell classes.
+Nothing is left for `abc` to map, and its log says so. As more cells are drawn, the block takes
+them in.
+
+| stage | tool and script | output in `build/johnson8/` |
+|---|---|---|
+| synthesis | Yosys, `flow/johnson8.ys`, against `views/lib/eftune__tt_025C_1v80.lib` | `johnson8.v`, `yosys.log` |
+| floorplan, taps, rails, placement, fill, routing | OpenROAD, `flow/johnson8.tcl` and `flow/make_tracks.tcl` | `final.odb`, `final.def`, `final.v`, `openroad.log` |
+| parasitics | OpenROAD's `extract_parasitics` with the kit's rules from `$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules` | `final.spef` |
+| GDS | KLayout, `flow/def2gds.py`, with each cell's GDS from `build/gds/` | `final.gds` |
+| timing at tt and ss | OpenSTA, `flow/johnson8_sta.tcl` and `flow/johnson8.sdc` | `sta_CORNER.rpt` |
+
+OpenROAD reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef` under `$PDK_ROOT`), our site
+LEF and our cell LEFs, and floorplans on site eftune12t at 45 % utilisation. The tracks follow the
+template: li1 and met2 columns on the 0.46 um site pitch, met1 rows on the 0.34 um track pitch.
+`tapcell` places TAP every 14 um in a checkerboard, under the 15 um of LU.2 and LU.3. `pdngen`
+lays met1 rails over the cells' own rails and joins them with met4 straps, which carry the VPWR
+and VGND pins. The clock is buffered by the BUFX2 in the RTL, so no clock tree is built. Routing
+uses met1 to met4, and the script stops if detailed routing leaves a violation. FILL1 fills
+every gap. The GDS labels each port on its own metal in the top cell.
+
+signoff's `routed` check reads `final.odb` and `final.gds`. It holds every row cell to the block
+as it is drawn now, and runs DRC (Magic and KLayout) and LVS on the block. Magic's full rule set
+holds LU.2 and LU.3: with the eight TAP instances taken out of a copy of the GDS, it reports 178
+LU.2 and 154 LU.3 errors, and none with them in (a run by hand at 865028b, not part of CI).
+
+The SDC sets a 2 ns clock on CLK, propagated through the built tree, BUFX2 as the driver of every
+input, 0.4 ns of input delay on RESET_B, and 0.4 ns of output delay with 5.5 fF (about one D pin)
+on each Q. OpenSTA reports the worst setup and hold slack, the shortest period of the setup paths
+between flip-flops (`report_clock_min_period`), and the worst minimum pulse width of the clock.
+The block's shortest period is the larger of the setup period and the 50 % duty period at which
+the worst pulse-width slack reaches zero (`period - 2 slack`). Every loaded net must carry the
+SPEF's parasitics, and any warning in the report fails the run. OpenSTA does not check the
+pulse width of RESET_B, which carries no clock.
+
 ## Template
 
 `template/eftune12t.toml` holds every number of the template and `eftune template show` prints
@@ -419,6 +463,7 @@ It keeps the name `eftune`, so that the locked limits and the pending rows apply
 | fault | patch | caught by |
 |---|---|---|
 | the .mag writer drops port records | `tests/faults/mag_writer_drops_ports.patch` | `rebuilt`: Magic's `lef write` then gives LEF with no PIN |
+| the block's extraction runs without parasitics | `tests/faults/extract_without_parasitics.patch` | `make fmax`: the netlist guard refuses the block's netlist, which then holds no capacitor |
 
 The fault was expected to fail `lvs`, but signoff's LVS reads the GDS that Magic writes, where
 the pin labels survive, and it still passes.
