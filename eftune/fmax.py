@@ -660,7 +660,9 @@ def _git():
         return result.stdout.strip()
 
     commit = git("rev-parse", "--short", "HEAD")
-    return commit + (" plus uncommitted changes" if git("status", "--porcelain") else "")
+    # the reports that this command writes are its output, not a change to what ran
+    changed = git("status", "--porcelain", "--", ".", ":!runs/fmax")
+    return commit + (" plus uncommitted changes" if changed else "")
 
 
 def _shown(path):
