@@ -732,6 +732,17 @@ def markdown(result, lib_path, command_line, commit, cores):
 
 # command
 
+def check_coupling(netlist):
+    """Refuses a block netlist in which no capacitor joins two signal nodes."""
+    grounds = {name.lower() for name in SUPPLIES} | {"0", "gnd"}
+    for element in netlist.elements:
+        if element.name[0].lower() == "c" and element.value > 0 \
+                and not any(node.lower() in grounds for node in element.nodes):
+            return
+    raise ToolError(f"{netlist.path}: no capacitor joins two signal nodes, so the block was "
+                    "extracted without coupling capacitance")
+
+
 def liberty_path(corner_name):
     return ROOT / "views" / "lib" / f"eftune__{corner_name}.lib"
 
@@ -762,6 +773,8 @@ def measure(design_name, corner):
     bare = sorted({node for node in nodes.values() if not capacitance.get(node)})
     if bare:
         raise ToolError(f"{netlist_path}: node {', '.join(bare)} of a timed pin has no capacitor")
+
+    check_coupling(netlist)
 
     wanted = list(dict.fromkeys(vector(node, netlist.ports) for node in nodes.values()))
     text = deck_text(design, corner, netlist_path, netlist.ports, netlist.name, wanted,

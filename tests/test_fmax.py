@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from eftune import fmax, liberty
+from eftune import extract, fmax, liberty
 from eftune.errors import InputError, ToolError
 from eftune.sim import corners
 
@@ -412,3 +412,10 @@ def test_another_corner_writes_its_own_report(measured, monkeypatch):
     fmax.run(corner_name="ss_100C_1v60")
     assert (measured / "runs" / "fmax" / "johnson8_ss_100C_1v60.md").is_file()
     assert not (measured / "runs" / "fmax" / "johnson8.md").exists()
+
+
+def test_coupling_capacitance_is_needed():
+    fmax.check_coupling(extract.read_netlist(CASES / "fmax_netlist_block.spice"))
+    for name in ("fmax_netlist_block_no_coupling.spice", "fmax_netlist_block_zero_coupling.spice"):
+        with pytest.raises(ToolError, match="without coupling capacitance"):
+            fmax.check_coupling(extract.read_netlist(CASES / name))

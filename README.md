@@ -59,8 +59,8 @@ A new machine needs two commands, run from the top of the repository:
 `make layouts` builds only the .mag, GDS and LEF of every cell, and `make extract` adds the
 netlists with parasitics. `make layouts` checks `$PDK_ROOT` before it removes the old layouts,
 so a missing kit leaves `build/` as it was. `make steps` runs `eftune steps` at tt. The machine
-must have Python 3.11, Magic, netgen, ngspice, KLayout, Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog and the
-sky130A kit under `$PDK_ROOT`.
+must have Python 3.11, Magic, netgen, ngspice, KLayout, Yosys, OpenROAD, OpenSTA (`sta`),
+Icarus Verilog and the sky130A kit under `$PDK_ROOT`.
 
 The project also needs `signoff`, the sign-off command installed on the machine (read
 `signoff help`). It is the judge of this library, and only its last line `SIGNOFF PASS` counts
@@ -423,6 +423,59 @@ The block's shortest period is the larger of the setup period and the 50 % duty 
 the worst pulse-width slack reaches zero (`period - 2 slack`). Every loaded net must carry the
 SPEF's parasitics, and any warning in the report fails the run. OpenSTA does not check the
 pulse width of RESET_B, which carries no clock.
+
+`eftune fmax johnson8` applies T_clk >= t_clk-to-Q + t_logic + t_setup to the routed block.
+`flow/extract_block.tcl` has Magic read the block's GDS, label each DFFRX1's CLK and D pin,
+flatten it and extract it with capacitance to substrate and coupling capacitance, and no
+resistance. The netlist guard reads the result and refuses a netlist without a capacitor, and
+`eftune fmax` also refuses one in which a timed node carries none. One ngspice run at the corner
+holds RESET_B low for 1 ns and then clocks the block for 20 cycles of 3 ns, so that every
+flip-flop's D rises and falls after a launching edge. For every path between two flip-flops and
+both D edges, the first two terms are measured from CLK rising at the launching flip-flop's own
+CLK pin to the capturing flip-flop's D pin, the clock arrival at the capture pin minus that at the
+launch pin is printed on its own line, and the setup time is read from the corner's Liberty at the
+measured D and CLK slews. The worst path sets the period, which is printed beside OpenSTA's
+shortest period of the setup paths on the same routed block and corner. A difference of more than
+10 % is printed as a miss, to be listed in `signoff/pending`.
+
+The design review expected the extraction without parasitics to give a netlist with no capacitor.
+The planted fault turns Magic's capacitance and coupling extraction off, and the run confirms it:
+Magic writes the 218 devices and no capacitor, and the guard stops `make fmax`. Two smaller forms
+of the fault were run by hand on a copy. Taking out only the zero threshold of `ext2spice` leaves
+6 capacitors above Magic's default threshold, which the guard lets through and the timed-node
+check refuses. Turning off only the coupling capacitance leaves 80 capacitors to substrate, and
+`eftune fmax` refuses a netlist in which no capacitor joins two signal nodes.
+
+### Block figures
+
+The block was built by `eftune block johnson8 -j 8` at commit 26b8213, and `eftune fmax
+johnson8` ran at tt and ss at commit 6efcbe7 on the same build (`runs/fmax/johnson8.md` and
+`runs/fmax/johnson8_ss_100C_1v60.md`). The machine has 8 cores (`nproc`).
+
+| figure | value |
+|---|---|
+| cells | 8 DFFRX1, 2 BUFX2, 1 INVX1, 8 TAP, 155 FILL1 (174 instances in 6 rows) |
+| die and core | 33.9 x 33.9 um die, core of 6 rows of 64 sites, 720.7 um2 |
+| utilisation | 59.6 % (429.8 um2 of cells and taps in the core) |
+| wire length | 397 um (152 um met1, 244 um met2), 0 detailed-route violations |
+| OpenSTA at tt, 2 ns clock | setup slack 838.6 ps, hold slack 367.0 ps |
+| OpenSTA at ss, 2 ns clock | setup slack 388.7 ps, hold slack 315.0 ps |
+| OpenSTA shortest period at tt | 650.1 ps (1538.3 MHz), set by the setup path `_7_` to `_0_`; the clock pulse width needs 640.9 ps |
+| OpenSTA shortest period at ss | 1188.2 ps (841.6 MHz), set by the clock's high pulse width at the flip-flops; the setup paths need 1063.2 ps |
+| `eftune fmax` at tt | 671.6 ps (1488.9 MHz), +3.3 % from OpenSTA's 650.1 ps |
+| `eftune fmax` at ss | 1105.8 ps (904.4 MHz), +4.0 % from OpenSTA's 1063.2 ps |
+| wall time of `eftune block johnson8` | 3.2 s (synthesis 0.2 s, place and route 2.2 s, GDS 0.2 s, OpenSTA 0.1 s a corner) |
+| wall time of `eftune fmax johnson8` | 40.9 s at tt and 43.4 s at ss, nearly all in ngspice on one thread |
+
+`eftune fmax` and OpenSTA pick the same worst path, `_7_` through the feedback inverter to `_0_`
+with D falling. The extraction has capacitance and no resistance, so every CLK pin of the clock
+net is one node and the skew line reads 0 by construction; OpenSTA, with the SPEF's resistance,
+gives 0.2 ps (234.6 ps at `_7_/CLK`, 234.8 ps at `_0_/CLK`). The ngspice bench drives CLK and
+RESET_B with ideal 100 ps ramps, while the SDC puts a BUFX2 in front of them. The CLK slew at the
+flip-flops comes out at 236 ps in ngspice and 193.8 ps in OpenSTA, which moves the setup time on
+the worst path from 78.0 ps (OpenSTA) to 63.2 ps (`eftune fmax`). Both runs of `eftune fmax` sum
+the setup path only, as the guide does, and at ss the clock's pulse width sets a longer period
+than either.
 
 ## Template
 
