@@ -39,7 +39,7 @@ the section named beside it.
      - ``eftune fmax`` timed from the block's CLK pin counts the clock buffer on the launch side only (about 150 to 210 ps with kit cells as stand-ins). The answer lands 34 to 50 % away from OpenSTA, so the 10 % comparison misses on every run and blocks every release.
      - medium
      - Timing runs from the launching flip-flop's CLK pin to the capturing D pin, the capture-minus-launch clock arrival is printed on its own line, and OpenSTA uses propagated clocks (the architecture, section fmax).
-     - ``eftune fmax johnson8`` in ``make test``. At commit 6efcbe7 it gave 671.6 ps at tt against OpenSTA's 650.1 ps with propagated clocks (+3.3 %), and 1105.8 ps at ss against 1063.2 ps (+4.0 %), both on the path from ``_7_`` through the feedback inverter to ``_0_`` (runs/fmax/johnson8.md).
+     - ``eftune fmax johnson8`` in ``make test``. At commit ed39360 it gave 671.6 ps at tt against OpenSTA's 650.1 ps with propagated clocks (+3.3 %), and 1105.8 ps at ss against 1063.2 ps (+4.0 %), both on the path from ``_7_`` through the feedback inverter to ``_0_`` (runs/fmax/johnson8.md).
    * - R6
      - The constraint search had no sign and no checked bracket. Six of the nine entries in the kit's dfrtp_1 hold table are negative (down to -187 ps), and a search over separations of zero or more reports them as 0. A 1 ps bisection can also report 3 ps for a true 2 ps, and the cell then still works 30 % short of the reported value, which signoff's arcs check does not allow.
      - high

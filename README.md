@@ -449,7 +449,7 @@ check refuses. Turning off only the coupling capacitance leaves 80 capacitors to
 ### Block figures
 
 The block was built by `eftune block johnson8 -j 8` at commit 26b8213, and `eftune fmax
-johnson8` ran at tt and ss at commit 6efcbe7 on the same build (`runs/fmax/johnson8.md` and
+johnson8` ran at tt and ss at commit ed39360 on the same build (`runs/fmax/johnson8.md` and
 `runs/fmax/johnson8_ss_100C_1v60.md`). The machine has 8 cores (`nproc`).
 
 | figure | value |
@@ -465,7 +465,7 @@ johnson8` ran at tt and ss at commit 6efcbe7 on the same build (`runs/fmax/johns
 | `eftune fmax` at tt | 671.6 ps (1488.9 MHz), +3.3 % from OpenSTA's 650.1 ps |
 | `eftune fmax` at ss | 1105.8 ps (904.4 MHz), +4.0 % from OpenSTA's 1063.2 ps |
 | wall time of `eftune block johnson8` | 3.2 s (synthesis 0.2 s, place and route 2.2 s, GDS 0.2 s, OpenSTA 0.1 s a corner) |
-| wall time of `eftune fmax johnson8` | 40.9 s at tt and 43.4 s at ss, nearly all in ngspice on one thread |
+| wall time of `eftune fmax johnson8` | 39.2 s at tt and 41.3 s at ss, nearly all in ngspice on one thread |
 
 `eftune fmax` and OpenSTA pick the same worst path, `_7_` through the feedback inverter to `_0_`
 with D falling. The extraction has capacitance and no resistance, so every CLK pin of the clock

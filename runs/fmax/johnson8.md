@@ -36,4 +36,4 @@ The shortest legal period is +3.3 % from OpenSTA's 650.06 ps, and a difference o
 
 Each row is the worst of that edge over the run's clock cycles. Slews are taken between the Liberty's own slew points. The extraction has no resistance, so every CLK pin of the clock net is one node and the skew is zero by construction.
 
-Run: `eftune fmax johnson8 --corner tt_025C_1v80` at commit 865028b plus uncommitted changes on 8 cores (nproc), 30.3 s in all: extraction 0.8 s, ngspice 29.0 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.
+Run: `eftune fmax johnson8 --corner tt_025C_1v80` at commit ed39360 on 8 cores (nproc), 39.2 s in all: extraction 1.5 s, ngspice 36.9 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.

@@ -15,6 +15,8 @@ HOW FAST CAN YOU CLOCK IT
 
 The shortest legal period is +4.0 % from OpenSTA's 1063.18 ps, and a difference of more than 10 % is a miss.
 
+Both figures count the setup paths only. OpenSTA's clock pulse-width check needs a period of 1188.16 ps at 50 % duty, longer than either, so at ss_100C_1v60 the clock's pulse width sets the block's shortest period.
+
 | launch | capture | D edge | launch CLK -> D (ps) | skew (ps) | D slew (ps) | CLK slew (ps) | setup (ps) | shortest period (ps) |
 |---|---|---|---|---|---|---|---|---|
 | _7_ | _0_ | fall | 1011.91 | 0.00 | 90.10 | 291.20 | 93.83 | 1105.75 |
@@ -36,4 +38,4 @@ The shortest legal period is +4.0 % from OpenSTA's 1063.18 ps, and a difference 
 
 Each row is the worst of that edge over the run's clock cycles. Slews are taken between the Liberty's own slew points. The extraction has no resistance, so every CLK pin of the clock net is one node and the skew is zero by construction.
 
-Run: `eftune fmax johnson8 --corner ss_100C_1v60` at commit 865028b plus uncommitted changes on 8 cores (nproc), 36.0 s in all: extraction 0.8 s, ngspice 34.5 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.
+Run: `eftune fmax johnson8 --corner ss_100C_1v60` at commit ed39360 on 8 cores (nproc), 41.3 s in all: extraction 1.2 s, ngspice 39.5 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.
