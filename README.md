@@ -528,6 +528,7 @@ missing, builds the venv and runs `make test`.
 
 | run | commit | machine (`nproc`) | wall time |
 |---|---|---|---|
+| `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 619 passed and 2 expected failures in 38.6 s; johnson8 built, `eftune fmax` at tt, the views at both corners; signoff OPEN with 13 checks passed, routed and faults among them, and only spec open) | e7b3dd3 | 8 | 15 min 35 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 431 passed and 2 expected failures in 50.2 s; the views at both corners) | 5dba5b7 | 8 | 17 min 55 s |
 | `make ff` (the views at ff_n40C_1v95 and `signoff run signoff/eftune-ff.toml`, SIGNOFF OPEN on routed and spec only) | 5dba5b7 | 8 | 12 min 41 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 190 passed in 19.8 s) | 2905d71 | 8 | 85 s |
@@ -540,7 +541,8 @@ missing, builds the venv and runs `make test`.
 The longest session is now DFFRX1's characterisation at ss, 951 s on one core in the CI run on
 commit 5dba5b7. Its tt session runs beside it, and the gates take seconds, so on 2 cores the
 views should take about the same 16 min and CI about 18 min. No run on 2 cores has been made
-yet.
+yet. In the run on e7b3dd3, `eftune block johnson8` took 3.7 s, `eftune fmax johnson8` 30.2 s,
+and signoff's faults check, which runs `make fmax` twice in its copies, 42 s.
 
 ## Packages
 
