@@ -120,8 +120,8 @@ def test_def_without_its_sections_fails():
 
 
 def test_lef_sizes_of_the_committed_views():
-    sizes = block.macro_sizes([block.ROOT / block.SITE_LEF, block.ROOT / "views/lef/DFFRX1.lef"])
-    assert sizes == {"eftune12t": (0.46, 4.08), "DFFRX1": (11.5, 4.08)}
+    sizes = block.macro_sizes([block.ROOT / block.SITE_LEF, block.ROOT / "views/lef/INVX1.lef"])
+    assert sizes == {"eftune12t": (0.46, 4.08), "INVX1": (1.38, 4.08)}
 
 
 # command

@@ -20,6 +20,10 @@ WIDE = CUT + rule("li.3")
 NARROW = GATE // 2 + rule("licon.11") + HALF_CUT
 DIFF_PAST_CUT = HALF_CUT + rule("licon.5a")
 ISLAND_GAP = 2 * DIFF_PAST_CUT + rule("difftap.3")
+# contact to the narrower of two gates of different W
+STEP = GATE // 2 + rule("poly.4") + DIFF_PAST_CUT
+# gate to gate across a contact when their pads' npc would otherwise stand closer than npc.2
+PAD_PAIR = 2 * (HALF_CUT + rule("npc.enclosure")) + rule("npc.2")
 
 # Magic grows met1 past an mcon by m1.4 across the wire and m1.5 along it
 MET1_HALF = HALF_CUT + rule("m1.4")
@@ -51,19 +55,94 @@ class Plan:
     taps: dict = field(default_factory=dict)  # contact: [rows] where a strap meets met1
     drops: dict = field(default_factory=dict)  # (gate, side): row that li1 from the pad climbs to
     pins: dict = field(default_factory=dict)  # port: (column, y track index)
-    snap: list = field(default_factory=list)  # columns placed on an li1 track
 
 
-def narrow(island, position, widths):
-    """A rail contact sits close to its gates only where both gates have the same widths."""
+def _contact_li1(template, island, position, index, plan, widths):
+    """Vertical spans of li1 on a contact column: its stacks, rails, risers and strap."""
     column = island[position]
-    if not column.narrow or position in (0, len(island) - 1):
-        return False
-    left, right = island[position - 1], island[position + 1]
-    return all(widths[getattr(left, side)[0]] == widths[getattr(right, side)[0]] for side in ("n", "p"))
+    rows = plan.rows
+    spans = {}
+    for side in ("n", "p"):
+        net = getattr(column, side)
+        if net is None:
+            continue
+        height = max(widths[getattr(island[p], side)[0]] for p in (position - 1, position + 1)
+                     if 0 <= p < len(island) and isinstance(island[p], Gate))
+        if side == "n":
+            y0 = template.nm("devices", "nfet_bottom")
+            y1 = y0 + height
+        else:
+            y1 = template.nm("devices", "pfet_top")
+            y0 = y1 - height
+        bottoms = contact_stack(y0, y1)
+        low, high = bottoms[0] - HALF_CUT, bottoms[-1] + CUT + HALF_CUT
+        if net == "VGND":
+            low = 0
+        if net == "VPWR":
+            high = template.row_height
+        riser = plan.risers.get((index, side))
+        if riser:
+            low, high = min(low, rows[riser] - HALF_CUT), max(high, rows[riser] + HALF_CUT)
+        spans[side] = (net, low, high)
+    if "n" in spans and "p" in spans and spans["n"][0] == spans["p"][0]:
+        return [(spans["n"][1], spans["p"][2])]
+    return [(low, high) for _, low, high in spans.values()]
 
 
-def place(template, islands, snap, widths):
+def _pad_rows(index, plan):
+    """Rows of a gate column's poly pads, by side ('n', 'p' or 'both')."""
+    return {side: plan.pads[(index, side)][0] for side in ("both", "n", "p")
+            if (index, side) in plan.pads}
+
+
+def _gate_li1(index, plan):
+    """Vertical spans of li1 on a gate column: its pads and the li1 that drops from them."""
+    rows = plan.rows
+    spans = []
+    for side, row in _pad_rows(index, plan).items():
+        y = rows[row]
+        low, high = y - CUT, y + CUT
+        drop = plan.drops.get((index, side))
+        if drop:
+            low, high = min(low, rows[drop] - HALF_CUT), max(high, rows[drop] + HALF_CUT)
+        spans.append((low, high))
+    return spans
+
+
+def _apart(first, second, gap):
+    return all(b_low - a_high >= gap or a_low - b_high >= gap
+               for a_low, a_high in first for b_low, b_high in second)
+
+
+def _pitch(template, island, contact, gate, indices, plan, widths):
+    """Contact to gate centres: the least that licon.11 allows where their li1 keeps li.3
+    apart, else room for li1 on both at any height."""
+    contact_li1 = _contact_li1(template, island, contact, indices[contact], plan, widths)
+    if not _apart(contact_li1, _gate_li1(indices[gate], plan), rule("li.3")):
+        return WIDE
+    # a contact's diffusion takes its wider gate's W, and the narrower gate's poly end
+    # must then keep poly.4 from that step
+    for side in ("n", "p"):
+        if getattr(island[contact], side) is None:
+            continue
+        wider = max(widths[getattr(island[p], side)[0]] for p in (contact - 1, contact + 1)
+                    if 0 <= p < len(island) and isinstance(island[p], Gate))
+        if widths[getattr(island[gate], side)[0]] < wider:
+            return STEP
+    return NARROW
+
+
+def _pads_clash(first, second, plan):
+    """Pads of two gates across one contact on rows closer than two apart."""
+    order = list(plan.rows)
+    for row_a in _pad_rows(first, plan).values():
+        for row_b in _pad_rows(second, plan).values():
+            if abs(order.index(row_a) - order.index(row_b)) < 2:
+                return True
+    return False
+
+
+def place(template, islands, widths, plan):
     """x of every column; returns [(index, column, x)] per island and the cell width in sites."""
     margin = template.nm("devices", "side_margin") + DIFF_PAST_CUT
     placed = []
@@ -71,18 +150,20 @@ def place(template, islands, snap, widths):
     index = 0
     for island_number, island in enumerate(islands):
         row = []
+        indices = list(range(index, index + len(island)))
         for position, column in enumerate(island):
             if position:
-                contact = position if isinstance(column, Contact) else position - 1
-                x += NARROW if narrow(island, contact, widths) else WIDE
+                if isinstance(column, Contact):
+                    step = _pitch(template, island, position, position - 1, indices, plan, widths)
+                else:
+                    step = _pitch(template, island, position - 1, position, indices, plan, widths)
+                    # pads of the gate two columns back on a neighbouring row need poly.2
+                    # and npc spacing, which a narrow pair of pitches does not give
+                    if position >= 2 and _pads_clash(index - 2, index, plan):
+                        step = max(step, PAD_PAIR - (x - row[-2][2]))
+                x += step
             elif island_number:
                 x += ISLAND_GAP
-            if index in snap:
-                track = template.li1_x(0)
-                pitch = template.nm("vertical_tracks", "li1_pitch")
-                while track < x:
-                    track += pitch
-                x = track
             row.append((index, column, x))
             index += 1
         placed.append(row)
@@ -92,7 +173,7 @@ def place(template, islands, snap, widths):
 
 
 def build(template, name, ports, islands, plan, widths, lef_class="CORE"):
-    placed, sites = place(template, islands, plan.snap, widths)
+    placed, sites = place(template, islands, widths, plan)
     cell = new_cell(template, name, sites, ports, lef_class)
     wells(cell, template)
     rails(cell, template)
@@ -160,14 +241,26 @@ def build(template, name, ports, islands, plan, widths, lef_class="CORE"):
         cell.add("met1", low - MET1_END, y - MET1_HALF, high + MET1_END, y + MET1_HALF)
     _check_rows(name, segments)
 
-    # pins on track crossings
+    # pins: an li1 stub from the column to the nearest li1 track, labelled at the crossing
     for port, (index, track) in plan.pins.items():
         column, x = columns[index]
         y = template.track_y(track)
+        crossing = nearest_track(template, x)
+        if crossing != x:
+            cell.add("li1", min(x, crossing) - HALF_CUT, y - HALF_CUT,
+                     max(x, crossing) + HALF_CUT, y + HALF_CUT)
         direction = "output" if port == ports[-1] else "input"
-        cell.label(port, "li1", x - HALF_CUT, y - HALF_CUT, x + HALF_CUT, y + HALF_CUT,
-                   direction=direction)
+        cell.label(port, "li1", crossing - HALF_CUT, y - HALF_CUT, crossing + HALF_CUT,
+                   y + HALF_CUT, direction=direction)
     return cell
+
+
+def nearest_track(template, x):
+    """x of the li1 track nearest to x, the lower one of two at equal distance."""
+    first = template.li1_x(0)
+    pitch = template.nm("vertical_tracks", "li1_pitch")
+    below = first + max(0, (x - first) // pitch) * pitch
+    return below if x - below <= below + pitch - x else below + pitch
 
 
 def _check_rows(name, segments):

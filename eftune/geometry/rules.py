@@ -29,6 +29,7 @@ RULES = {
     "licon.11": (55, "diff licon spacing to gate"),
     "licon.14": (190, "poly licon spacing to diff"),
     "npc.1": (270, "npc width"),
+    "npc.2": (270, "npc spacing"),
     "npc.enclosure": (100, "npc enclosure of poly licon, as Magic grows it"),
     "li.1": (170, "li1 width"),
     "li.3": (170, "li1 spacing"),
