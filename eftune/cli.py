@@ -94,6 +94,24 @@ def cmd_views(args):
     return views.command(args.corners, views.check_out(args.out) if args.out else None)
 
 
+def cmd_widths(args):
+    from eftune import widths as widths_module
+
+    make, keys, band = build_module.generator(args.cell)
+    template = template_module.load()
+    path = build_module.ROOT / "cells" / f"{args.cell}.widths.toml"
+    start = widths_module.load(path, keys, template, band)
+    ranges = widths_module.drawable(keys, template, band)
+    print(f"{args.cell}: W in um, now and the range the compiler can draw")
+    for key in keys:
+        least, widest = ranges[key]
+        print(f"    {key:<10} {start[key] / 1000:6.3f}   {least / 1000:.3f} to {widest / 1000:.3f}")
+    for knob, moved in widths_module.tune_table(path).items():
+        low, high = widths_module.knob_range(moved, start, ranges)
+        print(f"    knob {knob:<16} {low / 1000:+.3f} to {high / 1000:+.3f} ({', '.join(moved)})")
+    return 0
+
+
 def cmd_block(args):
     from eftune import block
 
@@ -163,6 +181,11 @@ def parser():
     views.add_argument("--out", help="folder for lib/, verilog/ and datasheets/, "
                        "default build/views; views writes the committed ones")
     views.set_defaults(run=cmd_views)
+
+    widths = commands.add_parser("widths", help="each device's W and the range the compiler "
+                                 "can draw, and each tuner knob's range")
+    widths.add_argument("cell")
+    widths.set_defaults(run=cmd_widths)
 
     block = commands.add_parser("block", help="synthesise, place, route and stream a test "
                                 "block into build/DESIGN")

@@ -74,7 +74,7 @@ def load(path, keys, template, band=None):
             if key not in keys:
                 raise InputError(f"{path}: tune.{knob} moves {key}, which the cell does not have")
 
-    bounds = limits(template)
+    ranges = drawable(keys, template, band)
     result = {}
     for key in keys:
         value = widths[key]
@@ -85,14 +85,42 @@ def load(path, keys, template, band=None):
             raise InputError(f"{path}: widths.{key} = {value} um is off the 0.005 um grid")
         value_nm = round(value_nm)
         kind = device_kind(key)
-        least, most, least_um = bounds[kind]
-        if band:
-            most = min(most, band.get(key, band[kind]))
+        least, most = ranges[key]
         if value_nm < least:
             raise InputError(f"{path}: widths.{key} = {value} um is under the {kind} minimum "
-                             f"of {least_um} um")
+                             f"of {least / 1000:g} um")
         if value_nm > most:
             raise InputError(f"{path}: widths.{key} = {value} um does not fit the diffusion band "
                              f"of {most / 1000} um")
         result[key] = value_nm
     return result
+
+
+def drawable(keys, template, band=None):
+    """{key: (least, widest)} in nm: the device minimum and the widest W the cell can draw."""
+    bounds = limits(template)
+    ranges = {}
+    for key in keys:
+        kind = device_kind(key)
+        least, most, _ = bounds[kind]
+        if band:
+            most = min(most, band.get(key, band[kind]))
+        ranges[key] = (least, most)
+    return ranges
+
+
+def tune_table(path):
+    """The [tune] table of a widths file: {knob: [keys]}, as load() has checked it."""
+    data = tomllib.loads(Path(path).read_text())
+    return dict(data.get("tune", {}))
+
+
+def knob_range(knob_keys, widths, ranges):
+    """Least and greatest offset in nm that moves every key of a knob together and keeps each
+    within its drawable range, so the knob is bounded by the tightest of its keys."""
+    low = max(ranges[key][0] - widths[key] for key in knob_keys)
+    high = min(ranges[key][1] - widths[key] for key in knob_keys)
+    if low > high:
+        raise InputError(f"keys {', '.join(knob_keys)} have no common offset that every one "
+                         "of them can draw")
+    return low, high

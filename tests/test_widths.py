@@ -1,7 +1,12 @@
 from pathlib import Path
 
+import tomllib
+
 import klayout.db as kdb
 import pytest
+
+from eftune import widths as widths_module
+from eftune.errors import InputError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -87,3 +92,59 @@ def test_flipflop_band_accepted(eftune, tmp_path, case):
     code, out, err = eftune("build", "DFFRX1", "--widths", CASES / case, "--out", tmp_path)
     assert code == 0, err
     assert (tmp_path / "mag" / "DFFRX1.mag").is_file()
+
+
+# every knob of every [tune] table, at both ends of its range
+
+def _knobs():
+    from eftune.build import ROOT, generator
+
+    cases = []
+    for path in sorted((ROOT / "cells").glob("*.widths.toml")):
+        cell = path.name.split(".")[0]
+        for knob in widths_module.tune_table(path):
+            cases.extend((cell, knob, end) for end in ("low", "high"))
+    return cases
+
+
+@pytest.mark.parametrize("cell, knob, end", _knobs())
+def test_knob_end_draws(tmp_path, cell, knob, end):
+    import tomli_w
+
+    from eftune import build, template
+    from eftune.build import ROOT, generator
+
+    source = ROOT / "cells" / f"{cell}.widths.toml"
+    data = tomllib.loads(source.read_text())
+    _, keys, band = generator(cell)
+    layout = template.load()
+    ranges = widths_module.drawable(keys, layout, band)
+    start = widths_module.load(source, keys, layout, band)
+    moved = data["tune"][knob]
+    low, high = widths_module.knob_range(moved, start, ranges)
+    offset = low if end == "low" else high
+    for key in moved:
+        data["widths"][key] = (start[key] + offset) / 1000
+    shifted = tmp_path / f"{cell}.widths.toml"
+    shifted.write_text(tomli_w.dumps(data))
+
+    cell_drawn = build.draw(cell, shifted)
+    assert cell_drawn.width > 0
+    # one key of the knob sits exactly at its own limit
+    edge = [ranges[key][0 if end == "low" else 1] for key in moved]
+    assert any(start[key] + offset == limit for key, limit in zip(moved, edge))
+
+
+def test_knob_range_is_the_tightest_key():
+    ranges = {"MN_A": (360, 520), "MP_A": (420, 720)}
+    widths = {"MN_A": 420, "MP_A": 640}
+    # MN_A can go down 60 nm and MP_A 220; MN_A up 100 and MP_A 80
+    assert widths_module.knob_range(["MN_A", "MP_A"], widths, ranges) == (-60, 80)
+    assert widths_module.knob_range(["MP_A", "MN_A"], widths, ranges) == (-60, 80)
+
+
+def test_knob_range_without_a_common_offset_fails():
+    # a start under its own range needs at least +60 nm, which MN_B cannot take
+    ranges = {"MN_A": (360, 400), "MN_B": (500, 520)}
+    with pytest.raises(InputError, match="no common offset"):
+        widths_module.knob_range(["MN_A", "MN_B"], {"MN_A": 300, "MN_B": 520}, ranges)
