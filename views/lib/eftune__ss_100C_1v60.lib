@@ -314,54 +314,54 @@ library ("eftune__ss_100C_1v60") {
         }
     }
     cell ("DFFRX1") {
-        area : 46.92;
-        cell_leakage_power : 0.07372473974;
+        area : 41.2896;
+        cell_leakage_power : 0.07210160443;
         leakage_power () {
-            value : 0.07944983075;
+            value : 0.07774654255;
             when : "RESET_B&CLK&D&Q";
         }
         leakage_power () {
-            value : 0.08073879342;
+            value : 0.07903513261;
             when : "RESET_B&CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.07949181036;
+            value : 0.07774662997;
             when : "RESET_B&!CLK&D&Q";
         }
         leakage_power () {
-            value : 0.07627231069;
+            value : 0.07401208742;
             when : "RESET_B&!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.06936658192;
+            value : 0.06781545741;
             when : "RESET_B&CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.07013365443;
+            value : 0.06858193944;
             when : "RESET_B&CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.07391712382;
+            value : 0.0728386726;
             when : "RESET_B&!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.07017579851;
+            value : 0.06858176805;
             when : "RESET_B&!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.06920235981;
+            value : 0.06765147053;
             when : "!RESET_B&CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.06996896395;
+            value : 0.06841823635;
             when : "!RESET_B&CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.07596795277;
+            value : 0.07437344975;
             when : "!RESET_B&!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.07001169645;
+            value : 0.06841786651;
             when : "!RESET_B&!CLK&!D&!Q";
         }
         ff ("IQ","IQ_N") {
@@ -392,20 +392,20 @@ library ("eftune__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.002056284375;
-            rise_capacitance : 0.00205593125;
-            fall_capacitance : 0.0020566375;
+            capacitance : 0.00208134375;
+            rise_capacitance : 0.0020810125;
+            fall_capacitance : 0.002081675;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("0.01561382247, 0.01548697198, 0.01518335929, 0.01482751039, 0.014761265");
+                    values ("0.01522409597, 0.0150921258, 0.01477755018, 0.01442085473, 0.01435825663");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("0.02147762435, 0.02126458897, 0.02097798376, 0.02062094318, 0.02049168893");
+                    values ("0.0210418511, 0.0208226008, 0.02053095476, 0.02017376209, 0.02005013929");
                 }
             }
             timing () {
@@ -414,31 +414,31 @@ library ("eftune__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_3") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.4768554688, 0.566796875, 0.89375");
+                    values ("0.4720703125, 0.5606445313, 0.8827148438");
                 }
                 fall_constraint ("pulse_width_3") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.3381835938, 0.664453125, 1.224414063");
+                    values ("0.3301757812, 0.6559570313, 1.207910156");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.00560380625;
-            rise_capacitance : 0.0056041;
-            fall_capacitance : 0.0056035125;
+            capacitance : 0.005552503125;
+            rise_capacitance : 0.00555278125;
+            fall_capacitance : 0.005552225;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("0.002124541911, 0.002078645407, 0.001965074962, 0.001889416668, 0.00199251734");
+                    values ("0.002076816013, 0.002030536019, 0.001913793246, 0.001836208663, 0.001939858538");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("0.01573973677, 0.01568374048, 0.01553692208, 0.01539485578, 0.0152883786");
+                    values ("0.01543618704, 0.01537860703, 0.01523046138, 0.01508294124, 0.01497637294");
                 }
             }
             timing () {
@@ -447,16 +447,16 @@ library ("eftune__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.06796875, 0.2950195313, 0.7288085938", \
-                        "-0.1245117187, 0.08623046875, 0.5209960938", \
-                        "-0.34453125, -0.1453125, 0.2885742188");
+                    values ("0.06708984375, 0.29453125, 0.7250976562", \
+                        "-0.123828125, 0.0873046875, 0.5185546875", \
+                        "-0.340234375, -0.1407226563, 0.289453125");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.16875, 0.4038085938, 0.92109375", \
-                        "-0.02890625, 0.2071289062, 0.7087890625", \
-                        "-0.15625, 0.091796875, 0.5133789062");
+                    values ("0.1627929688, 0.3984375, 0.9133789062", \
+                        "-0.0314453125, 0.2051757812, 0.7018554687", \
+                        "-0.155078125, 0.093359375, 0.5107421875");
                 }
             }
             timing () {
@@ -465,36 +465,36 @@ library ("eftune__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.092578125, 0.1447265625, 0.4409179687", \
-                        "0.2740234375, 0.218359375, 0.394140625", \
-                        "0.4853515625, 0.3399414063, 0.2385742188");
+                    values ("0.0892578125, 0.1458007813, 0.4435546875", \
+                        "0.2690429688, 0.215625, 0.3922851562", \
+                        "0.4766601563, 0.3330078125, 0.2329101563");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0126953125, -0.18359375, -0.3939453125", \
-                        "0.098828125, -0.1135742187, -0.3407226563", \
-                        "0.2015625, -0.0484375, -0.3548828125");
+                    values ("-0.0119140625, -0.1813476563, -0.3897460938", \
+                        "0.09833984375, -0.1130859375, -0.3372070313", \
+                        "0.1990234375, -0.05126953125, -0.3541992187");
                 }
             }
         }
         pin ("RESET_B") {
             direction : "input";
             clock : "false";
-            capacitance : 0.003591471875;
-            rise_capacitance : 0.00359144375;
-            fall_capacitance : 0.0035915;
+            capacitance : 0.003610871875;
+            rise_capacitance : 0.00361086875;
+            fall_capacitance : 0.003610875;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("-0.004581687097, -0.004556331008, -0.004550914016, -0.004548664006, -0.004548739844");
+                    values ("-0.004662783039, -0.004632028258, -0.004625889069, -0.00462342908, -0.004623428363");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("0.004635958482, 0.004631807212, 0.004632081156, 0.004635739417, 0.004635970916");
+                    values ("0.004702288139, 0.004698454108, 0.004698985632, 0.004702843099, 0.004703145192");
                 }
             }
             timing () {
@@ -503,9 +503,9 @@ library ("eftune__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0509765625, 0.09560546875, 0.3557617187", \
-                        "-0.2622070313, -0.1193359375, 0.122265625", \
-                        "-0.5162109375, -0.3706054688, -0.1465820313");
+                    values ("-0.0470703125, 0.09970703125, 0.358203125", \
+                        "-0.2564453125, -0.1129882813, 0.1271484375", \
+                        "-0.5064453125, -0.360546875, -0.1373046875");
                 }
             }
             timing () {
@@ -514,9 +514,9 @@ library ("eftune__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1458984375, 0.01865234375, -0.1629882813", \
-                        "0.3427734375, 0.2143554688, 0.03212890625", \
-                        "0.5899414063, 0.4552734375, 0.2702148437");
+                    values ("0.1388671875, 0.010546875, -0.1706054688", \
+                        "0.3346679687, 0.2052734375, 0.0232421875", \
+                        "0.5783203125, 0.4431640625, 0.2580078125");
                 }
             }
             timing () {
@@ -525,7 +525,7 @@ library ("eftune__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("pulse_width_3") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.4733398437, 0.89296875, 1.74375");
+                    values ("0.4661132813, 0.8860351563, 1.732128906");
                 }
             }
         }
@@ -540,20 +540,20 @@ library ("eftune__ss_100C_1v60") {
                 rise_power ("power_outputs_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.03470219641, 0.03483218184, 0.03499095083, 0.03509910184, 0.03514369468", \
-                        "0.03491642092, 0.03504655355, 0.03520495455, 0.03531598556, 0.03536196239", \
-                        "0.03472758492, 0.03485723115, 0.03501679214, 0.03513646315, 0.03518620799", \
-                        "0.03447356662, 0.03460401285, 0.03476574984, 0.03489332469, 0.03495658969", \
-                        "0.03458294545, 0.03471419167, 0.0348791286, 0.03500567952, 0.03508556852");
+                    values ("0.03383197059, 0.03397922362, 0.03415271829, 0.03427074682, 0.0343262989", \
+                        "0.03399995618, 0.0341459156, 0.03431929827, 0.0344408148, 0.03449764688", \
+                        "0.03376024093, 0.03390587395, 0.03408032063, 0.03420974115, 0.03426789323", \
+                        "0.03349118479, 0.03363809782, 0.03381488049, 0.03395214064, 0.0340214771", \
+                        "0.03360056849, 0.03374844151, 0.03392842396, 0.03406296434, 0.03414878079");
                 }
                 fall_power ("power_outputs_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.03192213677, 0.03215652557, 0.03248525625, 0.03263280472, 0.03197158258", \
-                        "0.03186452448, 0.03207187329, 0.03237439596, 0.03251487243, 0.03205213029", \
-                        "0.03158993008, 0.03176335888, 0.03203420156, 0.03217439003, 0.03206685589", \
-                        "0.03114871178, 0.03130790058, 0.03156466326, 0.03170696373, 0.03175651759", \
-                        "0.0309692906, 0.03112031941, 0.03136940208, 0.03151938256, 0.03158165641");
+                    values ("0.03111669904, 0.03135540809, 0.03169853959, 0.03185345025, 0.03116043441", \
+                        "0.03104964703, 0.03126339608, 0.03158271957, 0.03173039824, 0.03127702239", \
+                        "0.03075697338, 0.03093936243, 0.03122892593, 0.03137711659, 0.03127482874", \
+                        "0.03031063724, 0.03047990629, 0.03075634979, 0.03090713245, 0.03095921261", \
+                        "0.03013410094, 0.03029456999, 0.03056269349, 0.03072211615, 0.0307866363");
                 }
             }
             internal_power () {
@@ -561,11 +561,11 @@ library ("eftune__ss_100C_1v60") {
                 fall_power ("power_outputs_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.03908741677, 0.03914740557, 0.03940960825, 0.03958429272, 0.03902154258", \
-                        "0.03882532448, 0.03886707329, 0.03907823596, 0.03926127243, 0.03872957029", \
-                        "0.03848961008, 0.03851519888, 0.03872284156, 0.03890383003, 0.03836445589", \
-                        "0.03810663178, 0.03812502058, 0.03830850326, 0.03849349173, 0.03824191759", \
-                        "0.0377790506, 0.03774927941, 0.03786684208, 0.03804946256, 0.03814529641");
+                    values ("0.03831205904, 0.03836612809, 0.03864257159, 0.03882759425, 0.03823671441", \
+                        "0.03803300703, 0.03807011608, 0.03829679957, 0.03849039824, 0.03793006239", \
+                        "0.03768065338, 0.03770288243, 0.03792684593, 0.03811894059, 0.03755070874", \
+                        "0.03728231724, 0.03729798629, 0.03749554979, 0.03769177245, 0.03745045261", \
+                        "0.03694514094, 0.03690816999, 0.03703501349, 0.03722883615, 0.0373321563");
                 }
             }
             timing () {
@@ -575,38 +575,38 @@ library ("eftune__ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.4999459, 0.5867341, 0.7948131, 1.28794, 2.691218", \
-                        "0.5235241, 0.6102746, 0.8183198, 1.311432, 2.714709", \
-                        "0.5845482, 0.6712924, 0.8793364, 1.372441, 2.775702", \
-                        "0.7339375, 0.8207212, 1.028809, 1.521909, 2.925136", \
-                        "0.950632, 1.037496, 1.245678, 1.738765, 3.141967");
+                    values ("0.4887521, 0.577397, 0.7857614, 1.278968, 2.68233", \
+                        "0.5120208, 0.6006302, 0.8089635, 1.302157, 2.705517", \
+                        "0.5726855, 0.661293, 0.8696271, 1.362813, 2.766156", \
+                        "0.7203658, 0.8090136, 1.017394, 1.510573, 2.91388", \
+                        "0.9336101, 1.022342, 1.23082, 1.723986, 3.127264");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.5429863, 0.6365112, 0.8140869, 1.120795, 1.874517", \
-                        "0.564522, 0.6580427, 0.8355968, 1.142277, 1.897317", \
-                        "0.6235499, 0.7170548, 0.8946073, 1.201294, 1.958113", \
-                        "0.7690366, 0.8624629, 1.039974, 1.346676, 2.10429", \
-                        "0.9856001, 1.078952, 1.256495, 1.563333, 2.321014");
+                    values ("0.5292738, 0.6255657, 0.8038991, 1.110319, 1.863773", \
+                        "0.5507771, 0.6470751, 0.8253933, 1.131772, 1.886532", \
+                        "0.6097625, 0.7060452, 0.8843596, 1.190747, 1.947265", \
+                        "0.7539683, 0.8501625, 1.028433, 1.334837, 2.092135", \
+                        "0.9674727, 1.063594, 1.241892, 1.548456, 2.305809");
                 }
                 rise_transition ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.07294244, 0.1546369, 0.3953175, 1.065655, 3.036951", \
-                        "0.07290589, 0.1545935, 0.3952877, 1.06565, 3.036951", \
-                        "0.07289737, 0.1545831, 0.3952821, 1.065644, 3.036954", \
-                        "0.07293169, 0.1546189, 0.3953028, 1.065656, 3.036955", \
-                        "0.07299665, 0.1547211, 0.3953589, 1.065659, 3.036957");
+                    values ("0.06775055, 0.1500083, 0.3910088, 1.06184, 3.033254", \
+                        "0.06771773, 0.1499692, 0.3909835, 1.061843, 3.033252", \
+                        "0.06771263, 0.1499621, 0.3909774, 1.061843, 3.033251", \
+                        "0.0677418, 0.1499958, 0.390998, 1.061847, 3.033255", \
+                        "0.06781723, 0.1500996, 0.3910556, 1.061853, 3.033258");
                 }
                 fall_transition ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.09210731, 0.1555165, 0.2852352, 0.5933105, 1.540833", \
-                        "0.09212047, 0.1555249, 0.28524, 0.5933108, 1.540751", \
-                        "0.09211783, 0.1555291, 0.2852462, 0.5933115, 1.54065", \
-                        "0.09201485, 0.1554891, 0.28524, 0.5933046, 1.540599", \
-                        "0.09206161, 0.1555856, 0.2853686, 0.5933929, 1.540614");
+                    values ("0.0881148, 0.15249, 0.2828858, 0.5912467, 1.53943", \
+                        "0.08813042, 0.1524989, 0.2828911, 0.5912467, 1.539352", \
+                        "0.08812616, 0.1525028, 0.282896, 0.5912457, 1.539248", \
+                        "0.08801848, 0.1524653, 0.2828906, 0.5912406, 1.539207", \
+                        "0.08807769, 0.1525702, 0.2830285, 0.591337, 1.539223");
                 }
             }
             timing () {
@@ -616,20 +616,20 @@ library ("eftune__ss_100C_1v60") {
                 cell_fall ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.6426937, 0.736197, 0.9016575, 1.192112, 1.931637", \
-                        "0.6647321, 0.7582601, 0.9237489, 1.214219, 1.9546", \
-                        "0.7321095, 0.8256492, 0.9911489, 1.281649, 2.023966", \
-                        "0.9340306, 1.02745, 1.192794, 1.483345, 2.228656", \
-                        "1.391336, 1.484537, 1.649609, 1.940246, 2.687275");
+                    values ("0.6289877, 0.7256778, 0.8918424, 1.182177, 1.921754", \
+                        "0.6507728, 0.7474915, 0.9136884, 1.20404, 1.94446", \
+                        "0.7178618, 0.8145884, 0.9807966, 1.271181, 2.013509", \
+                        "0.9195477, 1.016143, 1.182177, 1.472614, 2.2179", \
+                        "1.376245, 1.472602, 1.638322, 1.928848, 2.675836");
                 }
                 fall_transition ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.1034908, 0.1527834, 0.2674537, 0.5690944, 1.528983", \
-                        "0.1035054, 0.1528083, 0.2674629, 0.5690958, 1.528965", \
-                        "0.1035284, 0.15284, 0.267487, 0.5690963, 1.528913", \
-                        "0.1034711, 0.1528093, 0.2675604, 0.5691103, 1.528833", \
-                        "0.1049123, 0.1535944, 0.2679379, 0.5692083, 1.5288");
+                    values ("0.1001563, 0.1500716, 0.265261, 0.5672445, 1.527619", \
+                        "0.100174, 0.1500971, 0.2652694, 0.5672481, 1.527601", \
+                        "0.1001956, 0.1501257, 0.2652929, 0.5672495, 1.527551", \
+                        "0.1001337, 0.1500889, 0.2653708, 0.5672649, 1.527476", \
+                        "0.1017878, 0.1509074, 0.2657508, 0.567362, 1.527445");
                 }
             }
         }

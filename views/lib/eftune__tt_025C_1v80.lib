@@ -314,54 +314,54 @@ library ("eftune__tt_025C_1v80") {
         }
     }
     cell ("DFFRX1") {
-        area : 46.92;
-        cell_leakage_power : 0.07399928229;
+        area : 41.2896;
+        cell_leakage_power : 0.07399909311;
         leakage_power () {
-            value : 0.08229372652;
+            value : 0.08229370934;
             when : "RESET_B&CLK&D&Q";
         }
         leakage_power () {
-            value : 0.08640008708;
+            value : 0.08639982324;
             when : "RESET_B&CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0822942714;
+            value : 0.08229427296;
             when : "RESET_B&!CLK&D&Q";
         }
         leakage_power () {
-            value : 0.07908985966;
+            value : 0.07908916646;
             when : "RESET_B&!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.06623478093;
+            value : 0.06623351866;
             when : "RESET_B&CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.07022291499;
+            value : 0.07022262614;
             when : "RESET_B&CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.07354413797;
+            value : 0.07354517386;
             when : "RESET_B&!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.07022240289;
+            value : 0.07022295558;
             when : "RESET_B&!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.06619176223;
+            value : 0.06619009091;
             when : "!RESET_B&CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.07017986192;
+            value : 0.07017920932;
             when : "!RESET_B&CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.07113845684;
+            value : 0.07113891897;
             when : "!RESET_B&!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.070179125;
+            value : 0.07017965194;
             when : "!RESET_B&!CLK&!D&!Q";
         }
         ff ("IQ","IQ_N") {
@@ -392,20 +392,20 @@ library ("eftune__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.002099025;
-            rise_capacitance : 0.002100211111;
-            fall_capacitance : 0.002097838889;
+            capacitance : 0.00212405;
+            rise_capacitance : 0.002125238889;
+            fall_capacitance : 0.002122861111;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("0.01957734483, 0.01933204452, 0.01885205263, 0.01864481984, 0.01923245954");
+                    values ("0.01909976739, 0.01884475315, 0.01835510944, 0.01815058577, 0.01874883799");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("0.02715639169, 0.02671756344, 0.02630593211, 0.0260857278, 0.02663841544");
+                    values ("0.02662463474, 0.02617678356, 0.02576217483, 0.02554850738, 0.02611100899");
                 }
             }
             timing () {
@@ -414,31 +414,31 @@ library ("eftune__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_3") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.2314453125, 0.3181640625, 0.4021484375");
+                    values ("0.228515625, 0.3133789062, 0.394140625");
                 }
                 fall_constraint ("pulse_width_3") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.2130859375, 0.5174804687, 0.949609375");
+                    values ("0.208203125, 0.5114257812, 0.9377929687");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.005529425;
-            rise_capacitance : 0.005529944444;
-            fall_capacitance : 0.005528905556;
+            capacitance : 0.005478072222;
+            rise_capacitance : 0.005478627778;
+            fall_capacitance : 0.005477516667;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("0.002424026256, 0.002322633763, 0.002231700364, 0.002377184274, 0.00319169738");
+                    values ("0.002361128787, 0.002257953486, 0.002163342144, 0.002307746109, 0.003127419946");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("0.01964135759, 0.01949698526, 0.01929931073, 0.01916439206, 0.01942427006");
+                    values ("0.01929611759, 0.01914850526, 0.01894777073, 0.01880943206, 0.01907417007");
                 }
             }
             timing () {
@@ -447,16 +447,16 @@ library ("eftune__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.0138671875, 0.2045898438, 0.3892578125", \
-                        "-0.0994140625, 0.0796875, 0.2776367187", \
-                        "-0.180859375, 0.01005859375, 0.251171875");
+                    values ("0.01357421875, 0.2037109375, 0.383984375", \
+                        "-0.09814453125, 0.08017578125, 0.2734375", \
+                        "-0.1767578125, 0.01337890625, 0.2501953125");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.09580078125, 0.324609375, 0.7084960938", \
-                        "-0.02421875, 0.1961914063, 0.5518554687", \
-                        "-0.037890625, 0.1952148438, 0.4880859375");
+                    values ("0.09208984375, 0.3213867188, 0.7015625", \
+                        "-0.024609375, 0.1947265625, 0.5448242187", \
+                        "-0.036328125, 0.1965820313, 0.4838867188");
                 }
             }
             timing () {
@@ -465,36 +465,36 @@ library ("eftune__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.04765625, 0.0826171875, 0.2700195312", \
-                        "0.1662109375, 0.08857421875, 0.1514648437", \
-                        "0.2434570312, 0.109765625, 0.016796875");
+                    values ("0.04609375, 0.08330078125, 0.272265625", \
+                        "0.1629882812, 0.08642578125, 0.151953125", \
+                        "0.2375, 0.105078125, 0.01669921875");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.00693359375, -0.1291992187, -0.2698242188", \
-                        "0.05107421875, -0.1196289063, -0.2530273438", \
-                        "0.0564453125, -0.1747070312, -0.3431640625");
+                    values ("-0.00654296875, -0.1276367188, -0.2677734375", \
+                        "0.0501953125, -0.1192382812, -0.2517578125", \
+                        "0.0541015625, -0.1766601563, -0.3432617188");
                 }
             }
         }
         pin ("RESET_B") {
             direction : "input";
             clock : "false";
-            capacitance : 0.003689611111;
-            rise_capacitance : 0.003689638889;
-            fall_capacitance : 0.003689583333;
+            capacitance : 0.003709041667;
+            rise_capacitance : 0.003709105556;
+            fall_capacitance : 0.003708977778;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("-0.005906709551, -0.005873775904, -0.005877956554, -0.005876847385, -0.00587621582");
+                    values ("-0.006006880518, -0.005969237958, -0.005972711635, -0.005971402724, -0.005970727188");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
-                    values ("0.005838650661, 0.005883816239, 0.005883911705, 0.005887845425, 0.005887857769");
+                    values ("0.005931257658, 0.005977151037, 0.005977458606, 0.005981626746, 0.005981576907");
                 }
             }
             timing () {
@@ -503,9 +503,9 @@ library ("eftune__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0443359375, 0.05205078125, 0.1993164062", \
-                        "-0.1845703125, -0.08896484375, 0.03515625", \
-                        "-0.287109375, -0.1870117187, -0.07724609375");
+                    values ("-0.041796875, 0.05439453125, 0.2021484375", \
+                        "-0.1802734375, -0.08466796875, 0.0390625", \
+                        "-0.2799804688, -0.1801757813, -0.07060546875");
                 }
             }
             timing () {
@@ -514,9 +514,9 @@ library ("eftune__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.08134765625, -0.00107421875, -0.0642578125", \
-                        "0.2138671875, 0.128515625, 0.063671875", \
-                        "0.3126953125, 0.2213867188, 0.151953125");
+                    values ("0.077734375, -0.0048828125, -0.0673828125", \
+                        "0.2088867187, 0.1232421875, 0.05908203125", \
+                        "0.305078125, 0.2139648437, 0.1452148437");
                 }
             }
             timing () {
@@ -525,7 +525,7 @@ library ("eftune__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("pulse_width_3") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.2646484375, 0.6698242187, 1.263183594");
+                    values ("0.2612304687, 0.6653320313, 1.255175781");
                 }
             }
         }
@@ -540,20 +540,20 @@ library ("eftune__tt_025C_1v80") {
                 rise_power ("power_outputs_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.04059844366, 0.04075436386, 0.04096784265, 0.04107497349, 0.04107179426", \
-                        "0.04034786593, 0.04050375552, 0.04072025832, 0.04085064515, 0.04084538693", \
-                        "0.03987767049, 0.04003373199, 0.04025474378, 0.04042383062, 0.0404303624", \
-                        "0.03985795183, 0.04001491332, 0.04023920112, 0.04043082395, 0.04050316373", \
-                        "0.04077824983, 0.04093701133, 0.04116399912, 0.04135245396, 0.04146949673");
+                    values ("0.03978088479, 0.0399533873, 0.04018534862, 0.04031247801, 0.04032556729", \
+                        "0.03951752796, 0.03969035896, 0.03992476829, 0.04007266967, 0.04008318495", \
+                        "0.03903725253, 0.03921025543, 0.03944902975, 0.03963354314, 0.03965416542", \
+                        "0.03902077386, 0.03919485676, 0.03943723109, 0.03964118448, 0.03972521176", \
+                        "0.03994557186, 0.04012091477, 0.04036652909, 0.04056774648, 0.04069280476");
                 }
                 fall_power ("power_outputs_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.03990233759, 0.04018421093, 0.04060607273, 0.04077053353, 0.03996327934", \
-                        "0.03978856526, 0.0400122986, 0.0403704764, 0.0405336412, 0.039719862", \
-                        "0.03928777073, 0.03946200407, 0.03976798187, 0.03992700667, 0.03948551247", \
-                        "0.03892893206, 0.0390878654, 0.0393825032, 0.039546784, 0.0396082188", \
-                        "0.03939959006, 0.0395387234, 0.0398209412, 0.03999908201, 0.04007757181");
+                    values ("0.03896723759, 0.03924803093, 0.03968267273, 0.03985494554, 0.03901089934", \
+                        "0.03883474526, 0.0390606386, 0.0394369964, 0.0396072172, 0.038756142", \
+                        "0.03831109073, 0.03849180407, 0.03881884187, 0.03898686667, 0.03855383247", \
+                        "0.03795333206, 0.0381187454, 0.0384335432, 0.038607724, 0.03867253381", \
+                        "0.03843353007, 0.03857788341, 0.03887990121, 0.03906848201, 0.03915075181");
                 }
             }
             internal_power () {
@@ -561,11 +561,11 @@ library ("eftune__tt_025C_1v80") {
                 fall_power ("power_outputs_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.04979729759, 0.04982537093, 0.05004224873, 0.05018248153, 0.04948914934", \
-                        "0.04926520526, 0.0492120986, 0.0494080964, 0.0495571132, 0.048890322", \
-                        "0.04881859073, 0.04874442407, 0.04891756187, 0.04908216667, 0.04839263247", \
-                        "0.04857693206, 0.0484557854, 0.0485673632, 0.04875148, 0.0481066038", \
-                        "0.04982843006, 0.0495051434, 0.0494095412, 0.04951406201, 0.04959768181");
+                    values ("0.04890755759, 0.04891475093, 0.04914638873, 0.04929972554, 0.04857056434", \
+                        "0.04834684526, 0.0482759186, 0.0484897364, 0.0486510652, 0.047948112", \
+                        "0.04787863073, 0.04778826407, 0.04797886187, 0.04815610267, 0.04743098247", \
+                        "0.04762419206, 0.0474823454, 0.0476056232, 0.047802988, 0.04713478381", \
+                        "0.04889531007, 0.04853188341, 0.04843844121, 0.04855484201, 0.04864804681");
                 }
             }
             timing () {
@@ -575,38 +575,38 @@ library ("eftune__tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.2987292, 0.3556704, 0.4978056, 0.8490222, 1.851906", \
-                        "0.3170591, 0.3740003, 0.5161372, 0.8673547, 1.870233", \
-                        "0.3660832, 0.4230318, 0.5651797, 0.9163951, 1.919259", \
-                        "0.4485321, 0.5055134, 0.6476836, 0.9988911, 2.001737", \
-                        "0.5330067, 0.5900356, 0.7322895, 1.083499, 2.086322");
+                    values ("0.2921662, 0.3499983, 0.4922482, 0.8435383, 1.846476", \
+                        "0.3104511, 0.3682839, 0.5105355, 0.861827, 1.864759", \
+                        "0.3590865, 0.4169269, 0.5591905, 0.9104792, 1.913396", \
+                        "0.4398496, 0.4977238, 0.6400118, 0.9912916, 1.994189", \
+                        "0.5218783, 0.579805, 0.722178, 1.073458, 2.076331");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.3076355, 0.3689355, 0.4771912, 0.6738549, 1.150155", \
-                        "0.3257975, 0.3870858, 0.4953102, 0.692004, 1.172856", \
-                        "0.3725381, 0.4337094, 0.5418754, 0.7385622, 1.224208", \
-                        "0.4530277, 0.5140656, 0.6222059, 0.8188977, 1.305786", \
-                        "0.5384896, 0.5993251, 0.707349, 0.9041141, 1.391087");
+                    values ("0.2999056, 0.3626856, 0.4714454, 0.6679208, 1.144095", \
+                        "0.3180391, 0.380805, 0.4895441, 0.6860373, 1.166726", \
+                        "0.3645134, 0.4271534, 0.5358339, 0.7323201, 1.217765", \
+                        "0.443611, 0.5061167, 0.6147644, 0.8112718, 1.297947", \
+                        "0.5268983, 0.5891922, 0.6977203, 0.8942987, 1.381058");
                 }
                 rise_transition ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.04523018, 0.1018956, 0.2777473, 0.7676849, 2.195478", \
-                        "0.04523839, 0.1018891, 0.2777493, 0.7676853, 2.195474", \
-                        "0.04524557, 0.1018896, 0.2777514, 0.7676847, 2.195473", \
-                        "0.04525075, 0.1019189, 0.2777565, 0.7676906, 2.195476", \
-                        "0.04529276, 0.1019844, 0.2778308, 0.7677018, 2.195472");
+                    values ("0.04223986, 0.09917976, 0.2751782, 0.7653503, 2.193177", \
+                        "0.04223053, 0.09918618, 0.2751775, 0.7653488, 2.193176", \
+                        "0.04223204, 0.09918892, 0.2751787, 0.7653496, 2.193176", \
+                        "0.04226285, 0.09920572, 0.2751858, 0.7653581, 2.193181", \
+                        "0.04229429, 0.09928055, 0.2752568, 0.7653671, 2.193177");
                 }
                 fall_transition ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.05773007, 0.09781708, 0.1765509, 0.3782404, 0.9830308", \
-                        "0.05771409, 0.09780448, 0.1765471, 0.3782301, 0.9827298", \
-                        "0.05757945, 0.09769508, 0.176495, 0.3782035, 0.9824146", \
-                        "0.05749977, 0.09765815, 0.1764768, 0.3781872, 0.9823327", \
-                        "0.05750001, 0.09758092, 0.1764761, 0.3782411, 0.9823775");
+                    values ("0.05524002, 0.0964391, 0.1753855, 0.3771022, 0.9822525", \
+                        "0.0552301, 0.09643183, 0.1753798, 0.377094, 0.9819632", \
+                        "0.05510136, 0.09632079, 0.1753304, 0.3770677, 0.9816622", \
+                        "0.05502751, 0.09629301, 0.1753273, 0.377054, 0.9815843", \
+                        "0.05504234, 0.09623011, 0.1753243, 0.3771102, 0.9816288");
                 }
             }
             timing () {
@@ -616,20 +616,20 @@ library ("eftune__tt_025C_1v80") {
                 cell_fall ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.3616122, 0.4246291, 0.5263798, 0.7110909, 1.177138", \
-                        "0.3815779, 0.4446145, 0.5463822, 0.7311226, 1.199215", \
-                        "0.4440796, 0.5070847, 0.6088246, 0.7936162, 1.266009", \
-                        "0.6316728, 0.6945225, 0.7961683, 0.9810631, 1.458902", \
-                        "0.9926378, 1.061317, 1.1654, 1.351872, 1.831827");
+                    values ("0.3538858, 0.4189261, 0.5212028, 0.7058137, 1.171963", \
+                        "0.3736245, 0.438684, 0.5409803, 0.7256197, 1.193793", \
+                        "0.4359387, 0.5009609, 0.603225, 0.7879163, 1.260348", \
+                        "0.6234049, 0.6882514, 0.7904104, 0.9752103, 1.453036", \
+                        "0.9816696, 1.052983, 1.157641, 1.344095, 1.824034");
                 }
                 fall_transition ("delay_5x5") {
                     index_1 ("0.01, 0.06, 0.2, 0.6, 1.5");
                     index_2 ("0.0005, 0.005, 0.02, 0.06, 0.175");
-                    values ("0.0764417, 0.09953742, 0.1655287, 0.3612194, 0.9748603", \
-                        "0.07646232, 0.09955585, 0.1655353, 0.3612154, 0.9747994", \
-                        "0.07645289, 0.09957656, 0.1655663, 0.3612142, 0.974675", \
-                        "0.07691252, 0.09994245, 0.1657658, 0.3612554, 0.9745316", \
-                        "0.1032806, 0.1109215, 0.1703125, 0.3634482, 0.9747472");
+                    values ("0.07488236, 0.09838546, 0.1644555, 0.3602336, 0.9741466", \
+                        "0.07490114, 0.09840634, 0.1644593, 0.3602277, 0.9740876", \
+                        "0.07489355, 0.0984234, 0.1644921, 0.3602282, 0.9739689", \
+                        "0.07539883, 0.09881439, 0.1647041, 0.3602718, 0.973831", \
+                        "0.1033895, 0.1101843, 0.1693563, 0.3625661, 0.9740644");
                 }
             }
         }

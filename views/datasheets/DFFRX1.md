@@ -24,9 +24,9 @@ Input capacitance is given as rise / fall.
 
 | Pin | Direction | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|
-| CLK | input | 2.10 / 2.10 | 2.06 / 2.06 |
-| D | input | 5.53 / 5.53 | 5.60 / 5.60 |
-| RESET_B | input | 3.69 / 3.69 | 3.59 / 3.59 |
+| CLK | input | 2.13 / 2.12 | 2.08 / 2.08 |
+| D | input | 5.48 / 5.48 | 5.55 / 5.55 |
+| RESET_B | input | 3.71 / 3.71 | 3.61 / 3.61 |
 | VGND | ground |  |  |
 | VNB | p-well |  |  |
 | VPB | n-well |  |  |
@@ -35,29 +35,29 @@ Input capacitance is given as rise / fall.
 
 ## Size
 
-The cell is 11.50 um wide and 4.08 um high (one row), with an area of 46.9200 um2.
+The cell is 10.12 um wide and 4.08 um high (one row), with an area of 41.2896 um2.
 
 ## Timing and power
 
 | Figure | Table entry | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| Clock to Q, Q rising (ns) | CLK transition 0.06 ns, load 5 fF | 0.3740 | 0.6103 |
-| Clock to Q, Q falling (ns) | CLK transition 0.06 ns, load 5 fF | 0.3871 | 0.6580 |
-| Clear, RESET_B falling to Q falling (ns) | RESET_B transition 0.06 ns, load 5 fF | 0.4446 | 0.7583 |
-| Setup, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0139 | 0.0680 |
-| Setup, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0958 | 0.1688 |
-| Hold, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0477 | 0.0926 |
-| Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0069 | -0.0127 |
-| Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | -0.0443 | -0.0510 |
-| Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.0813 | 0.1459 |
-| Minimum pulse width, CLK high (ns) | CLK transition 0.01 ns | 0.2314 | 0.4769 |
-| Minimum pulse width, CLK low (ns) | CLK transition 0.01 ns | 0.2131 | 0.3382 |
-| Minimum pulse width, RESET_B low (ns) | RESET_B transition 0.01 ns | 0.2646 | 0.4733 |
-| Leakage (nW) | least to greatest over the states of the Liberty file | 0.066 to 0.086 | 0.069 to 0.081 |
-| Internal energy, CLK to Q rising (fJ) | CLK transition 0.06 ns, load 5 fF | 40.50 | 35.05 |
-| Internal energy, CLK to Q falling (fJ) | CLK transition 0.06 ns, load 5 fF | 40.01 | 32.07 |
-| Internal energy, CLK rising with Q steady (fJ) | CLK transition 0.06 ns | 19.33 | 15.49 |
-| Internal energy, CLK falling with Q steady (fJ) | CLK transition 0.06 ns | 26.72 | 21.26 |
+| Clock to Q, Q rising (ns) | CLK transition 0.06 ns, load 5 fF | 0.3683 | 0.6006 |
+| Clock to Q, Q falling (ns) | CLK transition 0.06 ns, load 5 fF | 0.3808 | 0.6471 |
+| Clear, RESET_B falling to Q falling (ns) | RESET_B transition 0.06 ns, load 5 fF | 0.4387 | 0.7475 |
+| Setup, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0136 | 0.0671 |
+| Setup, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0921 | 0.1628 |
+| Hold, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0461 | 0.0893 |
+| Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0065 | -0.0119 |
+| Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | -0.0418 | -0.0471 |
+| Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.0777 | 0.1389 |
+| Minimum pulse width, CLK high (ns) | CLK transition 0.01 ns | 0.2285 | 0.4721 |
+| Minimum pulse width, CLK low (ns) | CLK transition 0.01 ns | 0.2082 | 0.3302 |
+| Minimum pulse width, RESET_B low (ns) | RESET_B transition 0.01 ns | 0.2612 | 0.4661 |
+| Leakage (nW) | least to greatest over the states of the Liberty file | 0.066 to 0.086 | 0.068 to 0.079 |
+| Internal energy, CLK to Q rising (fJ) | CLK transition 0.06 ns, load 5 fF | 39.69 | 34.15 |
+| Internal energy, CLK to Q falling (fJ) | CLK transition 0.06 ns, load 5 fF | 39.06 | 31.26 |
+| Internal energy, CLK rising with Q steady (fJ) | CLK transition 0.06 ns | 18.84 | 15.09 |
+| Internal energy, CLK falling with Q steady (fJ) | CLK transition 0.06 ns | 26.18 | 20.82 |
 
 A positive setup or recovery means that D or RESET_B must settle before the rising edge of CLK. A positive hold or removal means that it must stay until after the edge, and a negative one that it may change before the edge.
 
