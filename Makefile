@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 # run the package from this tree, also in the copies that signoff plants faults in
 EFTUNE := PYTHONPATH=$(CURDIR) $(PYTHON) -m eftune.cli
-CELLS := INVX1 BUFX2 TAP FILL1 DFFRX1
+CELLS := INVX1 BUFX2 TAP FILL1 DFFRX1 DFFSRX1
 SIGNOFF := signoff/eftune.toml
 CORNERS := tt_025C_1v80,ss_100C_1v60
 JOBS ?= $(shell nproc)

@@ -17,12 +17,15 @@ from eftune.sim.parse import first_trouble
 from eftune.template import ROOT
 
 SCRIPT = "flow/extract_block.tcl"
-FLOP = "DFFRX1"
+# flip-flops with CLK, D and Q that the paths run between
+FLOPS = ("DFFRX1", "DFFSRX1")
 TIMED_PINS = ("CLK", "D")
 # cells that a path may pass between two flip-flops, as (input, output)
 STAGES = {"INVX1": ("A", "Y"), "BUFX2": ("A", "X")}
 CLOCK_PORT = "CLK"
 RESET_PORT = "RESET_B"
+# asynchronous inputs that the bench holds inactive after the reset
+HELD_HIGH = ("SET_B",)
 SUPPLIES = {"VPWR": "{vdd}", "VGND": "0"}
 MISS_PCT = 10.0
 TT = "tt_025C_1v80"
@@ -186,7 +189,7 @@ def read_verilog(path, top):
 
 def _driver(design, net):
     for instance in design.instances.values():
-        if instance.cell == FLOP and instance.pins.get("Q") == net:
+        if instance.cell in FLOPS and instance.pins.get("Q") == net:
             return instance
         if instance.cell in STAGES and instance.pins.get(STAGES[instance.cell][1]) == net:
             return instance
@@ -196,7 +199,7 @@ def _driver(design, net):
 def flop_paths(design):
     """(launch, capture, cells between) of every flip-flop, its D traced back to a flip-flop."""
     paths = []
-    for capture in (item for item in design.instances.values() if item.cell == FLOP):
+    for capture in (item for item in design.instances.values() if item.cell in FLOPS):
         net, between = capture.pins.get("D"), []
         # a stage per instance at most, so a loop of stages cannot run forever
         for _ in range(len(design.instances) + 1):
@@ -204,7 +207,7 @@ def flop_paths(design):
             if driver is None:
                 raise ToolError(f"D of {capture.name} traces back to net {net}, which no "
                                 f"flip-flop, {' or '.join(STAGES)} drives")
-            if driver.cell == FLOP:
+            if driver.cell in FLOPS:
                 paths.append((driver.name, capture.name, tuple(reversed(between))))
                 break
             between.append(driver.name)
@@ -212,7 +215,7 @@ def flop_paths(design):
         else:
             raise ToolError(f"D of {capture.name} lies on a loop of {', '.join(between)}")
     if not paths:
-        raise ToolError(f"{design.name} has no {FLOP}")
+        raise ToolError(f"{design.name} has no {' or '.join(FLOPS)}")
     return paths
 
 
@@ -311,7 +314,7 @@ def pin_nodes(design, pins, components, sizes, aliases, nodes):
         found[owners[0], pin] = node
 
     by_net = {}
-    for instance in (item for item in design.instances.values() if item.cell == FLOP):
+    for instance in (item for item in design.instances.values() if item.cell in FLOPS):
         for pin in TIMED_PINS:
             if (instance.name, pin) not in found:
                 raise ToolError(f"the extraction labelled no {instance.name}/{pin}")
@@ -345,7 +348,7 @@ def extract(design, folder):
         path.unlink(missing_ok=True)
     out.mkdir(parents=True, exist_ok=True)
 
-    pins = " ".join(f"{FLOP}/{pin}" for pin in TIMED_PINS)
+    pins = " ".join(f"{flop}/{pin}" for flop in FLOPS for pin in TIMED_PINS)
     env = dict(os.environ, EFTUNE_GDS=str(gds), EFTUNE_TOP=design, EFTUNE_OUT=str(out),
                EFTUNE_PINS=pins)
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(ROOT / SCRIPT)]
@@ -392,16 +395,16 @@ def read_thresholds(path):
     return values
 
 
-def setup_tables(path):
-    """DFFRX1's setup of D to CLK: {edge: (clock slew axis, D slew axis, values)} in ns."""
-    cell = liberty.read(path)["cells"].get(FLOP)
+def setup_tables(path, flop="DFFRX1"):
+    """A flip-flop's setup of D to CLK: {edge: (clock slew axis, D slew axis, values)} in ns."""
+    cell = liberty.read(path)["cells"].get(flop)
     if cell is None:
-        raise ToolError(f"{path}: no cell {FLOP}")
+        raise ToolError(f"{path}: no cell {flop}")
     axis = cell["index"]["constraint_ns"]
     for item in cell["constraints"]:
         if (item["pin"], item["related_pin"], item["timing_type"]) == ("D", "CLK", "setup_rising"):
             return {"rise": (axis, axis, item["rise_ns"]), "fall": (axis, axis, item["fall_ns"])}
-    raise ToolError(f"{path}: {FLOP} has no setup_rising of D to CLK")
+    raise ToolError(f"{path}: {flop} has no setup_rising of D to CLK")
 
 
 def _segment(axis, value):
@@ -468,6 +471,8 @@ def deck_text(design, corner, netlist_path, subckt_ports, subckt_name, vectors, 
             lines.append(f"V{nets[port]} {nets[port]} 0 {SUPPLIES[port]}")
         elif direction == "output":
             lines.append(f"C{nets[port]} {nets[port]} 0 {load_pf * 1000:g}f")
+        elif port in HELD_HIGH:
+            lines.append(f"V{nets[port]} {nets[port]} 0 {{vdd}}")
         elif port not in (CLOCK_PORT, RESET_PORT):
             raise ToolError(f"port {port} of {design.name} has no stimulus here")
 
@@ -752,8 +757,9 @@ def measure(design_name, corner):
     folder = block_module.folder(design_name)
     lib_path = liberty_path(corner.name)
     thresholds = read_thresholds(lib_path)
-    tables = setup_tables(lib_path)
     design = read_verilog(folder / "final.v", design_name)
+    used = sorted({item.cell for item in design.instances.values() if item.cell in FLOPS})
+    tables = {flop: setup_tables(lib_path, flop) for flop in used}
     paths = flop_paths(design)
     seconds = {}
 
@@ -765,7 +771,7 @@ def measure(design_name, corner):
     netlist = extract_module.read_netlist(netlist_path)
     capacitance = extract_module.node_capacitance(netlist_path)
     names = set(netlist.ports) | {node for element in netlist.elements for node in element.nodes}
-    sizes = block_module.macro_sizes([ROOT / "views" / "lef" / f"{FLOP}.lef"])
+    sizes = block_module.macro_sizes([ROOT / "views" / "lef" / f"{flop}.lef" for flop in used])
     nodes = pin_nodes(design, read_pins(pins_path), read_components(folder / "final.def"),
                       sizes, read_aliases(aliases_path), names)
     # Magic's default threshold keeps a few large capacitors, which pass the guard, so every
@@ -787,7 +793,8 @@ def measure(design_name, corner):
     for launch, capture, _ in paths:
         path_waves = tuple(waves[vector(nodes[name, pin], netlist.ports)]
                            for name, pin in ((launch, "CLK"), (capture, "CLK"), (capture, "D")))
-        timings += time_path(launch, capture, path_waves, corner.vdd, thresholds, tables)
+        timings += time_path(launch, capture, path_waves, corner.vdd, thresholds,
+                             tables[design.instances[capture].cell])
     return worst_by_edge(timings), seconds
 
 

@@ -68,6 +68,18 @@ CELLS = {
         Figure("clock_cap_ff", "clockcap_DFFRX1", "fF", "charge into CLK, rising, / VDD"),
         Figure("energy_fj", "energy_DFFRX1", "fJ", "from VPWR per 10 ns period, D and Q toggling"),
     )),
+    "DFFSRX1": Cell(("CLK", "D", "RESET_B", "SET_B", "VGND", "VNB", "VPB", "VPWR", "Q"), (
+        Figure("ckq_rise_ps", "ckq_DFFSRX1", "ps", "CLK 50 % to Q 50 %, Q rising"),
+        Figure("ckq_fall_ps", "ckq_DFFSRX1", "ps", "CLK 50 % to Q 50 %, Q falling"),
+        Figure("mismatch_pct", "ckq_DFFSRX1", "%", "100 (max - min) / max of the two"),
+        Figure("ckq_worst_ps", "ckq_DFFSRX1", "ps", "max of the two", derived=True),
+        Figure("reset_clk_low_ps", "reset_DFFSRX1", "ps", "RESET_B 50 % to Q 50 %, CLK low"),
+        Figure("reset_clk_high_ps", "reset_DFFSRX1", "ps", "RESET_B 50 % to Q 50 %, CLK high"),
+        Figure("set_clk_low_ps", "set_DFFSRX1", "ps", "SET_B 50 % to Q 50 %, CLK low"),
+        Figure("set_clk_high_ps", "set_DFFSRX1", "ps", "SET_B 50 % to Q 50 %, CLK high"),
+        Figure("clock_cap_ff", "clockcap_DFFSRX1", "fF", "charge into CLK, rising, / VDD"),
+        Figure("energy_fj", "energy_DFFSRX1", "fJ", "from VPWR per 10 ns period, D and Q toggling"),
+    )),
 }
 
 

@@ -243,6 +243,21 @@ def test_ring_paths():
                                                ("_2_", "_0_", ("feedback_inverter",))]
 
 
+def test_ring_paths_through_a_flip_flop_with_set():
+    design = fmax.read_verilog(CASES / "fmax_ring_dffsr.v", "ring3")
+    assert design.instances["_0_"].cell == "DFFSRX1"
+    assert sorted(fmax.flop_paths(design)) == [("_0_", "_1_", ("stage",)),
+                                               ("_1_", "_2_", ()),
+                                               ("_2_", "_0_", ("feedback_inverter",))]
+
+
+def test_deck_holds_set_b_high():
+    corner = corners.corner("tt_025C_1v80")
+    design = fmax.read_verilog(CASES / "fmax_ring_dffsr.v", "ring3")
+    text = fmax.deck_text(design, corner, Path("ring3.spice"), design.ports, "ring3", [], 0.0055)
+    assert "Vset_b set_b 0 {vdd}" in text
+
+
 def test_d_on_an_input_port():
     design = fmax.read_verilog(CASES / "fmax_ring_port_d.v", "ring3")
     with pytest.raises(ToolError, match="D of _2_ traces back to net RESET_B"):

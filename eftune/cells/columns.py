@@ -53,7 +53,7 @@ class Plan:
     bars: list = field(default_factory=list)  # (gate, gate, row): poly joining two gates at a pad
     risers: dict = field(default_factory=dict)  # (contact, side): row
     taps: dict = field(default_factory=dict)  # contact: [rows] where a strap meets met1
-    drops: dict = field(default_factory=dict)  # (gate, side): row that li1 from the pad climbs to
+    drops: dict = field(default_factory=dict)  # (gate, side or 'both'): row that li1 from the pad reaches
     pins: dict = field(default_factory=dict)  # port: (column, y track index)
 
 
@@ -241,11 +241,12 @@ def build(template, name, ports, islands, plan, widths, lef_class="CORE"):
         cell.add("met1", low - MET1_END, y - MET1_HALF, high + MET1_END, y + MET1_HALF)
     _check_rows(name, segments)
 
-    # pins: an li1 stub from the column to the nearest li1 track, labelled at the crossing
+    # pins: an li1 stub from the column to a neighbouring li1 track, labelled at the crossing
+    li1 = _li1_columns(template, islands, placed, plan, widths)
     for port, (index, track) in plan.pins.items():
         column, x = columns[index]
         y = template.track_y(track)
-        crossing = nearest_track(template, x)
+        crossing = _pin_crossing(template, name, port, index, y, li1)
         if crossing != x:
             cell.add("li1", min(x, crossing) - HALF_CUT, y - HALF_CUT,
                      max(x, crossing) + HALF_CUT, y + HALF_CUT)
@@ -255,12 +256,38 @@ def build(template, name, ports, islands, plan, widths, lef_class="CORE"):
     return cell
 
 
-def nearest_track(template, x):
-    """x of the li1 track nearest to x, the lower one of two at equal distance."""
+def _li1_columns(template, islands, placed, plan, widths):
+    """x and vertical li1 spans of every column, by column index."""
+    found = {}
+    for island, row in zip(islands, placed):
+        for position, (index, column, x) in enumerate(row):
+            if isinstance(column, Contact):
+                spans = _contact_li1(template, island, position, index, plan, widths)
+            else:
+                spans = _gate_li1(index, plan)
+            found[index] = (x, spans)
+    return found
+
+
+def _pin_crossing(template, name, port, index, y, li1):
+    """The nearer of the two li1 tracks beside the column (the lower at equal distance) whose
+    stub keeps li.3 from the li1 of every other column."""
+    x, spans = li1[index]
+    label = [(y - HALF_CUT, y + HALF_CUT)]
+    if not any(low <= y - HALF_CUT and y + HALF_CUT <= high for low, high in spans):
+        raise ValueError(f"{name}: pin {port} is on column {index}, which has no li1 at y = {y} nm")
     first = template.li1_x(0)
     pitch = template.nm("vertical_tracks", "li1_pitch")
     below = first + max(0, (x - first) // pitch) * pitch
-    return below if x - below <= below + pitch - x else below + pitch
+    space = rule("li.3")
+    for crossing in sorted((below, below + pitch), key=lambda track: (abs(track - x), track)):
+        left, right = min(x, crossing) - HALF_CUT, max(x, crossing) + HALF_CUT
+        if all(other == index or other_x - HALF_CUT - right >= space
+               or left - other_x - HALF_CUT >= space or _apart(label, other_spans, space)
+               for other, (other_x, other_spans) in li1.items()):
+            return crossing
+    raise ValueError(f"{name}: pin {port} on column {index} has no li1 track that its stub reaches "
+                     f"clear of its neighbours")
 
 
 def _check_rows(name, segments):
@@ -324,6 +351,7 @@ def _gate(cell, index, column, x, plan, rows, mcons, n_bottom, p_top, endcap):
             gate_contact(cell, x, rows[pad[0]])
             if pad[1]:
                 mcons.append((column.n[1], pad[0], x))
+            _drop(cell, x, rows[pad[0]], plan.drops.get((index, "both")), column.n[1], rows, mcons)
         elif not any(index in (a, b) for a, b, _ in plan.bars):
             raise ValueError(f"gate column {index} meets nothing")
         return
@@ -346,8 +374,13 @@ def _gate(cell, index, column, x, plan, rows, mcons, n_bottom, p_top, endcap):
         gate_contact(cell, x, y)
         if pad[1]:
             mcons.append((net, pad[0], x))
-        drop = plan.drops.get((index, side))
-        if drop:
-            y2 = rows[drop]
-            cell.add("li1", x - HALF_CUT, min(y, y2) - HALF_CUT, x + HALF_CUT, max(y, y2) + HALF_CUT)
-            mcons.append((net, drop, x))
+        _drop(cell, x, y, plan.drops.get((index, side)), net, rows, mcons)
+
+
+def _drop(cell, x, y, drop, net, rows, mcons):
+    """li1 from a pad at y up or down to the met1 row `drop`, if any."""
+    if not drop:
+        return
+    y2 = rows[drop]
+    cell.add("li1", x - HALF_CUT, min(y, y2) - HALF_CUT, x + HALF_CUT, max(y, y2) + HALF_CUT)
+    mcons.append((net, drop, x))

@@ -1,0 +1,93 @@
+import pytest
+
+from eftune import template as template_module
+from eftune.cells import columns
+from eftune.cells.columns import Contact, Gate, Plan
+
+TEMPLATE = template_module.load()
+ROWS = {"N": 510, "R1": 1190, "R2": 1560, "R3": 1930, "R4": 2300, "R5": 2670, "P": 3570}
+WIDTHS = {"MN_A": 420, "MP_A": 420, "MN_B": 420, "MP_B": 420, "MN_C": 360, "MP_C": 420}
+
+
+def gate(n_key, p_key, net):
+    return Gate((n_key, net), (p_key, net))
+
+
+def pitches(island, plan, widths=WIDTHS):
+    placed, _ = columns.place(TEMPLATE, [island], widths, plan)
+    xs = [x for _, _, x in placed[0]]
+    return [b - a for a, b in zip(xs, xs[1:])]
+
+
+# contact to gate
+
+def test_rail_contact_between_equal_gates_is_narrow():
+    island = [Contact("y", "y"), gate("MN_A", "MP_A", "a"), Contact("VGND", "VPWR"),
+              gate("MN_B", "MP_B", "b"), Contact("z", "z")]
+    plan = Plan(ROWS, pads={(1, "both"): ("R1", True), (3, "both"): ("R3", True)})
+    assert pitches(island, plan)[1:3] == [columns.NARROW, columns.NARROW]
+    assert columns.NARROW == 215
+
+
+def test_strap_beside_a_padded_gate_is_wide():
+    island = [Contact("y", "y"), gate("MN_A", "MP_A", "a"), Contact("VGND", "VPWR")]
+    plan = Plan(ROWS, pads={(1, "both"): ("R1", True)})
+    assert pitches(island, plan)[0] == columns.WIDE == 340
+
+
+def test_strap_beside_a_gate_without_pad_is_narrow():
+    # a gate joined to its neighbour by a poly bar carries no li1 of its own
+    island = [Contact("VGND", "VPWR"), gate("MN_A", "MP_A", "a"), Contact("VGND", "VPWR"),
+              gate("MN_B", "MP_B", "a"), Contact("q", "q")]
+    plan = Plan(ROWS, pads={(1, "both"): ("R2", True)}, bars=[(1, 3, "R2")])
+    assert pitches(island, plan)[3] == columns.NARROW
+
+
+@pytest.mark.parametrize("left, right", [("MN_C", "MN_A"), ("MN_A", "MN_C")])
+def test_width_step_keeps_poly4_on_the_narrower_side(left, right):
+    # the contact takes the wider W, so only the narrower gate moves out to 0.275 um
+    island = [Contact("y", "y"), gate(left, "MP_A", "a"), Contact("VGND", "VPWR"),
+              gate(right, "MP_B", "b"), Contact("z", "z")]
+    plan = Plan(ROWS, pads={(1, "both"): ("R1", True), (3, "both"): ("R3", True)})
+    steps = pitches(island, plan)[1:3]
+    narrow_side = 0 if left == "MN_C" else 1
+    assert steps[narrow_side] == columns.STEP == 275
+    assert steps[1 - narrow_side] == columns.NARROW
+
+
+@pytest.mark.parametrize("second_row, apart", [("R1", True), ("R2", True), ("R3", False)])
+def test_pads_across_a_contact_on_close_rows_keep_npc_spacing(second_row, apart):
+    island = [Contact("y", "y"), gate("MN_A", "MP_A", "a"), Contact("VGND", "VPWR"),
+              gate("MN_B", "MP_B", "b"), Contact("z", "z")]
+    plan = Plan(ROWS, pads={(1, "both"): ("R1", True), (3, "both"): (second_row, True)})
+    steps = pitches(island, plan)
+    gate_to_gate = steps[1] + steps[2]
+    if apart:
+        assert gate_to_gate == columns.PAD_PAIR == 640
+    else:
+        assert gate_to_gate == 2 * columns.NARROW
+
+
+# pins
+
+LI1 = {0: (275, [(360, 3730)]), 1: (615, [(1020, 1360)]), 2: (830, [(0, 700)])}
+
+
+def test_pin_takes_the_nearer_clear_track():
+    # column 1 at 0.615 um: tracks at 0.23 and 0.69 um, the nearer clears column 2's li1
+    assert columns._pin_crossing(TEMPLATE, "X", "A", 1, 1190, LI1) == 690
+
+
+def test_pin_takes_the_other_track_when_the_nearer_is_blocked():
+    # a strap 0.34 um to the right leaves 0.095 um beside a stub to 0.69 um, under li.3
+    free_left = {1: (615, [(1020, 1360)]), 2: (955, [(0, 3730)])}
+    assert columns._pin_crossing(TEMPLATE, "X", "A", 1, 1190, free_left) == 230
+    # with a strap on the left too, neither track is clear
+    blocked = {**free_left, 0: (275, [(360, 3730)])}
+    with pytest.raises(ValueError, match="no li1 track"):
+        columns._pin_crossing(TEMPLATE, "X", "A", 1, 1190, blocked)
+
+
+def test_pin_off_its_column_li1_is_refused():
+    with pytest.raises(ValueError, match="no li1 at y = 2300 nm"):
+        columns._pin_crossing(TEMPLATE, "X", "A", 1, 2300, LI1)
