@@ -101,3 +101,44 @@ from that round are added here as their work lands.
      - medium
      - The project's own second-source test at one point for DFFRX1 at tt: each power edge against a run of that edge alone, one leakage state against an operating point, one rise and one fall constraint against a direct run.
      - tests/test_second_source.py.
+
+Third round: the denser compiler and DFFSRX1
+--------------------------------------------
+
+Held before the compiler and DFFSRX1 work, with one reviewer who had no part in the plan. No
+DFFSRX1 existed yet, so the reviewer worked on a stand-in and on the kit's dfbbp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R14
+     - A flip-flop with both asynchronous inputs, after ``synth; dfflibmap`` against a Liberty file that holds DFFSRX1, leaves DFFSRX1 plus an and-not and an inverter for the set and reset priority, and ``abc`` stops ("only 2 cell classes"). No cell of the library is a two-input gate, so this never maps.
+     - high
+     - DFFSRX1 is instantiated by name in rtl/johnson8.v, like INVX1 (the architecture, section Test block).
+     - Open. The RTL will instantiate DFFSRX1 by name, and ``eftune block johnson8`` in ``make test`` will cover it once DFFSRX1's Liberty lands; until then johnson8 uses DFFRX1 only.
+   * - R15
+     - A Verilog model in the usual edge form (``always @(posedge CLK or negedge RESET_B or negedge SET_B)``) sees no event when one of two low pins is released, so Q keeps its both-low value. signoff's logic check on the kit's dfbbp_1 in that form finds 9 of 95 steps wrong.
+     - medium
+     - The models of flip-flops with set and reset are level-sensitive on the asynchronous pins (the architecture, section Views).
+     - Open. DFFSRX1's Verilog model is not landed yet; a pytest that releases the pins in both orders in iverilog will cover it.
+   * - R16
+     - While clear and preset are both active, signoff's function model makes Q unknown and leaves it unjudged: dfbbp_1 with ``clear_preset_var1`` and ``clear_preset_var2`` flipped still passes logic. The datasheet row is not read at all.
+     - medium
+     - The project holds the Liberty's both-low variables and the datasheet's both-low row to an ngspice run with both pins low.
+     - Open. DFFSRX1's Liberty and datasheet are not landed yet; a pytest at tt and ss with both pins low in ngspice will cover it.
+   * - R17
+     - Releasing SET_B and RESET_B close together gives a result that depends on the clock phase, and signoff moves one pin at a time, so nothing sees it. The kit's dfbbp_1 bounds it with non_seq_setup_rising and non_seq_hold_rising of RESET_B against SET_B.
+     - medium
+     - DFFSRX1's Liberty gets both non-sequential constraints, its Verilog model a ``$setuphold`` between the two pins, and one point is checked against a direct run.
+     - Open. DFFSRX1's Liberty is not landed yet; a Liberty test and one direct run will cover it.
+   * - R18
+     - The tuner would bound each knob by the template's diffusion band (1.27 um nfet, 1.43 um pfet), while the flip-flop compiler draws nfets up to 0.52 um and pfets up to 0.72 um (0.84 um for MP_S and MP_Q), so a 0.60 um MN_Q exits 2 and most of a tuning budget is refused.
+     - medium
+     - The compiler reports each key's widest drawable width, and each knob is bounded by the tightest of its keys.
+     - ``eftune widths CELL`` prints each key's drawable range and each knob's; tests/test_widths.py draws every knob of every ``[tune]`` table at both ends of its range (14 builds for DFFRX1, 14 for DFFSRX1 at b1066e3) and holds the knob range to its tightest key in both orders.

@@ -83,6 +83,7 @@ class KitFlop:
     clock_to_q_rise: Table
     clock_to_q_fall: Table
     clear_to_q_fall: Table = None
+    preset_to_q_rise: Table = None
 
 
 def _cell(cell, path):
@@ -132,7 +133,8 @@ def read_checks(cell, path):
 
 
 def read_flop(cell, path):
-    """Area, CLK capacitance and the CLK-to-Q tables of one kit flip-flop."""
+    """Area, CLK capacitance, the CLK-to-Q tables of one kit flip-flop, and its clear and
+    preset arcs where it has them."""
     body, where = _cell(cell, path)
 
     area = re.search(r"\barea\s*:\s*([0-9.eE+-]+)\s*;", body)
@@ -147,15 +149,18 @@ def read_flop(cell, path):
 
     # the rising_edge arc of Q, and its clear arc where it has one
     output_body = _group(body, output.start(), where)
-    arc = clear = None
+    arc = clear = preset = None
     for timing in re.finditer(r"\btiming\s*\(\s*\)", output_body):
         group = _group(output_body, timing.start(), where)
         if re.search(r"related_pin\s*:\s*\"CLK\"", group) and "rising_edge" in group:
             arc = group
         if re.search(r"related_pin\s*:\s*\"RESET_B\"", group) and re.search(r"timing_type\s*:\s*\"clear\"", group):
             clear = group
+        if re.search(r"related_pin\s*:\s*\"SET_B\"", group) and re.search(r"timing_type\s*:\s*\"preset\"", group):
+            preset = group
     if arc is None:
         raise ToolError(f"{where}: Q has no rising_edge arc from CLK")
     return KitFlop(cell, float(area.group(1)), float(capacitance.group(1)),
                    _table(arc, "cell_rise", where), _table(arc, "cell_fall", where),
-                   _table(clear, "cell_fall", where) if clear else None)
+                   _table(clear, "cell_fall", where) if clear else None,
+                   _table(preset, "cell_rise", where) if preset else None)

@@ -348,7 +348,7 @@ def run_all(jobs, runner=None):
 
 # the kit's flip-flop beside ours, and the point its tables are read at: a 100 ps
 # rail-to-rail ramp is 60 ps from 20 to 80 %, into the 5 fF load
-KIT_FLOP = {"DFFRX1": "dfrtp_1"}
+KIT_FLOP = {"DFFRX1": "dfrtp_1", "DFFSRX1": "dfbbp_1"}
 KIT_TRANSITION_NS = 0.060
 KIT_LOAD_PF = 0.005
 REPORTS = ROOT / "runs" / "measure"
@@ -378,6 +378,9 @@ def report_text(cell_name, corner_names, area_um2):
                 # the kit's one clear arc, whatever the clock does
                 clear = flop.clear_to_q_fall.at(KIT_TRANSITION_NS, KIT_LOAD_PF) * 1000
                 kit_figures[corner].update(reset_clk_low_ps=clear, reset_clk_high_ps=clear)
+            if flop.preset_to_q_rise:
+                preset = flop.preset_to_q_rise.at(KIT_TRANSITION_NS, KIT_LOAD_PF) * 1000
+                kit_figures[corner].update(set_clk_low_ps=preset, set_clk_high_ps=preset)
 
     lines = [
         f"# {cell_name} figures",

@@ -65,6 +65,14 @@ def test_clear_arc():
     assert flop.clear_to_q_fall.at(0.05, 0.005) == pytest.approx(9.0)
 
 
+def test_preset_arc_of_a_flip_flop_with_set():
+    flop = read_flop("dfbbp_1", liberty_path("tt_025C_1v80"))
+    # first entry of its SET_B preset arc and RESET_B clear arc, as printed in the kit's Liberty
+    assert flop.preset_to_q_rise.values[0][0] == pytest.approx(0.327492)
+    assert flop.clear_to_q_fall.values[0][0] == pytest.approx(0.2967494)
+    assert read_flop("dfrtp_1", liberty_path("tt_025C_1v80")).preset_to_q_rise is None
+
+
 def test_kit_checks_at_the_first_entry():
     checks, capacitance = read_checks("dfrtp_1", liberty_path("tt_025C_1v80"))
     at = {key: table.at(0.01, 0.01) * 1000 for key, table in checks.items()}

@@ -90,7 +90,8 @@ Liberty is not committed, because CI does not rebuild it.
 | BUFX2 | X = A | A VGND VNB VPB VPWR X | 5 | 9.3840 |
 | TAP | ties the nwell to VPWR and the substrate to VGND | VGND VPWR | 2 | 3.7536 |
 | FILL1 | one site of rails and wells | VGND VNB VPB VPWR | 1 | 1.8768 |
-| DFFRX1 | rising-edge flip-flop, RESET_B low clears Q | CLK D RESET_B VGND VNB VPB VPWR Q | 25 | 46.9200 |
+| DFFRX1 | rising-edge flip-flop, RESET_B low clears Q | CLK D RESET_B VGND VNB VPB VPWR Q | 22 | 41.2896 |
+| DFFSRX1 | rising-edge flip-flop, RESET_B low clears Q, SET_B low presets Q, both low clear it | CLK D RESET_B SET_B VGND VNB VPB VPWR Q | 25 | 46.9200 |
 
 The areas are the `area_um2` figures of `signoff run signoff/eftune.toml` in the CI run named
 under CI and time below.
@@ -120,14 +121,34 @@ clock phase. Q is driven by an inverter of its own, so the load never reaches th
 | mf | master feedback |
 | s, sb, sf | slave node, its inverter and its feedback NAND |
 
-The layout comes from a small column compiler (`eftune/cells/columns.py`). Each diffusion
-island alternates contact and gate columns, nfets on the nfet band and pfets on the pfet band.
-Nets meet on seven met1 rows 0.37 um apart, so that mcon landings on neighbouring rows keep the
-met1 spacing. Contacts reach the rows through vertical li1, and gates through poly pads placed
-on a row. The transmission gates cross their clocks with a poly jog for one clock and li1 and
-met1 for the other. A contact column that carries li1 through the gap sits 0.34 um from its
-gates so that a gate pad can sit on any row beside it. This makes the cell 25 sites wide, 1.9
-times the area of the kit's dfrtp_1.
+The layout comes from a small column compiler (`eftune/cells/columns.py`). Each diffusion island
+alternates contact and gate columns, nfets on the nfet band and pfets on the pfet band. Nets meet
+on seven met1 rows 0.37 um apart, so that mcon landings on neighbouring rows keep the met1
+spacing. Contacts reach the rows through vertical li1, and gates through poly pads placed on a
+row. The transmission gates cross their clocks with a poly jog for one clock and li1 and met1 for
+the other.
+
+The compiler places each contact column as close to its gate as the rules allow there. The pitch
+is 0.215 um (licon.11) where the contact's li1 and the gate's pads keep li.3 apart, 0.275 um to
+the narrower of two gates of different W (the contact's diffusion takes the wider W, and the
+narrower gate's poly end must keep poly.4 from it), and 0.34 um where a contact carries li1
+through the gap beside a gate with a pad. Two gates across one contact whose pads sit on the same
+or neighbouring rows stand 0.64 um apart, for npc.2. A pin is an li1 stub from its column to the
+nearer li1 track that the stub reaches clear of other li1, labelled at the track crossing.
+
+| compiler | DFFRX1 sites | commit |
+|---|---|---|
+| contact to gate at 0.34 um beside any gap li1, pin columns moved onto li1 tracks | 25 | 4a8fee3 |
+| pins as li1 stubs to their track | 23 | a build of the working tree on 293ca9d, before pitch by need was written; not committed alone |
+| pitch by need | 22 | 4834685 |
+
+The third step of the plan, li1 straps that jog around the pads of their neighbouring gates with a
+pad-row assignment, is not built. DFFRX1 is therefore 22 sites against the goal of 19, two sites
+wider than the kit's dfrtp_1 (20 sites of the kit's 0.46 um site), and this is a listed miss.
+Fifteen of its contact-to-gate pitches are still 0.34 um because li1 in the gap on the contact
+passes the li1 of a padded gate. The narrower DFFRX1 has less clock wire: `eftune extract` gives
+clkn 3.53 fF and clkp 3.04 fF at b1066e3, against 3.67 and 3.12 fF at 25 sites in the CI run of
+293ca9d.
 
 The flip-flop's pads limit its devices to nfets of 0.52 um and pfets of 0.72 um at most (the
 output and slave inverters' pfets to 0.84 um), and the generator refuses wider ones. Both ends
@@ -135,6 +156,49 @@ of that range (`tests/cases/widths_dffrx1_widest.toml` and `_narrowest.toml`) we
 passed signoff's drc and abutment checks in one run outside CI
 (`signoff run signoff/eftune.toml -D layout_dir=FOLDER --only drc,abutment`), which CI does not
 repeat.
+
+## DFFSRX1
+
+DFFSRX1 is a static master-slave flip-flop with set and reset. A clocked inverter takes D into the
+master while CLK is low, so D loads only two gates in either clock phase (a gate pair of 0.42 um
+devices) instead of a transmission gate and the master node behind it. An inverter makes rst from
+RESET_B. The node that each latch hands on (mb in the master, sf in the slave feedback) is driven
+by an AOI21 that rst pulls low and SET_B low pulls high, so either pin holds Q in both clock
+phases, and no clock edge can carry a stale master value into the slave while a pin is low. With
+both pins low, rst wins and Q is 0. The schematic is `cells/DFFSRX1.cdl` (34 devices), and a
+transient of it at tt took Q through clear, data, preset across a clock edge, both pins low and
+both releases as intended (a run by hand with the first widths, before b1066e3, not in CI).
+
+The cell is 25 sites (11.50 um, 46.92 um2) in four islands with three diffusion breaks, drawn by
+the same compiler as DFFRX1, and it passes signoff's drc, abutment, lvs, pex, lef and original
+checks. The kit's dfbbp_1 is 11.96 um wide on its 2.72 um row (32.53 um2) and also has Q_N.
+
+Its first extraction at tt gave a clock-to-Q mismatch of 15.5 % (fall 465.8 ps, rise 393.7 ps),
+set by sb rising through MP_S into the output inverter. MP_S was widened by hand in three
+extracted runs of `eftune measure DFFSRX1` before b1066e3 was committed: 0.64 um gave 3.69 %, 0.84
+um 3.84 % and 0.72 um 0.33 %, which the widths file keeps. At ss the same widths give 10.05 %; the
+specification bounds the balance at tt only. The tuner of the next issue takes the sizing further.
+
+| figure at a 60 ps input transition and 5 fF | DFFSRX1 tt | dfbbp_1 tt | DFFSRX1 ss | dfbbp_1 ss |
+|---|---|---|---|---|
+| CLK to Q rise (ps) | 413.1 | 513.5 | 752.8 | 966.7 |
+| CLK to Q fall (ps) | 414.5 | 444.8 | 677.1 | 895.2 |
+| mismatch (%) | 0.33 | 13.37 | 10.05 | 7.39 |
+| RESET_B to Q, CLK low / high (ps) | 422.4 / 460.6 | 340.9 | 754.1 / 756.9 | 650.6 |
+| SET_B to Q, CLK low / high (ps) | 601.8 / 579.8 | 381.6 | 1145.4 / 1011.1 | 761.5 |
+| CLK capacitance (fF) | 2.00 | 1.79 | 1.95 | 1.66 |
+| area (um2) | 46.92 | 32.53 | 46.92 | 32.53 |
+
+The figures are `runs/measure/DFFSRX1.md`, written by `eftune report DFFSRX1` from `eftune measure
+DFFSRX1` on the extracted netlist at b1066e3, with dfbbp_1 read from the kit's Liberty. Clear and
+preset are slower than the kit's, because SET_B reaches Q through an AOI21 and the slave's two
+inverters, RESET_B through its own inverter first, and the AOI21s pull up through two pfets in
+series. In the extraction, clkn carries 3.99 fF, clkp 3.29 fF and rst 3.68 fF; rst runs on the
+met1 row between the two clock rows for most of the cell's width.
+
+Not landed yet: DFFSRX1's characterisation, Liberty, Verilog model and datasheet, so signoff's
+logic, liberty and arcs checks and the routed block cannot take it. Each of these stands on its
+own row of `signoff/pending`. johnson8 still uses DFFRX1 only.
 
 ## Figures
 
