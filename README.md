@@ -512,34 +512,36 @@ check refuses. Turning off only the coupling capacitance leaves 80 capacitors to
 
 ### Block figures
 
-The block was built by `eftune block johnson8 -j 8` at commit 26b8213, and `eftune fmax
-johnson8` ran at tt and ss at commit ed39360 on the same build (`runs/fmax/johnson8.md` and
-`runs/fmax/johnson8_ss_100C_1v60.md`). The machine has 8 cores (`nproc`).
+The block was built by `eftune block johnson8 -j 8` at commit 14be87d, with the 22-site DFFRX1,
+and `eftune fmax johnson8` ran at tt and ss on the same build and commit
+(`runs/fmax/johnson8.md` and `runs/fmax/johnson8_ss_100C_1v60.md`). The machine has 8 cores
+(`nproc`).
 
 | figure | value |
 |---|---|
-| cells | 8 DFFRX1, 2 BUFX2, 1 INVX1, 8 TAP, 155 FILL1 (174 instances in 6 rows) |
-| die and core | 33.9 x 33.9 um die, core of 6 rows of 64 sites, 720.7 um2 |
-| utilisation | 59.6 % (429.8 um2 of cells and taps in the core) |
-| wire length | 397 um (152 um met1, 244 um met2), 0 detailed-route violations |
-| OpenSTA at tt, 2 ns clock | setup slack 838.6 ps, hold slack 367.0 ps |
-| OpenSTA at ss, 2 ns clock | setup slack 388.7 ps, hold slack 315.0 ps |
-| OpenSTA shortest period at tt | 650.1 ps (1538.3 MHz), set by the setup path `_7_` to `_0_`; the clock pulse width needs 640.9 ps |
-| OpenSTA shortest period at ss | 1188.2 ps (841.6 MHz), set by the clock's high pulse width at the flip-flops; the setup paths need 1063.2 ps |
-| `eftune fmax` at tt | 671.6 ps (1488.9 MHz), +3.3 % from OpenSTA's 650.1 ps |
-| `eftune fmax` at ss | 1105.8 ps (904.4 MHz), +4.0 % from OpenSTA's 1063.2 ps |
-| wall time of `eftune block johnson8` | 3.2 s (synthesis 0.2 s, place and route 2.2 s, GDS 0.2 s, OpenSTA 0.1 s a corner) |
-| wall time of `eftune fmax johnson8` | 39.2 s at tt and 41.3 s at ss, nearly all in ngspice on one thread |
+| cells | 8 DFFRX1, 2 BUFX2, 1 INVX1, 4 TAP, 163 FILL1 (178 instances in 6 rows) |
+| die and core | 32.2 x 32.2 um die, core of 6 rows of 60 sites, 675.6 um2 |
+| utilisation | 54.7 % (369.7 um2 of cells and taps in the core) |
+| wire length | 384 um, 0 detailed-route violations |
+| OpenSTA at tt, 2 ns clock | setup slack 830.3 ps, hold slack 363.7 ps |
+| OpenSTA at ss, 2 ns clock | setup slack 379.3 ps, hold slack 311.7 ps |
+| OpenSTA shortest period at tt | 649.1 ps (1540.6 MHz), set by the setup path `_7_` to `_0_`; the clock pulse width needs 646.9 ps |
+| OpenSTA shortest period at ss | 1194.2 ps (837.4 MHz), set by the clock's high pulse width at the flip-flops; the setup paths need 1061.9 ps |
+| `eftune fmax` at tt | 669.3 ps (1494.1 MHz), +3.1 % from OpenSTA's 649.1 ps |
+| `eftune fmax` at ss | 1099.7 ps (909.4 MHz), +3.6 % from OpenSTA's 1061.9 ps |
+| wall time of `eftune block johnson8` | 4.5 s (synthesis 0.2 s, place and route 3.3 s, GDS 0.4 s, OpenSTA 0.1 s a corner) |
+| wall time of `eftune fmax johnson8` | 35.2 s at tt and 41.4 s at ss, nearly all in ngspice on one thread |
 
 `eftune fmax` and OpenSTA pick the same worst path, `_7_` through the feedback inverter to `_0_`
 with D falling. The extraction has capacitance and no resistance, so every CLK pin of the clock
 net is one node and the skew line reads 0 by construction; OpenSTA, with the SPEF's resistance,
-gives 0.2 ps (234.6 ps at `_7_/CLK`, 234.8 ps at `_0_/CLK`). The ngspice bench drives CLK and
+gives 0.3 ps (239.3 ps at `_7_/CLK`, 239.6 ps at `_0_/CLK`). The ngspice bench drives CLK and
 RESET_B with ideal 100 ps ramps, while the SDC puts a BUFX2 in front of them. The CLK slew at the
-flip-flops comes out at 236 ps in ngspice and 193.8 ps in OpenSTA, which moves the setup time on
-the worst path from 78.0 ps (OpenSTA) to 63.2 ps (`eftune fmax`). Both runs of `eftune fmax` sum
+flip-flops comes out at 254.2 ps in ngspice and 208.1 ps in OpenSTA, which moves the setup time on
+the worst path from 72.7 ps (OpenSTA) to 57.5 ps (`eftune fmax`). Both runs of `eftune fmax` sum
 the setup path only, as the guide does, and at ss the clock's pulse width sets a longer period
-than either.
+than either. With 25-site DFFRX1 cells the same block had 8 TAP, a core of 720.7 um2 and 397 um of
+wire, and `eftune fmax` gave 671.6 ps at tt (+3.3 %) at commit ed39360.
 
 ## Template
 

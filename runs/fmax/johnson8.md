@@ -4,36 +4,36 @@ johnson8 is the test block, an 8-bit Johnson counter on our cells. The routed jo
 
 ```
 HOW FAST CAN YOU CLOCK IT
-    launch CLK -> capture D         608.44 ps    (ngspice, extracted block, tt_025C_1v80)
+    launch CLK -> capture D         611.84 ps    (ngspice, extracted block, tt_025C_1v80)
     clock skew, capture - launch      0.00 ps    (same run)
-    D setup at the flop              63.20 ps    (views/lib/eftune__tt_025C_1v80.lib)
-    shortest legal period           671.64 ps
-    f_max                          1488.89 MHz
-    OpenSTA                        1538.32 MHz   (final.v and final.spef, same corner)
+    D setup at the flop              57.47 ps    (views/lib/eftune__tt_025C_1v80.lib)
+    shortest legal period           669.31 ps
+    f_max                          1494.08 MHz
+    OpenSTA                        1540.60 MHz   (final.v and final.spef, same corner)
     worst path: _7_ -> _0_, D fall
 ```
 
-The shortest legal period is +3.3 % from OpenSTA's 650.06 ps, and a difference of more than 10 % is a miss.
+The shortest legal period is +3.1 % from OpenSTA's 649.10 ps, and a difference of more than 10 % is a miss.
 
 | launch | capture | D edge | launch CLK -> D (ps) | skew (ps) | D slew (ps) | CLK slew (ps) | setup (ps) | shortest period (ps) |
 |---|---|---|---|---|---|---|---|---|
-| _7_ | _0_ | fall | 608.44 | 0.00 | 59.87 | 236.57 | 63.20 | 671.64 |
-| _5_ | _6_ | fall | 537.28 | 0.00 | 141.23 | 236.06 | 100.67 | 637.94 |
-| _0_ | _1_ | fall | 537.37 | 0.00 | 140.20 | 236.29 | 100.14 | 637.51 |
-| _3_ | _4_ | fall | 533.00 | 0.00 | 144.74 | 236.08 | 102.28 | 635.28 |
-| _7_ | _0_ | rise | 645.66 | 0.00 | 75.19 | 236.41 | -13.82 | 631.84 |
-| _1_ | _2_ | fall | 524.96 | 0.00 | 136.36 | 236.05 | 98.44 | 623.40 |
-| _4_ | _5_ | fall | 515.59 | 0.00 | 131.19 | 236.08 | 96.06 | 611.65 |
-| _6_ | _7_ | fall | 505.95 | 0.00 | 125.49 | 236.00 | 93.46 | 599.41 |
-| _2_ | _3_ | fall | 502.13 | 0.00 | 119.04 | 236.07 | 90.48 | 592.61 |
-| _3_ | _4_ | rise | 532.81 | 0.00 | 196.62 | 236.92 | 32.00 | 564.80 |
-| _5_ | _6_ | rise | 528.23 | 0.00 | 200.15 | 236.96 | 33.32 | 561.55 |
-| _0_ | _1_ | rise | 527.94 | 0.00 | 191.32 | 236.72 | 30.04 | 557.98 |
-| _1_ | _2_ | rise | 521.25 | 0.00 | 188.70 | 236.94 | 29.00 | 550.24 |
-| _4_ | _5_ | rise | 510.53 | 0.00 | 170.82 | 236.91 | 22.24 | 532.76 |
-| _6_ | _7_ | rise | 501.47 | 0.00 | 159.19 | 236.97 | 17.82 | 519.30 |
-| _2_ | _3_ | rise | 494.10 | 0.00 | 144.72 | 236.93 | 12.36 | 506.46 |
+| _7_ | _0_ | fall | 611.84 | 0.00 | 61.42 | 254.20 | 57.47 | 669.31 |
+| _1_ | _2_ | fall | 538.79 | 0.00 | 146.38 | 254.12 | 96.39 | 635.17 |
+| _7_ | _0_ | rise | 643.09 | 0.00 | 77.80 | 253.70 | -16.49 | 626.60 |
+| _5_ | _6_ | fall | 531.30 | 0.00 | 136.96 | 253.71 | 92.18 | 623.48 |
+| _6_ | _7_ | fall | 529.46 | 0.00 | 133.71 | 253.47 | 90.74 | 620.21 |
+| _3_ | _4_ | fall | 526.76 | 0.00 | 138.16 | 253.78 | 92.71 | 619.47 |
+| _2_ | _3_ | fall | 523.72 | 0.00 | 136.35 | 253.88 | 91.86 | 615.58 |
+| _0_ | _1_ | fall | 519.21 | 0.00 | 130.80 | 254.16 | 89.25 | 608.45 |
+| _4_ | _5_ | fall | 516.04 | 0.00 | 131.86 | 253.77 | 89.83 | 605.87 |
+| _1_ | _2_ | rise | 536.32 | 0.00 | 208.19 | 253.77 | 32.52 | 568.84 |
+| _3_ | _4_ | rise | 523.35 | 0.00 | 184.09 | 254.11 | 23.38 | 546.73 |
+| _5_ | _6_ | rise | 520.32 | 0.00 | 190.70 | 254.16 | 25.85 | 546.17 |
+| _6_ | _7_ | rise | 522.58 | 0.00 | 179.91 | 254.41 | 21.74 | 544.31 |
+| _2_ | _3_ | rise | 517.89 | 0.00 | 185.76 | 254.01 | 24.03 | 541.92 |
+| _4_ | _5_ | rise | 512.10 | 0.00 | 175.00 | 254.13 | 19.96 | 532.06 |
+| _0_ | _1_ | rise | 510.44 | 0.00 | 168.67 | 253.75 | 17.67 | 528.11 |
 
 Each row is the worst of that edge over the run's clock cycles. Slews are taken between the Liberty's own slew points. The extraction has no resistance, so every CLK pin of the clock net is one node and the skew is zero by construction.
 
-Run: `eftune fmax johnson8 --corner tt_025C_1v80` at commit ed39360 on 8 cores (nproc), 39.2 s in all: extraction 1.5 s, ngspice 36.9 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.
+Run: `eftune fmax johnson8 --corner tt_025C_1v80` at commit 14be87d on 8 cores (nproc), 35.2 s in all: extraction 0.9 s, ngspice 33.8 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.
