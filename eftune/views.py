@@ -63,9 +63,12 @@ def command(corner_text, out=None, char_out=None):
             print(shown(path))
     else:
         print(f"eftune: no Verilog written, because {TYPICAL} is not among the corners")
-    for cell, kit_cell in KIT_FLOP.items():
+    # the library's flip-flops beside the kit's; a drawn cell that the library does not
+    # characterise yet has no Liberty to compare
+    for cell in library.CELLS:
+        kit_cell = KIT_FLOP.get(cell)
         for corner in read:
-            if corner in SIGNED:
+            if kit_cell and corner in SIGNED:
                 print(comparison(cell, read[corner][cell], kit_cell, corner))
     if all(corner in read for corner in SIGNED):
         (out / "datasheets").mkdir(parents=True, exist_ok=True)
