@@ -594,6 +594,7 @@ missing, builds the venv and runs `make test`.
 
 | run | commit | machine (`nproc`) | wall time |
 |---|---|---|---|
+| `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 666 passed and 2 expected failures in 51.1 s; the 22-site DFFRX1 and DFFSRX1 drawn, johnson8 built, `eftune fmax` at tt, the views of the five characterised cells at both corners; signoff OPEN with 9 checks passed and routed, logic, liberty, arcs and spec open on their pending rows, faults 3 of 3) | 2450153 | 8 | 19 min 10 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 619 passed and 2 expected failures in 38.6 s; johnson8 built, `eftune fmax` at tt, the views at both corners; signoff OPEN with 13 checks passed, routed and faults among them, and only spec open) | e7b3dd3 | 8 | 15 min 35 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 431 passed and 2 expected failures in 50.2 s; the views at both corners) | 5dba5b7 | 8 | 17 min 55 s |
 | `make ff` (the views at ff_n40C_1v95 and `signoff run signoff/eftune-ff.toml`, SIGNOFF OPEN on routed and spec only) | 5dba5b7 | 8 | 12 min 41 s |
@@ -608,7 +609,9 @@ The longest session is now DFFRX1's characterisation at ss, 951 s on one core in
 commit 5dba5b7. Its tt session runs beside it, and the gates take seconds, so on 2 cores the
 views should take about the same 16 min and CI about 18 min. No run on 2 cores has been made
 yet. In the run on e7b3dd3, `eftune block johnson8` took 3.7 s, `eftune fmax johnson8` 30.2 s,
-and signoff's faults check, which runs `make fmax` twice in its copies, 42 s.
+and signoff's faults check, which runs `make fmax` twice in its copies, 42 s. In the run on
+2450153, DFFRX1's sessions took 756 s at tt and 912 s at ss, the block 4.6 s, `eftune fmax`
+46.4 s and the faults check 63 s.
 
 ## Packages
 
