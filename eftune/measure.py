@@ -55,31 +55,35 @@ def gate_figures(bench, output):
     )
 
 
+def flop_figures(cell, preset=False):
+    """The benches of a flip-flop: clock-to-Q, clear, preset where it has one, CLK load, energy."""
+    figures = [
+        Figure("ckq_rise_ps", f"ckq_{cell}", "ps", "CLK 50 % to Q 50 %, Q rising"),
+        Figure("ckq_fall_ps", f"ckq_{cell}", "ps", "CLK 50 % to Q 50 %, Q falling"),
+        Figure("mismatch_pct", f"ckq_{cell}", "%", "100 (max - min) / max of the two"),
+        Figure("ckq_worst_ps", f"ckq_{cell}", "ps", "max of the two", derived=True),
+        Figure("reset_clk_low_ps", f"reset_{cell}", "ps", "RESET_B 50 % to Q 50 %, CLK low"),
+        Figure("reset_clk_high_ps", f"reset_{cell}", "ps", "RESET_B 50 % to Q 50 %, CLK high"),
+    ]
+    if preset:
+        figures += [
+            Figure("set_clk_low_ps", f"set_{cell}", "ps", "SET_B 50 % to Q 50 %, CLK low"),
+            Figure("set_clk_high_ps", f"set_{cell}", "ps", "SET_B 50 % to Q 50 %, CLK high"),
+        ]
+    figures += [
+        Figure("clock_cap_ff", f"clockcap_{cell}", "fF", "charge into CLK, rising, / VDD"),
+        Figure("energy_fj", f"energy_{cell}", "fJ", "from VPWR per 10 ns period, D and Q toggling"),
+    ]
+    return tuple(figures)
+
+
 CELLS = {
     "INVX1": Cell(("A", "VGND", "VNB", "VPB", "VPWR", "Y"), gate_figures("gate_INVX1", "Y")),
     "BUFX2": Cell(("A", "VGND", "VNB", "VPB", "VPWR", "X"), gate_figures("gate_BUFX2", "X")),
-    "DFFRX1": Cell(("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"), (
-        Figure("ckq_rise_ps", "ckq_DFFRX1", "ps", "CLK 50 % to Q 50 %, Q rising"),
-        Figure("ckq_fall_ps", "ckq_DFFRX1", "ps", "CLK 50 % to Q 50 %, Q falling"),
-        Figure("mismatch_pct", "ckq_DFFRX1", "%", "100 (max - min) / max of the two"),
-        Figure("ckq_worst_ps", "ckq_DFFRX1", "ps", "max of the two", derived=True),
-        Figure("reset_clk_low_ps", "reset_DFFRX1", "ps", "RESET_B 50 % to Q 50 %, CLK low"),
-        Figure("reset_clk_high_ps", "reset_DFFRX1", "ps", "RESET_B 50 % to Q 50 %, CLK high"),
-        Figure("clock_cap_ff", "clockcap_DFFRX1", "fF", "charge into CLK, rising, / VDD"),
-        Figure("energy_fj", "energy_DFFRX1", "fJ", "from VPWR per 10 ns period, D and Q toggling"),
-    )),
-    "DFFSRX1": Cell(("CLK", "D", "RESET_B", "SET_B", "VGND", "VNB", "VPB", "VPWR", "Q"), (
-        Figure("ckq_rise_ps", "ckq_DFFSRX1", "ps", "CLK 50 % to Q 50 %, Q rising"),
-        Figure("ckq_fall_ps", "ckq_DFFSRX1", "ps", "CLK 50 % to Q 50 %, Q falling"),
-        Figure("mismatch_pct", "ckq_DFFSRX1", "%", "100 (max - min) / max of the two"),
-        Figure("ckq_worst_ps", "ckq_DFFSRX1", "ps", "max of the two", derived=True),
-        Figure("reset_clk_low_ps", "reset_DFFSRX1", "ps", "RESET_B 50 % to Q 50 %, CLK low"),
-        Figure("reset_clk_high_ps", "reset_DFFSRX1", "ps", "RESET_B 50 % to Q 50 %, CLK high"),
-        Figure("set_clk_low_ps", "set_DFFSRX1", "ps", "SET_B 50 % to Q 50 %, CLK low"),
-        Figure("set_clk_high_ps", "set_DFFSRX1", "ps", "SET_B 50 % to Q 50 %, CLK high"),
-        Figure("clock_cap_ff", "clockcap_DFFSRX1", "fF", "charge into CLK, rising, / VDD"),
-        Figure("energy_fj", "energy_DFFSRX1", "fJ", "from VPWR per 10 ns period, D and Q toggling"),
-    )),
+    "DFFRX1": Cell(("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"),
+                   flop_figures("DFFRX1")),
+    "DFFSRX1": Cell(("CLK", "D", "RESET_B", "SET_B", "VGND", "VNB", "VPB", "VPWR", "Q"),
+                    flop_figures("DFFSRX1", preset=True)),
 }
 
 
