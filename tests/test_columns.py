@@ -29,6 +29,9 @@ def test_rail_contact_between_equal_gates_is_narrow():
     assert columns.NARROW == 215
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "the strap now steps around the pad into the room at the cell's side, so the contact "
+    "keeps the narrow pitch"))
 def test_strap_beside_a_padded_gate_is_wide():
     island = [Contact("y", "y"), gate("MN_A", "MP_A", "a"), Contact("VGND", "VPWR")]
     plan = Plan(ROWS, pads={(1, "both"): ("R1", True)})
@@ -41,6 +44,31 @@ def test_strap_beside_a_gate_without_pad_is_narrow():
               gate("MN_B", "MP_B", "a"), Contact("q", "q")]
     plan = Plan(ROWS, pads={(1, "both"): ("R2", True)}, bars=[(1, 3, "R2")])
     assert pitches(island, plan)[3] == columns.NARROW
+
+
+def test_strap_steps_around_a_pad_and_keeps_the_narrow_pitch():
+    island = [Contact("VGND", "VPWR"), gate("MN_A", "MP_A", "a"), Contact("y", "y"),
+              gate("MN_B", "MP_B", "b"), Contact("VGND", "VPWR")]
+    plan = Plan(ROWS, pads={(1, "both"): ("R1", True), (3, "both"): ("R4", True)})
+    assert pitches(island, plan)[1:3] == [columns.NARROW, columns.NARROW]
+
+
+def test_strap_between_pads_at_one_height_stays_wide():
+    # a step away from one pad meets the other
+    island = [Contact("VGND", "VPWR"), gate("MN_A", "MP_A", "a"), Contact("y", "y"),
+              gate("MN_B", "MP_B", "b"), Contact("VGND", "VPWR")]
+    plan = Plan(ROWS, pads={(1, "both"): ("R1", True), (3, "both"): ("R2", True)})
+    assert sum(pitches(island, plan)[1:3]) == 2 * columns.WIDE
+
+
+def test_jog_overlaps_the_straight_strap_by_li1_width():
+    # R3 pad li1 from 1.76 to 2.1 um: li1 on the column stops 0.17 um short of it
+    pieces = columns._jogged(360, 3690, [(360, 700), (3330, 3670)], [(1590, 2270, -125)])
+    assert pieces == [(0, 360, 1590), (-125, 1420, 2440), (0, 2270, 3690)]
+
+
+def test_jog_never_moves_a_cut():
+    assert columns._jogged(360, 3690, [(360, 1000)], [(850, 1530, 125)]) is None
 
 
 @pytest.mark.parametrize("left, right", [("MN_C", "MN_A"), ("MN_A", "MN_C")])

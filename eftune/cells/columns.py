@@ -15,7 +15,7 @@ from eftune.geometry.rules import rule
 RAILS = ("VGND", "VPWR")
 
 # Contact column to gate centre: 'wide' keeps li1 on the column clear of a gate pad at any
-# height, 'narrow' is the least that licon.11 allows and suits rail contacts only.
+# height, 'narrow' is the least that licon.11 allows, where li1 keeps clear or steps aside.
 WIDE = CUT + rule("li.3")
 NARROW = GATE // 2 + rule("licon.11") + HALF_CUT
 DIFF_PAST_CUT = HALF_CUT + rule("licon.5a")
@@ -28,6 +28,12 @@ PAD_PAIR = 2 * (HALF_CUT + rule("npc.enclosure")) + rule("npc.2")
 # Magic grows met1 past an mcon by m1.4 across the wire and m1.5 along it
 MET1_HALF = HALF_CUT + rule("m1.4")
 MET1_END = HALF_CUT + rule("m1.5")
+
+# A strap steps this far off its column where a neighbouring gate's li1 would stand closer
+# than li.3, and overlaps its straight pieces by li.1 so that the step keeps the li1 width.
+STRAP_JOG = WIDE - NARROW
+# li1 keeps half of li.3 from the cell's sides, for any neighbour in the row
+EDGE = rule("li.3") // 2
 
 
 @dataclass
@@ -57,8 +63,9 @@ class Plan:
     pins: dict = field(default_factory=dict)  # port: (column, y track index)
 
 
-def _contact_li1(template, island, position, index, plan, widths):
-    """Vertical spans of li1 on a contact column: its stacks, rails, risers and strap."""
+def _contact_spans(template, island, position, index, plan, widths):
+    """Vertical spans of li1 on a contact column (its stacks, rails, risers and strap), each
+    with the parts over its cuts, which cannot leave the column."""
     column = island[position]
     rows = plan.rows
     spans = {}
@@ -76,6 +83,7 @@ def _contact_li1(template, island, position, index, plan, widths):
             y0 = y1 - height
         bottoms = contact_stack(y0, y1)
         low, high = bottoms[0] - HALF_CUT, bottoms[-1] + CUT + HALF_CUT
+        cuts = (low, high)
         if net == "VGND":
             low = 0
         if net == "VPWR":
@@ -83,10 +91,10 @@ def _contact_li1(template, island, position, index, plan, widths):
         riser = plan.risers.get((index, side))
         if riser:
             low, high = min(low, rows[riser] - HALF_CUT), max(high, rows[riser] + HALF_CUT)
-        spans[side] = (net, low, high)
+        spans[side] = (net, low, high, cuts)
     if "n" in spans and "p" in spans and spans["n"][0] == spans["p"][0]:
-        return [(spans["n"][1], spans["p"][2])]
-    return [(low, high) for _, low, high in spans.values()]
+        return [(spans["n"][1], spans["p"][2], [spans["n"][3], spans["p"][3]])]
+    return [(low, high, [cuts]) for _, low, high, cuts in spans.values()]
 
 
 def _pad_rows(index, plan):
@@ -114,12 +122,8 @@ def _apart(first, second, gap):
                for a_low, a_high in first for b_low, b_high in second)
 
 
-def _pitch(template, island, contact, gate, indices, plan, widths):
-    """Contact to gate centres: the least that licon.11 allows where their li1 keeps li.3
-    apart, else room for li1 on both at any height."""
-    contact_li1 = _contact_li1(template, island, contact, indices[contact], plan, widths)
-    if not _apart(contact_li1, _gate_li1(indices[gate], plan), rule("li.3")):
-        return WIDE
+def _pitch(island, contact, gate, widths):
+    """Contact to gate centres as far as poly and licon go; li1 may need more."""
     # a contact's diffusion takes its wider gate's W, and the narrower gate's poly end
     # must then keep poly.4 from that step
     for side in ("n", "p"):
@@ -142,38 +146,177 @@ def _pads_clash(first, second, plan):
     return False
 
 
-def place(template, islands, widths, plan):
-    """x of every column; returns [(index, column, x)] per island and the cell width in sites."""
-    margin = template.nm("devices", "side_margin") + DIFF_PAST_CUT
-    placed = []
-    x = margin
+def _keep_outs(spans, gate_spans, shift):
+    """Heights where a contact's li1 would stand within li.3 of a neighbouring gate's li1,
+    each with the step that takes the strap away from that gate."""
+    space = rule("li.3")
+    contact = [(low, high) for low, high, _ in spans]
+    return [(low - space, high + space, shift) for low, high in gate_spans
+            if not _apart(contact, [(low, high)], space)]
+
+
+def _jogged(low, high, cuts, keep_outs):
+    """One span of contact li1 as (shift, low, high) pieces, stepped off the column through
+    each keep-out; None where the step would leave a cut or meet an opposite step."""
+    width = rule("li.1")
+    merged = []
+    for keep_low, keep_high, shift in sorted(k for k in keep_outs if k[0] < high and k[1] > low):
+        if merged and merged[-1][2] == shift and keep_low - merged[-1][1] < 2 * width:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], keep_high), shift)
+        elif merged and keep_low - merged[-1][1] < width:
+            return None
+        else:
+            merged.append((keep_low, keep_high, shift))
+    if any(cut_low < keep_high and cut_high > keep_low
+           for keep_low, keep_high, _ in merged for cut_low, cut_high in cuts):
+        return None
+
+    pieces = []
+    y = low
+    for keep_low, keep_high, shift in merged:
+        start = y
+        if keep_low - y >= width:
+            pieces.append((0, y, keep_low))
+            start = keep_low - width
+        stop = min(high, keep_high + width)
+        if high - stop < width:
+            stop = high
+        pieces.append((shift, start, stop))
+        y = keep_high
+    if high - y >= width:
+        pieces.append((0, y, high))
+    return pieces
+
+
+def _options(template, islands, plan, widths):
+    """li1 pieces of every column by index: one list for a gate, and for a contact one per
+    choice of neighbouring gates to step away from, the straight strap first."""
+    options = {}
     index = 0
-    for island_number, island in enumerate(islands):
-        row = []
-        indices = list(range(index, index + len(island)))
+    for island in islands:
         for position, column in enumerate(island):
-            if position:
-                if isinstance(column, Contact):
-                    step = _pitch(template, island, position, position - 1, indices, plan, widths)
+            if isinstance(column, Gate):
+                options[index] = [[(0, low, high) for low, high in _gate_li1(index, plan)]]
+                index += 1
+                continue
+            spans = _contact_spans(template, island, position, index, plan, widths)
+            keep_outs = {}
+            for neighbour, shift in ((position - 1, STRAP_JOG), (position + 1, -STRAP_JOG)):
+                if 0 <= neighbour < len(island):
+                    found = _keep_outs(spans, _gate_li1(index + neighbour - position, plan), shift)
+                    if found:
+                        keep_outs[shift] = found
+            choices = [[]] + [[shift] for shift in keep_outs]
+            if len(keep_outs) == 2:
+                choices.append(list(keep_outs))
+            options[index] = []
+            for choice in choices:
+                pieces = []
+                for low, high, cuts in spans:
+                    chosen = [keep_out for shift in choice for keep_out in keep_outs[shift]]
+                    stepped = _jogged(low, high, cuts, chosen)
+                    if stepped is None:
+                        break
+                    pieces.extend(stepped)
                 else:
-                    step = _pitch(template, island, position - 1, position, indices, plan, widths)
-                    # pads of the gate two columns back on a neighbouring row need poly.2
-                    # and npc spacing, which a narrow pair of pitches does not give
-                    if position >= 2 and _pads_clash(index - 2, index, plan):
-                        step = max(step, PAD_PAIR - (x - row[-2][2]))
-                x += step
-            elif island_number:
+                    options[index].append(pieces)
+            index += 1
+    return options
+
+
+def _mcon_rows(index, plan):
+    """Rows where a column meets met1."""
+    rows = {row for (column, _), (row, met1) in plan.pads.items() if column == index and met1}
+    rows |= {row for (column, _), row in plan.drops.items() if column == index}
+    rows |= {row for (column, _), row in plan.risers.items() if column == index}
+    return rows | set(plan.taps.get(index, []))
+
+
+def _positions(template, islands, widths, plan, li1):
+    """x of every column, each as close to the last as poly, licon, npc and li1 allow;
+    returns [(index, column, x)] per island and the right edge in nm."""
+    margin = template.nm("devices", "side_margin") + DIFF_PAST_CUT
+    space = rule("li.3")
+    placed = []
+    found = {}
+    mcons = {}
+    x = None
+    index = 0
+    for island in islands:
+        row = []
+        for position, column in enumerate(island):
+            if x is None:
+                x = margin
+            elif not position:
                 x += ISLAND_GAP
+            elif isinstance(column, Contact):
+                x += _pitch(island, position, position - 1, widths)
+            else:
+                step = _pitch(island, position - 1, position, widths)
+                # pads of the gate two columns back on a neighbouring row need poly.2
+                # and npc spacing, which a narrow pair of pitches does not give
+                if position >= 2 and _pads_clash(index - 2, index, plan):
+                    step = max(step, PAD_PAIR - (x - row[-2][2]))
+                x += step
+
+            # li1 of every column to the left, and the cell's side
+            for shift, low, high in li1[index]:
+                x = max(x, EDGE + HALF_CUT - shift)
+                for other_x, other_shift, other_low, other_high in found.values():
+                    if low - other_high < space and other_low - high < space:
+                        x = max(x, other_x + other_shift + CUT + space - shift)
+            # the li1 rule lets two columns with mcons on one row stand closer than ct.2
+            own = {name: _piece_x(0, li1[index], plan.rows[name])
+                   for name in _mcon_rows(index, plan)}
+            for name, shift in own.items():
+                for other in mcons.get(name, []):
+                    x = max(x, other + CUT + rule("ct.2") - shift)
+            for name, shift in own.items():
+                mcons.setdefault(name, []).append(x + shift)
+            for shift, low, high in li1[index]:
+                found[(index, shift, low)] = (x, shift, low, high)
             row.append((index, column, x))
             index += 1
         placed.append(row)
-    right = x + margin
-    site = template.site_width
-    return placed, -(-right // site)
+    right = max([x + margin] + [other_x + shift + HALF_CUT + EDGE
+                                for other_x, shift, _, _ in found.values()])
+    return placed, right
+
+
+def _pins_reach(template, placed, plan, li1):
+    """Whether every pin's stub finds a clear li1 track."""
+    spans = _li1_columns(placed, li1)
+    try:
+        for port, (index, track) in plan.pins.items():
+            _pin_crossing(template, "", port, index, template.track_y(track), spans)
+    except ValueError:
+        return False
+    return True
+
+
+def _place(template, islands, widths, plan):
+    """Placement with each contact's straight strap or jogs, whichever leaves the cell
+    narrower, chosen column by column from the left."""
+    options = _options(template, islands, plan, widths)
+    chosen = {index: choices[0] for index, choices in options.items()}
+    placed, right = _positions(template, islands, widths, plan, chosen)
+    for index, choices in options.items():
+        for pieces in choices[1:]:
+            trial = {**chosen, index: pieces}
+            trial_placed, trial_right = _positions(template, islands, widths, plan, trial)
+            if trial_right < right and _pins_reach(template, trial_placed, plan, trial):
+                chosen, placed, right = trial, trial_placed, trial_right
+    return placed, -(-right // template.site_width), chosen
+
+
+def place(template, islands, widths, plan):
+    """x of every column; returns [(index, column, x)] per island and the cell width in sites."""
+    placed, sites, _ = _place(template, islands, widths, plan)
+    return placed, sites
 
 
 def build(template, name, ports, islands, plan, widths, lef_class="CORE"):
-    placed, sites = place(template, islands, widths, plan)
+    placed, sites, pieces = _place(template, islands, widths, plan)
     cell = new_cell(template, name, sites, ports, lef_class)
     wells(cell, template)
     rails(cell, template)
@@ -213,7 +356,7 @@ def build(template, name, ports, islands, plan, widths, lef_class="CORE"):
 
         for position, (index, column, x) in enumerate(island):
             if isinstance(column, Contact):
-                _contact(cell, template, island, position, plan, rows, mcons, width, band)
+                _contact(cell, island, position, plan, rows, mcons, width, band, pieces[index])
             else:
                 _gate(cell, index, column, x, plan, rows, mcons, n_bottom, p_top, endcap)
 
@@ -242,11 +385,12 @@ def build(template, name, ports, islands, plan, widths, lef_class="CORE"):
     _check_rows(name, segments)
 
     # pins: an li1 stub from the column to a neighbouring li1 track, labelled at the crossing
-    li1 = _li1_columns(template, islands, placed, plan, widths)
+    li1 = _li1_columns(placed, pieces)
     for port, (index, track) in plan.pins.items():
         column, x = columns[index]
         y = template.track_y(track)
         crossing = _pin_crossing(template, name, port, index, y, li1)
+        x = _piece_x(x, pieces[index], y)
         if crossing != x:
             cell.add("li1", min(x, crossing) - HALF_CUT, y - HALF_CUT,
                      max(x, crossing) + HALF_CUT, y + HALF_CUT)
@@ -256,35 +400,44 @@ def build(template, name, ports, islands, plan, widths, lef_class="CORE"):
     return cell
 
 
-def _li1_columns(template, islands, placed, plan, widths):
-    """x and vertical li1 spans of every column, by column index."""
-    found = {}
-    for island, row in zip(islands, placed):
-        for position, (index, column, x) in enumerate(row):
-            if isinstance(column, Contact):
-                spans = _contact_li1(template, island, position, index, plan, widths)
-            else:
-                spans = _gate_li1(index, plan)
-            found[index] = (x, spans)
-    return found
+def _li1_columns(placed, pieces):
+    """x and li1 spans of every column, by column index; a jog's span carries its step."""
+    return {index: (x, [(low, high, shift) for shift, low, high in pieces[index]])
+            for row in placed for index, _, x in row}
+
+
+def _piece_x(x, pieces, y):
+    """x of the li1 piece that holds a cut centred on y, the column's own where it can."""
+    for shift, low, high in sorted(pieces, key=lambda piece: abs(piece[0])):
+        if low <= y - HALF_CUT and y + HALF_CUT <= high:
+            return x + shift
+    raise ValueError(f"no li1 at y = {y} nm on the column at x = {x} nm")
+
+
+def _shift(span):
+    return span[2] if len(span) > 2 else 0
 
 
 def _pin_crossing(template, name, port, index, y, li1):
     """The nearer of the two li1 tracks beside the column (the lower at equal distance) whose
     stub keeps li.3 from the li1 of every other column."""
     x, spans = li1[index]
-    label = [(y - HALF_CUT, y + HALF_CUT)]
-    if not any(low <= y - HALF_CUT and y + HALF_CUT <= high for low, high in spans):
+    label = (y - HALF_CUT, y + HALF_CUT)
+    holding = [span for span in spans if span[0] <= label[0] and label[1] <= span[1]]
+    if not holding:
         raise ValueError(f"{name}: pin {port} is on column {index}, which has no li1 at y = {y} nm")
+    x += min(_shift(span) for span in holding)
     first = template.li1_x(0)
     pitch = template.nm("vertical_tracks", "li1_pitch")
     below = first + max(0, (x - first) // pitch) * pitch
     space = rule("li.3")
     for crossing in sorted((below, below + pitch), key=lambda track: (abs(track - x), track)):
         left, right = min(x, crossing) - HALF_CUT, max(x, crossing) + HALF_CUT
-        if all(other == index or other_x - HALF_CUT - right >= space
-               or left - other_x - HALF_CUT >= space or _apart(label, other_spans, space)
-               for other, (other_x, other_spans) in li1.items()):
+        if all(other_x + _shift(span) - HALF_CUT - right >= space
+               or left - other_x - _shift(span) - HALF_CUT >= space
+               or _apart([label], [span[:2]], space)
+               for other, (other_x, other_spans) in li1.items() if other != index
+               for span in other_spans):
             return crossing
     raise ValueError(f"{name}: pin {port} on column {index} has no li1 track that its stub reaches "
                      f"clear of its neighbours")
@@ -301,9 +454,9 @@ def _check_rows(name, segments):
                 raise ValueError(f"{name}: met1 row {row} has {net} and {other} too close")
 
 
-def _contact(cell, template, island, position, plan, rows, mcons, width, band):
+def _contact(cell, island, position, plan, rows, mcons, width, band, pieces):
     index, column, x = island[position]
-    spans = {}
+    nets = {}
     for side in ("n", "p"):
         net = getattr(column, side)
         if net is None:
@@ -311,32 +464,22 @@ def _contact(cell, template, island, position, plan, rows, mcons, width, band):
         neighbours = [width(island[p][1], side) for p in (position - 1, position + 1)
                       if 0 <= p < len(island)]
         y0, y1 = band(side, max(neighbours))
-        bottoms = contact_stack(y0, y1)
-        for b in bottoms:
+        for b in contact_stack(y0, y1):
             cell.add("licon1", x - HALF_CUT, b, x + HALF_CUT, b + CUT)
-        low, high = bottoms[0] - HALF_CUT, bottoms[-1] + CUT + HALF_CUT
 
-        # rails, risers and met1 at the diffusion rows
-        if net == "VGND":
-            low = 0
-        if net == "VPWR":
-            high = cell.height
+        # risers to met1 rows
         riser = plan.risers.get((index, side))
         if riser:
-            y = rows[riser]
-            low, high = min(low, y - HALF_CUT), max(high, y + HALF_CUT)
-            mcons.append((net, riser, x))
-        spans[side] = (net, low, high)
+            mcons.append((net, riser, _piece_x(x, pieces, rows[riser])))
+        nets[side] = net
 
-    if "n" in spans and "p" in spans and spans["n"][0] == spans["p"][0]:
-        net = spans["n"][0]
-        spans = {"strap": (net, spans["n"][1], spans["p"][2])}
+    if nets.get("n") is not None and nets.get("n") == nets.get("p"):
         for row in plan.taps.get(index, []):
-            mcons.append((net, row, x))
+            mcons.append((nets["n"], row, _piece_x(x, pieces, rows[row])))
     elif plan.taps.get(index):
         raise ValueError(f"contact column {index} is no strap, so it cannot meet met1 there")
-    for net, low, high in spans.values():
-        cell.add("li1", x - HALF_CUT, low, x + HALF_CUT, high)
+    for shift, low, high in pieces:
+        cell.add("li1", x + shift - HALF_CUT, low, x + shift + HALF_CUT, high)
 
 
 def _gate(cell, index, column, x, plan, rows, mcons, n_bottom, p_top, endcap):

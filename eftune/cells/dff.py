@@ -33,20 +33,22 @@ DFFR_ISLANDS = [
      Contact("Q", "Q")],
 ]
 
+# clkp reaches TG2's pad on R1 as well as on R5, and mb crosses to the slave on N as well as
+# on R4, so that no li1 from a pad or riser fills the gap beside a strap that steps around pads.
 DFFR_PLAN = Plan(
     rows=ROWS,
     pads={
         (1, "both"): ("R1", False), (3, "both"): ("R3", True),
-        (6, "n"): ("R3", True), (6, "p"): ("R5", True), (8, "n"): ("R1", False),
-        (10, "both"): ("R2", True), (12, "both"): ("R1", True), (14, "both"): ("R4", True),
+        (6, "n"): ("R3", True), (6, "p"): ("R5", True), (8, "n"): ("R1", True),
+        (10, "both"): ("R4", True), (12, "both"): ("R1", True), (14, "both"): ("R3", False),
         (17, "n"): ("R1", False), (19, "n"): ("R3", True), (19, "p"): ("R5", True),
         (21, "both"): ("R4", True), (23, "both"): ("R1", True), (26, "both"): ("R2", True),
     },
     jogs=[(6, 8, "R3"), (19, 17, "R3")],
     bars=[(26, 28, "R2")],
-    drops={(8, "n"): "R5", (17, "n"): "R5"},
-    risers={(13, "p"): "R2", (15, "n"): "R2", (24, "p"): "P"},
-    taps={0: ["R3"], 4: ["R5"], 7: ["R4"], 16: ["R2"], 18: ["R2"], 20: ["P"], 25: ["R4"]},
+    drops={(14, "both"): "R2", (17, "n"): "R5"},
+    risers={(13, "p"): "R4", (15, "n"): "N", (24, "p"): "P"},
+    taps={0: ["R3"], 4: ["R1", "R5"], 7: ["R2"], 16: ["N", "R4"], 18: ["R2"], 20: ["P"], 25: ["R4"]},
     pins={"CLK": (1, 3), "D": (5, 2), "RESET_B": (12, 3), "Q": (29, 5)},
 )
 
