@@ -233,13 +233,15 @@ def _mcon_rows(index, plan):
 
 
 def _positions(template, islands, widths, plan, li1):
-    """x of every column, each as close to the last as poly, licon, npc and li1 allow;
-    returns [(index, column, x)] per island and the right edge in nm."""
+    """x of every column, each as close to the last as poly, licon, npc and li1 allow, pin
+    stubs included; returns [(index, column, x)] per island, the right edge in nm and whether
+    every pin found a track."""
     margin = template.nm("devices", "side_margin") + DIFF_PAST_CUT
     space = rule("li.3")
     placed = []
-    found = {}
+    boxes = []  # li1 placed so far: left, right, low, high
     mcons = {}
+    reached = True
     x = None
     index = 0
     for island in islands:
@@ -259,12 +261,12 @@ def _positions(template, islands, widths, plan, li1):
                     step = max(step, PAD_PAIR - (x - row[-2][2]))
                 x += step
 
-            # li1 of every column to the left, and the cell's side
+            # li1 to the left, and the cell's side
             for shift, low, high in li1[index]:
                 x = max(x, EDGE + HALF_CUT - shift)
-                for other_x, other_shift, other_low, other_high in found.values():
+                for _, other_right, other_low, other_high in boxes:
                     if low - other_high < space and other_low - high < space:
-                        x = max(x, other_x + other_shift + CUT + space - shift)
+                        x = max(x, other_right + space + HALF_CUT - shift)
             # the li1 rule lets two columns with mcons on one row stand closer than ct.2
             own = {name: _piece_x(0, li1[index], plan.rows[name])
                    for name in _mcon_rows(index, plan)}
@@ -273,39 +275,57 @@ def _positions(template, islands, widths, plan, li1):
                     x = max(x, other + CUT + rule("ct.2") - shift)
             for name, shift in own.items():
                 mcons.setdefault(name, []).append(x + shift)
-            for shift, low, high in li1[index]:
-                found[(index, shift, low)] = (x, shift, low, high)
+
+            # a pin's stub is li1 that the columns to its right keep clear of
+            stubs = []
+            for index_pinned, track in plan.pins.values():
+                if index_pinned != index:
+                    continue
+                y = template.track_y(track)
+                start = _piece_x(x, li1[index], y)
+                crossing = _track(template, start, y, boxes)
+                if crossing is None:
+                    reached = False
+                    continue
+                stubs.append((min(start, crossing) - HALF_CUT, max(start, crossing) + HALF_CUT,
+                              y - HALF_CUT, y + HALF_CUT))
+            boxes.extend((x + shift - HALF_CUT, x + shift + HALF_CUT, low, high)
+                         for shift, low, high in li1[index])
+            boxes.extend(stubs)
             row.append((index, column, x))
             index += 1
         placed.append(row)
-    right = max([x + margin] + [other_x + shift + HALF_CUT + EDGE
-                                for other_x, shift, _, _ in found.values()])
-    return placed, right
-
-
-def _pins_reach(template, placed, plan, li1):
-    """Whether every pin's stub finds a clear li1 track."""
-    spans = _li1_columns(placed, li1)
-    try:
-        for port, (index, track) in plan.pins.items():
-            _pin_crossing(template, "", port, index, template.track_y(track), spans)
-    except ValueError:
-        return False
-    return True
+    right = max([x + margin] + [box_right + EDGE for _, box_right, _, _ in boxes])
+    return placed, right, reached
 
 
 def _place(template, islands, widths, plan):
-    """Placement with each contact's straight strap or jogs, whichever leaves the cell
-    narrower, chosen column by column from the left."""
+    """Placement with each contact's straight strap or jogs, chosen column by column from the
+    left: whichever leaves the cell narrower, or its columns further left at equal width."""
     options = _options(template, islands, plan, widths)
     chosen = {index: choices[0] for index, choices in options.items()}
-    placed, right = _positions(template, islands, widths, plan, chosen)
+    placed, right, _ = _positions(template, islands, widths, plan, chosen)
+
+    def measure(placed, right):
+        return right, sum(x for row in placed for _, _, x in row)
+
+    best = measure(placed, right)
     for index, choices in options.items():
         for pieces in choices[1:]:
             trial = {**chosen, index: pieces}
-            trial_placed, trial_right = _positions(template, islands, widths, plan, trial)
-            if trial_right < right and _pins_reach(template, trial_placed, plan, trial):
+            trial_placed, trial_right, reached = _positions(template, islands, widths, plan, trial)
+            if reached and measure(trial_placed, trial_right) < best:
                 chosen, placed, right = trial, trial_placed, trial_right
+                best = measure(placed, right)
+
+    # straight again every strap whose steps leave the cell no narrower
+    for index, choices in options.items():
+        if chosen[index] is choices[0]:
+            continue
+        trial = {**chosen, index: choices[0]}
+        trial_placed, trial_right, reached = _positions(template, islands, widths, plan, trial)
+        if reached and trial_right <= right:
+            chosen, placed, right = trial, trial_placed, trial_right
     return placed, -(-right // template.site_width), chosen
 
 
@@ -414,33 +434,44 @@ def _piece_x(x, pieces, y):
     raise ValueError(f"no li1 at y = {y} nm on the column at x = {x} nm")
 
 
-def _shift(span):
-    return span[2] if len(span) > 2 else 0
+def _track(template, x, y, boxes):
+    """The nearer of the two li1 tracks beside x (the lower at equal distance) that a stub
+    at height y reaches keeping li.3 from every box, or None."""
+    first = template.li1_x(0)
+    pitch = template.nm("vertical_tracks", "li1_pitch")
+    below = first + max(0, (x - first) // pitch) * pitch
+    space = rule("li.3")
+    low, high = y - HALF_CUT, y + HALF_CUT
+    for crossing in sorted((below, below + pitch), key=lambda track: (abs(track - x), track)):
+        left, right = min(x, crossing) - HALF_CUT, max(x, crossing) + HALF_CUT
+        if all(box_left - right >= space or left - box_right >= space
+               or box_low - high >= space or low - box_high >= space
+               for box_left, box_right, box_low, box_high in boxes):
+            return crossing
+    return None
 
 
 def _pin_crossing(template, name, port, index, y, li1):
-    """The nearer of the two li1 tracks beside the column (the lower at equal distance) whose
-    stub keeps li.3 from the li1 of every other column."""
+    """The track of `_track` for a pin on a column, clear of the li1 of every other column;
+    a span of li1 may carry its step off the column third."""
     x, spans = li1[index]
     label = (y - HALF_CUT, y + HALF_CUT)
     holding = [span for span in spans if span[0] <= label[0] and label[1] <= span[1]]
     if not holding:
         raise ValueError(f"{name}: pin {port} is on column {index}, which has no li1 at y = {y} nm")
-    x += min(_shift(span) for span in holding)
-    first = template.li1_x(0)
-    pitch = template.nm("vertical_tracks", "li1_pitch")
-    below = first + max(0, (x - first) // pitch) * pitch
-    space = rule("li.3")
-    for crossing in sorted((below, below + pitch), key=lambda track: (abs(track - x), track)):
-        left, right = min(x, crossing) - HALF_CUT, max(x, crossing) + HALF_CUT
-        if all(other_x + _shift(span) - HALF_CUT - right >= space
-               or left - other_x - _shift(span) - HALF_CUT >= space
-               or _apart([label], [span[:2]], space)
-               for other, (other_x, other_spans) in li1.items() if other != index
-               for span in other_spans):
-            return crossing
-    raise ValueError(f"{name}: pin {port} on column {index} has no li1 track that its stub reaches "
-                     f"clear of its neighbours")
+    start = x + min(span[2] if len(span) > 2 else 0 for span in holding)
+    boxes = []
+    for other, (other_x, other_spans) in li1.items():
+        if other == index:
+            continue
+        for span in other_spans:
+            centre = other_x + (span[2] if len(span) > 2 else 0)
+            boxes.append((centre - HALF_CUT, centre + HALF_CUT, span[0], span[1]))
+    crossing = _track(template, start, y, boxes)
+    if crossing is None:
+        raise ValueError(f"{name}: pin {port} on column {index} has no li1 track that its stub "
+                         f"reaches clear of its neighbours")
+    return crossing
 
 
 def _check_rows(name, segments):

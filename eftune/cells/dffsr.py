@@ -19,9 +19,9 @@ DFFSR_ISLANDS = [
      gate("MN_TG2", "MP_TG2", "clkp", "clkn"), Contact("m", "m"), gate("MN_TG1", "MP_TG1", "clkn", "clkp"),
      Contact(None, None), gate("MN_D", "MP_D", "D"), Contact("VGND", "VPWR"),
      gate("MN_CLKP", "MP_CLKP", "clkn"), Contact("clkp", "clkp")],
-    # clkn and rst inverters
-    [Contact("clkn", "clkn"), gate("MN_CLKN", "MP_CLKN", "CLK"), Contact("VGND", "VPWR"),
-     gate("MN_RST", "MP_RST", "RESET_B"), Contact("rst", "rst")],
+    # rst and clkn inverters
+    [Contact("rst", "rst"), gate("MN_RST", "MP_RST", "RESET_B"), Contact("VGND", "VPWR"),
+     gate("MN_CLKN", "MP_CLKN", "CLK"), Contact("clkn", "clkn")],
 ]
 
 DFFSR_PLAN = Plan(
@@ -32,7 +32,7 @@ DFFSR_PLAN = Plan(
         (14, "n"): ("R1", False), (16, "both"): ("R4", True), (18, "both"): ("R2", True),
         (20, "both"): ("R4", False), (23, "both"): ("R3", False), (25, "n"): ("R1", False),
         (27, "n"): ("R3", True), (27, "p"): ("R5", True), (29, "both"): ("R1", False),
-        (31, "both"): ("R3", True), (34, "both"): ("R1", False), (36, "both"): ("R3", False),
+        (31, "both"): ("R3", True), (34, "both"): ("R3", False), (36, "both"): ("R1", False),
     },
     jogs=[(12, 14, "R3"), (27, 25, "R3")],
     # Q's gate has no pad of its own. The bar crosses the island gap to SFA's pad, so the
@@ -42,9 +42,9 @@ DFFSR_PLAN = Plan(
            (23, "both"): "R1", (25, "n"): "R5"},
     risers={(5, "n"): "N", (5, "p"): "P", (9, "p"): "P", (17, "p"): "P", (21, "n"): "R1",
             (21, "p"): "P"},
-    taps={0: ["R3"], 11: ["N"], 13: ["R1"], 15: ["R1"], 26: ["R2"], 32: ["R5"], 33: ["R3"],
-          37: ["R4"]},
-    pins={"Q": (4, 7), "D": (29, 3), "CLK": (34, 3), "RESET_B": (36, 5), "SET_B": (18, 4)},
+    taps={0: ["R3"], 11: ["N"], 13: ["R1"], 15: ["R1"], 26: ["R2"], 32: ["R5"], 33: ["R4"],
+          37: ["R3"]},
+    pins={"Q": (4, 7), "D": (29, 3), "CLK": (36, 3), "RESET_B": (34, 5), "SET_B": (18, 4)},
 )
 
 
