@@ -121,22 +121,22 @@ DFFSRX1 existed yet, so the reviewer worked on a stand-in and on the kit's dfbbp
      - A flip-flop with both asynchronous inputs, after ``synth; dfflibmap`` against a Liberty file that holds DFFSRX1, leaves DFFSRX1 plus an and-not and an inverter for the set and reset priority, and ``abc`` stops ("only 2 cell classes"). No cell of the library is a two-input gate, so this never maps.
      - high
      - DFFSRX1 is instantiated by name in rtl/johnson8.v, like INVX1 (the architecture, section Test block).
-     - Open. The RTL will instantiate DFFSRX1 by name, and ``eftune block johnson8`` in ``make test`` will cover it once DFFSRX1's Liberty lands; until then johnson8 uses DFFRX1 only.
+     - ``eftune block johnson8`` in ``make test``. rtl/johnson8.v instantiates its first stage as a DFFSRX1 by name, with SET_B on a port of the block, and ``dfflibmap`` maps the other seven stages to DFFRX1, so the Yosys log says "Don't call ABC as there is nothing to map". signoff's routed check holds every row cell, DFFSRX1 among them, to the block.
    * - R15
      - A Verilog model in the usual edge form (``always @(posedge CLK or negedge RESET_B or negedge SET_B)``) sees no event when one of two low pins is released, so Q keeps its both-low value. signoff's logic check on the kit's dfbbp_1 in that form finds 9 of 95 steps wrong.
      - medium
      - The models of flip-flops with set and reset are level-sensitive on the asynchronous pins (the architecture, section Views).
-     - Open. DFFSRX1's Verilog model is not landed yet; a pytest that releases the pins in both orders in iverilog will cover it.
+     - tests/test_dffsr.py runs DFFSRX1's model in Icarus Verilog through 29 steps that release the pins in both orders and together, with and without ``-gspecify`` and ``USE_POWER_PINS``, and runs the edge form (tests/cases/verilog/dffsr_edge_model.v) through the same steps, where it misses every release of RESET_B while SET_B stays low. signoff's logic check on DFFSRX1 at tt and ss in ``make test``.
    * - R16
      - While clear and preset are both active, signoff's function model makes Q unknown and leaves it unjudged: dfbbp_1 with ``clear_preset_var1`` and ``clear_preset_var2`` flipped still passes logic. The datasheet row is not read at all.
      - medium
      - The project holds the Liberty's both-low variables and the datasheet's both-low row to an ngspice run with both pins low.
-     - Open. DFFSRX1's Liberty and datasheet are not landed yet; a pytest at tt and ss with both pins low in ngspice will cover it.
+     - tests/test_dffsr.py simulates the extracted DFFSRX1 in ngspice at tt and ss with both pins low in eight slots (CLK low and high, either pin falling first, Q 0 and 1 before) and holds the committed Liberty's ``clear_preset_var1`` and ``clear_preset_var2``, the committed datasheet's both-low row and the committed Verilog model to the one level that Q takes there (0, the clear wins). Tests with a flipped pair, a missing variable, a garbled datasheet row and a model whose preset wins show that each reader fails or reads the other value.
    * - R17
      - Releasing SET_B and RESET_B close together gives a result that depends on the clock phase, and signoff moves one pin at a time, so nothing sees it. The kit's dfbbp_1 bounds it with non_seq_setup_rising and non_seq_hold_rising of RESET_B against SET_B.
      - medium
      - DFFSRX1's Liberty gets both non-sequential constraints, its Verilog model a ``$setuphold`` between the two pins, and one point is checked against a direct run.
-     - Open. DFFSRX1's Liberty is not landed yet; a Liberty test and one direct run will cover it.
+     - tests/test_liberty.py holds both tables of DFFSRX1's Liberty to the figures they were written from, and tests/test_verilog.py the ``$setuphold(posedge SET_B, posedge RESET_B, ...)`` of its model to its Liberty entries. tests/test_dffsr.py searches the point at 0.01 ns on both pins again at tt and runs it directly at a 1 ps step in both clock phases: the hold works, and both fail 2 ps short. The setup with CLK low fails the direct run by under 0.1 ps (430.7 ps at tt), a listed miss kept as a strict expected failure.
    * - R18
      - The tuner would bound each knob by the template's diffusion band (1.27 um nfet, 1.43 um pfet), while the flip-flop compiler draws nfets up to 0.52 um and pfets up to 0.72 um (0.84 um for MP_S and MP_Q), so a 0.60 um MN_Q exits 2 and most of a tuning budget is refused.
      - medium

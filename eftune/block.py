@@ -13,7 +13,7 @@ from eftune.errors import InputError, ToolError
 from eftune.template import ROOT
 
 DESIGNS = ("johnson8",)
-CELLS = ("INVX1", "BUFX2", "DFFRX1", "TAP", "FILL1")
+CELLS = ("INVX1", "BUFX2", "DFFRX1", "DFFSRX1", "TAP", "FILL1")
 FILLER = "FILL1"
 TECH_LEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 SITE_LEF = "views/lef/eftune12t_site.lef"

@@ -37,9 +37,8 @@ RAIL_SHARE = 0.10
 # the first bracket of every search, and where the first table point starts
 SEARCH_STEP = 50 * PS
 FIRST_GUESS = {"setup_rising": 50 * PS, "hold_rising": 0.0, "recovery_rising": 50 * PS,
-               "removal_rising": 0.0, "pulse": 150 * PS}
-
-
+               "removal_rising": 0.0, "non_seq_setup_rising": 100 * PS, "non_seq_hold_rising": 50 * PS,
+               "pulse": 150 * PS}
 
 # the simulator's largest step: tables at 2 ps, where 5 ps moved a 45 ps transition by 0.6 %
 # against 1 ps; pass or fail runs of the searches at 5 ps; leakage runs hold still
@@ -67,9 +66,9 @@ class Job:
 
     @property
     def weight(self):
-        # flip-flops take far more runs than gates, and ss runs are the slowest
-        base = 40 if library.CELLS[self.cell].ff else (1 if library.CELLS[self.cell].has_logic
-                                                       else 0)
+        # flip-flops take far more runs than gates, a preset adds about 60 %, and ss runs are the slowest
+        cell = library.CELLS[self.cell]
+        base = (40 + 25 * bool(cell.preset_pin)) if cell.ff else (1 if cell.has_logic else 0)
         return base * (1.5 if self.corner.process == "ss" else 1.0)
 
 
@@ -134,6 +133,10 @@ class Bench:
     @staticmethod
     def highest(pin, start, end):
         return f"MAX v({pin.lower()}) FROM={start:.6e} TO={end:.6e}"
+
+    @staticmethod
+    def lowest(pin, start, end):
+        return f"MIN v({pin.lower()}) FROM={start:.6e} TO={end:.6e}"
 
     def energy_pj(self, supply_charge):
         """Energy drawn from VPWR for a charge into its source, in pJ."""
@@ -312,10 +315,12 @@ class Sequence:
         self.bench = bench
         self.waves = {pin: Wave(pin, 0) for pin in bench.cell.inputs}
         self.time = 0.2 * NS
-        if "RESET_B" in self.waves and reset_first:
-            # Q starts cleared
-            self.waves["RESET_B"].edge(self.time, 1, FAST)
-            self.time += 0.3 * NS
+        if reset_first:
+            # Q starts cleared; SET_B is released first, so that the preset never acts alone
+            for pin in ("SET_B", "RESET_B"):
+                if pin in self.waves:
+                    self.waves[pin].edge(self.time, 1, FAST)
+                    self.time += 0.3 * NS
 
     def edge(self, pin, level, transition=FAST, wait=0.3 * NS):
         """An edge whose ramp starts at the cursor; returns the time of its 50 % point."""
@@ -326,13 +331,22 @@ class Sequence:
 
     def load(self, value, wait):
         """Q takes value through a full clock pulse with D settled."""
-        self.edge("D", value)
+        # D settles for longer than any setup time; 0.3 ns was short of DFFSRX1's setup at ss
+        self.edge("D", value, wait=settle(library.LOADS_PF[0], self.bench.corner))
         self.edge("CLK", 1, wait=wait)
         self.edge("CLK", 0)
 
     def run(self, load_pf, step=TABLE_STEP):
         # a little past the cursor, so that a measure at the cursor lies inside the run
         self.bench.run(list(self.waves.values()), load_pf, self.time + 0.1 * NS, step)
+
+
+# the arcs of the asynchronous pins: the pin, Q while it is low, and the sense of the arc
+ASYNCHRONOUS = {"clear": ("RESET_B", 0, "positive_unate"), "preset": ("SET_B", 1, "negative_unate")}
+
+
+def asynchronous_kinds(cell):
+    return [kind for kind, (pin, _, _) in ASYNCHRONOUS.items() if pin in cell.inputs]
 
 
 def characterise_flop(bench):
@@ -343,13 +357,17 @@ def characterise_flop(bench):
     loads = library.LOADS_PF
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_pj", "fall_pj")
     clock = {name: _table(len(transitions), len(loads)) for name in names}
-    clear = {name: _table(len(transitions), len(loads))
-             for name in ("cell_fall", "fall_transition", "fall_pj")}
-    clear_states = _table(len(transitions), len(loads))
+    kinds = asynchronous_kinds(bench.cell)
+    arc_tables = {}
+    for kind in kinds:
+        edge = "fall" if ASYNCHRONOUS[kind][1] == 0 else "rise"
+        arc_tables[kind] = {name: _table(len(transitions), len(loads))
+                            for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_pj", "states")}
     pin_energy = {pin: {"rise_pj": [None] * len(transitions), "fall_pj": [None] * len(transitions)}
-                  for pin in ("CLK", "D", "RESET_B")}
+                  for pin in bench.cell.inputs}
 
     for i, transition_ns in enumerate(transitions):
+        slowest = {}
         for j, load_pf in enumerate(loads):
             values = clock_point(bench, transition_ns * NS, load_pf, leak_w)
             for name in names:
@@ -360,31 +378,38 @@ def characterise_flop(bench):
                     pin_energy[pin]["fall_pj"][i] = values[f"{pin}_fall_pj"]
 
             # every side state at the lightest load, then the slowest of them along the row
-            states = CLEAR_STATES if j == 0 else (slowest,)
-            values = clear_point(bench, transition_ns * NS, load_pf, leak_w, states)
-            slowest = values["state"]
-            for name in clear:
-                clear[name][i][j] = values[name]
-            clear_states[i][j] = _state_name(slowest)
-            if j == 1:
-                pin_energy["RESET_B"]["rise_pj"][i] = values["RESET_B_rise_pj"]
-                pin_energy["RESET_B"]["fall_pj"][i] = values["RESET_B_fall_pj"]
+            for kind in kinds:
+                pin = ASYNCHRONOUS[kind][0]
+                states = side_states(bench.cell, kind) if j == 0 else (slowest[kind],)
+                values = asynchronous_point(bench, kind, transition_ns * NS, load_pf, leak_w, states)
+                slowest[kind] = values["state"]
+                for name, table in arc_tables[kind].items():
+                    table[i][j] = _state_name(slowest[kind]) if name == "states" else values[name]
+                if j == 1:
+                    pin_energy[pin]["rise_pj"][i] = values[f"{pin}_rise_pj"]
+                    pin_energy[pin]["fall_pj"][i] = values[f"{pin}_fall_pj"]
 
     pins = capacitance_flop(bench)
     for pin, energy in pin_energy.items():
         pins[pin]["power"] = {"when": None, **energy}
 
-    arcs = [
-        {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
-         "timing_sense": "non_unate", "when": None,
-         "tables": {name: clock[name] for name in names[:4]},
-         "power": {"rise_pj": clock["rise_pj"], "fall_pj": clock["fall_pj"]}},
-        {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear",
-         "timing_sense": "positive_unate", "when": None,
-         "tables": {"cell_fall": clear["cell_fall"], "fall_transition": clear["fall_transition"]},
-         "power": {"fall_pj": clear["fall_pj"]}, "side_states": clear_states},
-    ]
-    constraints, pulse_widths, searches = constraints_flop(bench)
+    arcs = [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+             "timing_sense": "non_unate", "when": None,
+             "tables": {name: clock[name] for name in names[:4]},
+             "power": {"rise_pj": clock["rise_pj"], "fall_pj": clock["fall_pj"]}}]
+    for kind in kinds:
+        pin, _, sense = ASYNCHRONOUS[kind]
+        tables = arc_tables[kind]
+        arcs.append({"pin": "Q", "related_pin": pin, "timing_type": kind, "timing_sense": sense, "when": None,
+                     "tables": {name: table for name, table in tables.items()
+                                if name.startswith("cell_") or name.endswith("_transition")},
+                     "power": {name: table for name, table in tables.items() if name.endswith("_pj")},
+                     "side_states": tables["states"]})
+    # the slowest delay of each asynchronous arc at the constraint load bounds that pin's pulse search
+    column = library.LOADS_PF.index(CONSTRAINT_LOAD_PF)
+    delays = {ASYNCHRONOUS[kind][0]: max(row[column] for name, table in arc_tables[kind].items()
+                                         if name.startswith("cell_") for row in table) * NS for kind in kinds}
+    constraints, pulse_widths, searches = constraints_flop(bench, delays)
     return {"pins": pins, "arcs": arcs, "constraints": constraints,
             "pulse_widths": pulse_widths, "leakage": leakage_states, "searches": searches}
 
@@ -395,7 +420,7 @@ def clock_point(bench, transition, load_pf, leak_w):
     wait = settle(load_pf, corner) + transition * FULL_RAMP
     quiet = settle(library.LOADS_PF[0], corner) + transition * FULL_RAMP
     run = Sequence(bench)
-    run.edge("D", 1)
+    run.edge("D", 1, wait=quiet)
     windows = {}
 
     def clock_edge(level, name, hold):
@@ -441,8 +466,16 @@ def clock_point(bench, transition, load_pf, leak_w):
             "D_rise_pj": energy("d_rise"), "D_fall_pj": energy("d_fall")}
 
 
-# side states of the clear arc, CLK and D, in a fixed order
+# side states of the clear and preset arcs, CLK and D, in a fixed order
 CLEAR_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
+
+
+def side_states(cell, kind):
+    """Every side state in which the arc moves Q: CLK and D, and SET_B low as well for the clear of a
+    cell with a preset, because the clear wins over it."""
+    if kind == "clear" and "SET_B" in cell.inputs:
+        return tuple((clock, data, preset) for preset in (1, 0) for clock, data in CLEAR_STATES)
+    return CLEAR_STATES
 
 
 def slowest_of(delays):
@@ -456,42 +489,55 @@ def widest(found, edges):
 
 
 def _state_name(state):
-    clock_level, data_level = state
-    return f"{'CLK' if clock_level else '!CLK'}&{'D' if data_level else '!D'}"
+    names = ["CLK" if state[0] else "!CLK", "D" if state[1] else "!D"]
+    if len(state) > 2:
+        names.append("SET_B" if state[2] else "!SET_B")
+    return "&".join(names)
 
 
-def clear_point(bench, transition, load_pf, leak_w, states=CLEAR_STATES):
-    """RESET_B to Q in the given side states of CLK and D; the slowest state is kept."""
+def asynchronous_point(bench, kind, transition, load_pf, leak_w, states):
+    """RESET_B (clear) or SET_B (preset) falling to Q in the given side states; the slowest state is
+    kept. A side state is CLK, D and, for the clear of a cell with a preset, SET_B."""
+    pin, held, _ = ASYNCHRONOUS[kind]
+    edge = "fall" if held == 0 else "rise"
     corner = bench.corner
-    wait = settle(load_pf, corner) + transition * FULL_RAMP
     quiet = settle(library.LOADS_PF[0], corner)
+    # the pin stays low for longer than after a CLK edge, because DFFSRX1's preset into a light load
+    # took 1.2 ns at ss against 1.35 ns of settling
+    wait = settle(load_pf, corner) + transition * FULL_RAMP + quiet
     run = Sequence(bench)
     starts = []
-    for clock_level, data_level in states:
-        run.load(1, wait)
+    for state in states:
+        clock_level, data_level, *preset = state
+        run.load(1 - held, wait)
+        if preset and not preset[0]:
+            run.edge("SET_B", 0)
         run.edge("CLK", clock_level)
         run.edge("D", data_level, wait=quiet)
         start = run.time
-        run.edge("RESET_B", 0, transition, wait=wait)
+        run.edge(pin, 0, transition, wait=wait)
         starts.append((start, run.time))
-        run.edge("RESET_B", 1, wait=quiet)
+        if preset and not preset[0]:
+            # SET_B goes first, so that Q stays clear
+            run.edge("SET_B", 1)
+        run.edge(pin, 1, wait=quiet)
         run.edge("CLK", 0)
 
-    # RESET_B edges with Q already clear
-    run.edge("D", 0)
+    # edges of the pin with Q already at its value
+    run.edge("D", held)
     pin_windows = {}
     start = run.time
-    run.edge("RESET_B", 0, transition, wait=quiet)
+    run.edge(pin, 0, transition, wait=quiet)
     pin_windows["fall"] = (start, run.time)
     start = run.time
-    run.edge("RESET_B", 1, transition, wait=quiet)
+    run.edge(pin, 1, transition, wait=quiet)
     pin_windows["rise"] = (start, run.time)
     run.run(load_pf)
 
     specs = {}
     for k, (start, end) in enumerate(starts):
-        specs[f"d{k}"] = bench.delay("RESET_B", False, "Q", False, start)
-        specs[f"t{k}"] = bench.transition("Q", False, start)
+        specs[f"d{k}"] = bench.delay(pin, False, "Q", bool(held), start)
+        specs[f"t{k}"] = bench.transition("Q", bool(held), start)
         bench.window(specs, f"e{k}", start, end)
     for name, (start, end) in pin_windows.items():
         bench.window(specs, f"p_{name}", start, end)
@@ -499,14 +545,14 @@ def clear_point(bench, transition, load_pf, leak_w, states=CLEAR_STATES):
     bench.pipe.clear()
 
     slowest = slowest_of([values[f"d{k}"] for k in range(len(starts))])
-    result = {"cell_fall": values[f"d{slowest}"] / NS,
-              "fall_transition": values[f"t{slowest}"] / NS,
-              "fall_pj": bench.window_energy(values, f"e{slowest}", load_pf, leak_w),
+    result = {f"cell_{edge}": values[f"d{slowest}"] / NS,
+              f"{edge}_transition": values[f"t{slowest}"] / NS,
+              f"{edge}_pj": bench.window_energy(values, f"e{slowest}", load_pf, leak_w),
               "state": states[slowest],
               "state_delays_ns": {_state_name(state): values[f"d{k}"] / NS
                                   for k, state in enumerate(states)}}
     for name in pin_windows:
-        result[f"RESET_B_{name}_pj"] = bench.window_energy(values, f"p_{name}", load_pf, leak_w)
+        result[f"{pin}_{name}_pj"] = bench.window_energy(values, f"p_{name}", load_pf, leak_w)
     return result
 
 
@@ -516,56 +562,96 @@ def capacitance_flop(bench):
     quiet = settle(library.LOADS_PF[1], bench.corner) + transition * FULL_RAMP
     run = Sequence(bench)
     windows = {}
-    # D = Q = 0 and RESET_B high: CLK moves nothing; D moves with CLK low and then high
-    for pin, before in (("CLK", ()), ("D", ()), ("D", (("CLK", 1),)), ("RESET_B", ())):
-        for setting_pin, level in before:
-            run.edge(setting_pin, level, wait=quiet)
-        name = pin if not before else f"{pin}_clk_high"
-        order = ((1, "rise"), (0, "fall"))
+    order = ((1, "rise"), (0, "fall"))
+
+    def swing(pin, name):
         for level, edge in (order if run.waves[pin].level == 0 else order[::-1]):
             start = run.time
             run.edge(pin, level, transition, wait=quiet)
             windows[f"{name}_{edge}"] = (pin, start, run.time)
+
+    # D = Q = 0 and RESET_B high: CLK moves nothing; D moves with CLK low and then high
+    for pin, before in (("CLK", ()), ("D", ()), ("D", (("CLK", 1),)), ("RESET_B", ())):
+        for setting_pin, level in before:
+            run.edge(setting_pin, level, wait=quiet)
+        swing(pin, pin if not before else f"{pin}_clk_high")
         for setting_pin, level in before:
             run.edge(setting_pin, 1 - level, wait=quiet)
+    if "SET_B" in run.waves:
+        # SET_B with D = Q = 1
+        run.load(1, quiet)
+        swing("SET_B", "SET_B")
     run.run(library.LOADS_PF[1])
-    specs = {name: bench.charge(f"v{pin.lower()}", start, end)
-             for name, (pin, start, end) in windows.items()}
-    values = bench.measure(specs)
-    bench.pipe.clear()
-    farads = {name: abs(value) / bench.vdd * 1e12 for name, value in values.items()}
+    farads = swing_capacitance(bench, windows)
     pins = {}
-    for pin in ("CLK", "D", "RESET_B"):
+    for pin in bench.cell.inputs:
         pins[pin] = {"rise_capacitance_pf": farads[f"{pin}_rise"],
                      "fall_capacitance_pf": farads[f"{pin}_fall"]}
     pins["D"]["clk_high_pf"] = (farads["D_clk_high_rise"] + farads["D_clk_high_fall"]) / 2
+
+    # the asynchronous pins with CLK high, in a transient of their own
+    run = Sequence(bench)
+    windows.clear()
+    run.edge("CLK", 1, wait=quiet)
+    for kind in asynchronous_kinds(bench.cell):
+        pin, held, _ = ASYNCHRONOUS[kind]
+        if held:
+            run.edge("CLK", 0)
+            run.edge("D", 1)
+            run.edge("CLK", 1, wait=quiet)
+        swing(pin, pin)
+    run.run(library.LOADS_PF[1])
+    high = swing_capacitance(bench, windows)
+    for pin in bench.cell.inputs:
+        if pin != "CLK":
+            pins[pin]["clk_low_pf"] = (pins[pin]["rise_capacitance_pf"] + pins[pin]["fall_capacitance_pf"]) / 2
+        if pin in ("RESET_B", "SET_B"):
+            pins[pin]["clk_high_pf"] = (high[f"{pin}_rise"] + high[f"{pin}_fall"]) / 2
     return pins
 
 
-LEAKAGE_STATES = (
-    # RESET_B, CLK, D, Q
-    (1, 1, 1, 1), (1, 1, 0, 1), (1, 0, 1, 1), (1, 0, 0, 1),
-    (1, 1, 1, 0), (1, 1, 0, 0), (1, 0, 1, 0), (1, 0, 0, 0),
-    (0, 1, 1, 0), (0, 1, 0, 0), (0, 0, 1, 0), (0, 0, 0, 0),
-)
+def swing_capacitance(bench, windows):
+    """The charge that each window's pin drew over its swing, divided by VDD, in pF."""
+    specs = {name: bench.charge(f"v{pin.lower()}", start, end) for name, (pin, start, end) in windows.items()}
+    values = bench.measure(specs)
+    bench.pipe.clear()
+    return {name: abs(value) / bench.vdd * 1e12 for name, value in values.items()}
+
+
+def leakage_states(cell):
+    """Every state of the flip-flop by its inputs and Q, with Q forced where a pin is low."""
+    asynchronous = [pin for pin in ("RESET_B", "SET_B") if pin in cell.inputs]
+    levels = ((1, 1), (0, 1), (1, 0), (0, 0)) if len(asynchronous) == 2 else ((1,), (0,))
+    states = []
+    for level in levels:
+        pins = dict(zip(asynchronous, level))
+        if all(level):
+            values = (1, 0)
+        else:
+            values = (0,) if not pins["RESET_B"] else (1,)
+        for q in values:
+            for clock, data in ((1, 1), (1, 0), (0, 1), (0, 0)):
+                states.append({**pins, "CLK": clock, "D": data, "Q": q})
+    return states
 
 
 def leakage_flop(bench):
     run = Sequence(bench)
+    asynchronous = [pin for pin in ("RESET_B", "SET_B") if pin in run.waves]
     times = {}
     levels = {}
-    for state in LEAKAGE_STATES:
-        reset, clock, data, q = state
-        run.edge("RESET_B", 1)
-        if reset:
-            run.load(q, 0.5 * NS)
-        run.edge("RESET_B", reset)
-        run.edge("CLK", clock)
-        run.edge("D", data, wait=1 * NS)
-        when = "&".join(name if level else f"!{name}"
-                        for name, level in zip(("RESET_B", "CLK", "D", "Q"), state))
+    for state in leakage_states(bench.cell):
+        for pin in reversed(asynchronous):
+            run.edge(pin, 1)
+        if all(state[pin] for pin in asynchronous):
+            run.load(state["Q"], 0.5 * NS)
+        for pin in asynchronous:
+            run.edge(pin, state[pin])
+        run.edge("CLK", state["CLK"])
+        run.edge("D", state["D"], wait=1 * NS)
+        when = "&".join(name if level else f"!{name}" for name, level in state.items())
         times[when] = run.time
-        levels[when] = {"RESET_B": reset, "CLK": clock, "D": data}
+        levels[when] = {pin: state[pin] for pin in bench.cell.inputs}
         run.time += 0.2 * NS
         run.edge("CLK", 0)
     return leakage(bench, list(run.waves.values()), times, levels)
@@ -573,7 +659,8 @@ def leakage_flop(bench):
 
 # constraints
 
-def constraints_flop(bench):
+def constraints_flop(bench, delays=None):
+    """Constraint tables and pulse widths; delays gives the slowest delay of each asynchronous pin to Q."""
     axis = library.CONSTRAINT_TRANSITIONS_NS
     load_pf = CONSTRAINT_LOAD_PF
     references = {}
@@ -581,56 +668,90 @@ def constraints_flop(bench):
         values = clock_point(bench, transition_ns * NS, load_pf, 0.0)
         references[transition_ns] = {"rise": values["cell_rise"] * NS,
                                      "fall": values["cell_fall"] * NS}
+    release = {}
+    if "SET_B" in bench.cell.inputs:
+        release = {transition_ns: release_reference(bench, transition_ns * NS, load_pf) for transition_ns in axis}
 
     constraints = []
     searches = []
-    for kind, (pin, edges, _) in CONSTRAINTS.items():
+    setups = {}
+    for kind, pin in constraint_kinds(bench.cell):
+        related, edges, _ = CONSTRAINTS[kind, pin]
         tables = {edge: _table(len(axis), len(axis)) for edge in edges}
         row_start = {edge: FIRST_GUESS[kind] for edge in edges}
-        for i, clock_ns in enumerate(axis):
+        for i, related_ns in enumerate(axis):
             start = dict(row_start)
-            for j, data_ns in enumerate(axis):
-                reference = references[clock_ns]
-                limit = max(clock_ns, data_ns) * NS * FULL_RAMP + max(reference.values())
-                point = (f"{bench.cell.name} {bench.corner.name} {kind} {pin}: CLK {clock_ns} ns, "
-                         f"{pin} {data_ns} ns")
-                probe = constraint_probe(kind, bench, clock_ns * NS, data_ns * NS, load_pf,
-                                         reference, limit)
+            for j, pin_ns in enumerate(axis):
+                reference = release[pin_ns] if related != "CLK" else references[related_ns]
+                limit = max(related_ns, pin_ns) * NS * FULL_RAMP + max(reference.values())
+                point = (f"{bench.cell.name} {bench.corner.name} {kind} {pin}: {related} {related_ns} ns, "
+                         f"{pin} {pin_ns} ns")
+                probe = constraint_probe(kind, bench, related_ns * NS, pin_ns * NS, load_pf,
+                                         reference, limit, pin)
                 found, calls = search(probe, start, SEARCH_STEP, limit, point=point)
-                searches.append({"kind": kind, "point": [clock_ns, data_ns], "calls": calls})
+                searches.append({"kind": kind, "pin": pin, "point": [related_ns, pin_ns], "calls": calls})
                 for edge in edges:
                     tables[edge][i][j] = found[edge] / NS
                 start = found
                 if j == 0:
                     row_start = found
-        entry = {"pin": pin, "related_pin": "CLK", "timing_type": kind}
-        entry.update({f"{edge}_ns": tables[edge] for edge in edges})
+        if kind == "setup_rising":
+            setups = {related_ns: max(tables[edge][i][0] for edge in edges) * NS for i, related_ns in enumerate(axis)}
+        entry = {"pin": pin, "related_pin": related, "timing_type": kind}
+        if related == "CLK":
+            entry.update({f"{edge}_ns": tables[edge] for edge in edges})
+        else:
+            # one RESET_B rise, whose constraint is the larger of the two clock phases
+            entry["rise_ns"] = [[max(tables[edge][i][j] for edge in edges) for j in range(len(axis))]
+                                for i in range(len(axis))]
+            entry["phases_ns"] = tables
         constraints.append(entry)
 
-    clock_high, clock_low, reset_low = [], [], []
-    start_clock = {edge: FIRST_GUESS["pulse"] for edge, _, _ in CLOCK_PULSES}
-    start_reset = {"clk_low": FIRST_GUESS["pulse"], "clk_high": FIRST_GUESS["pulse"]}
+    pulses = [("CLK", clock_pulse_probe, tuple(edge for edge, _, _ in CLOCK_PULSES))]
+    pulses += [(ASYNCHRONOUS[kind][0], asynchronous_pulse_probe, ("clk_low", "clk_high"))
+               for kind in asynchronous_kinds(bench.cell)]
+    starts = {pin: {edge: FIRST_GUESS["pulse"] for edge in edges} for pin, _, edges in pulses}
+    widths = {pin: {} for pin, _, _ in pulses}
+    # A pulse search stops past the input ramp plus the slowest of clock-to-Q and the pin's own delay
+    # to Q, and for CLK plus the setup of D as well, because a low CLK pulse must let the master take D.
     for transition_ns in axis:
         reference = references[transition_ns]
-        limit = transition_ns * NS * FULL_RAMP + max(reference.values())
-        point = f"{bench.cell.name} {bench.corner.name} min_pulse_width CLK: {transition_ns} ns"
-        probe = clock_pulse_probe(bench, transition_ns * NS, load_pf, limit)
-        found, calls = search(probe, start_clock, SEARCH_STEP, limit, point=point)
-        searches.append({"kind": "min_pulse_width CLK", "point": [transition_ns], "calls": calls})
-        clock_high.append(widest(found, ("high_rise", "high_fall")) / NS)
-        clock_low.append(widest(found, ("low_rise", "low_fall")) / NS)
-        start_clock = found
-
-        point = f"{bench.cell.name} {bench.corner.name} min_pulse_width RESET_B: {transition_ns} ns"
-        probe = reset_pulse_probe(bench, transition_ns * NS, load_pf, limit)
-        found, calls = search(probe, start_reset, SEARCH_STEP, limit, point=point)
-        searches.append({"kind": "min_pulse_width RESET_B", "point": [transition_ns],
-                         "calls": calls})
-        reset_low.append(widest(found, ("clk_low", "clk_high")) / NS)
-        start_reset = found
-    pulse_widths = [{"pin": "CLK", "high_ns": clock_high, "low_ns": clock_low},
-                    {"pin": "RESET_B", "low_ns": reset_low}]
+        for pin, make, edges in pulses:
+            limit = transition_ns * NS * FULL_RAMP + max(*reference.values(), (delays or {}).get(pin, 0.0))
+            if pin == "CLK":
+                limit += max(setups.get(transition_ns, 0.0), 0.0)
+            point = f"{bench.cell.name} {bench.corner.name} min_pulse_width {pin}: {transition_ns} ns"
+            probe = make(bench, transition_ns * NS, load_pf, limit, pin)
+            found, calls = search(probe, starts[pin], SEARCH_STEP, limit, point=point)
+            searches.append({"kind": f"min_pulse_width {pin}", "point": [transition_ns], "calls": calls})
+            starts[pin] = found
+            if pin == "CLK":
+                widths[pin].setdefault("high_ns", []).append(widest(found, ("high_rise", "high_fall")) / NS)
+                widths[pin].setdefault("low_ns", []).append(widest(found, ("low_rise", "low_fall")) / NS)
+            else:
+                widths[pin].setdefault("low_ns", []).append(widest(found, edges) / NS)
+    pulse_widths = [{"pin": pin, **widths[pin]} for pin, _, _ in pulses]
     return constraints, pulse_widths, searches
+
+
+def release_reference(bench, reset_t, load_pf):
+    """RESET_B rising to Q rising while SET_B stays low, with CLK low and with CLK high."""
+    wait = settle(load_pf, bench.corner) + reset_t * FULL_RAMP
+    run = Sequence(bench)
+    starts = {}
+    for edge, clock_level in (("clk_low", 0), ("clk_high", 1)):
+        run.edge("RESET_B", 0)
+        run.edge("SET_B", 0)
+        run.edge("CLK", clock_level, wait=wait)
+        starts[edge] = run.time
+        run.edge("RESET_B", 1, reset_t, wait=wait)
+        run.edge("SET_B", 1)
+        run.edge("CLK", 0)
+    run.run(load_pf, SEARCH_MAX_STEP)
+    values = bench.measure({edge: bench.delay("RESET_B", True, "Q", True, start)
+                            for edge, start in starts.items()})
+    bench.pipe.clear()
+    return values
 
 
 class Slots:
@@ -653,10 +774,11 @@ class Slots:
         wave.pulse(middle, width, transition)
         self.run.time = max(self.run.time, wave.end)
 
-    def expect_delay(self, edge, clock_middle, clock_transition, rises, most):
-        """Q moves to its new value no later than most after the CLK edge."""
+    def expect_delay(self, edge, clock_middle, clock_transition, rises, most, trigger="CLK"):
+        """Q moves to its new value no later than most after the trigger's rising edge (CLK unless
+        named)."""
         after = clock_middle - clock_transition * FULL_RAMP / 2
-        self.specs[f"{edge}_d"] = self.bench.delay("CLK", True, "Q", rises, after)
+        self.specs[f"{edge}_d"] = self.bench.delay(trigger, True, "Q", rises, after)
         self.checks.setdefault(edge, []).append(lambda v, e=edge: v[f"{e}_d"] is not None
                                                 and v[f"{e}_d"] <= most)
 
@@ -674,6 +796,11 @@ class Slots:
         self.specs[f"{edge}_m"] = self.bench.highest("Q", start, end)
         self.checks.setdefault(edge, []).append(
             lambda v, e=edge: v[f"{e}_m"] < self.bench.vdd / 2)
+
+    def expect_high_throughout(self, edge, start, end):
+        self.specs[f"{edge}_m"] = self.bench.lowest("Q", start, end)
+        self.checks.setdefault(edge, []).append(
+            lambda v, e=edge: v[f"{e}_m"] > self.bench.vdd / 2)
 
     def results(self):
         self.run.run(self.load_pf, SEARCH_MAX_STEP)
@@ -717,21 +844,26 @@ def _capture(slots, edge, captured, offset, times, hold):
     slots.run.time += 0.3 * NS
 
 
-def _release(slots, offset, times, removal):
-    """RESET_B rises offset before the CLK edge (recovery), when Q must take D = 1, or
-    offset after it (removal), when Q must stay clear."""
-    clock_t, reset_t, reference, limit, wait = times
-    slots.run.edge("D", 1)
-    slots.run.edge("RESET_B", 0)
-    edge_time = _gap(slots, limit, max(clock_t, reset_t))
+def _release(slots, offset, times, removal, pin="RESET_B"):
+    """RESET_B (SET_B) rises offset before the CLK edge (recovery), when Q must take D = 1 (0), or
+    offset after it (removal), when Q must stay clear (set)."""
+    clock_t, pin_t, reference, limit, wait = times
+    held = ASYNCHRONOUS["preset" if pin == "SET_B" else "clear"][1]
+    slots.run.edge("D", 1 - held)
+    # Q settles before the window opens; SET_B moves it, and DFFSRX1's preset takes 1.2 ns at ss
+    slots.run.edge(pin, 0, wait=wait)
+    edge_time = _gap(slots, limit, max(clock_t, pin_t))
     slots.place("CLK", edge_time, 1, clock_t)
-    slots.place("RESET_B", edge_time + (offset if removal else -offset), 1, reset_t)
+    slots.place(pin, edge_time + (offset if removal else -offset), 1, pin_t)
     end = edge_time + limit + wait
-    if removal:
+    if removal and held:
+        slots.expect_high_throughout("rise", edge_time - limit, end)
+    elif removal:
         slots.expect_low_throughout("rise", edge_time - limit, end)
     else:
-        slots.expect_delay("rise", edge_time, clock_t, True, PUSH_OUT * reference["rise"])
-    slots.expect_level("rise", end, not removal)
+        slots.expect_delay("rise", edge_time, clock_t, not held,
+                           PUSH_OUT * reference["fall" if held else "rise"])
+    slots.expect_level("rise", end, bool(held) if removal else not held)
     slots.run.time = end + 0.1 * NS
 
 
@@ -746,30 +878,74 @@ def _hold(slots, offsets, times):
     _capture(slots, "fall", 1, offsets["fall"], times, hold=True)
 
 
-def _recovery(slots, offsets, times):
-    _release(slots, offsets["rise"], times, removal=False)
+def _recovery(slots, offsets, times, pin="RESET_B"):
+    _release(slots, offsets["rise"], times, removal=False, pin=pin)
 
 
-def _removal(slots, offsets, times):
-    _release(slots, offsets["rise"], times, removal=True)
+def _removal(slots, offsets, times, pin="RESET_B"):
+    _release(slots, offsets["rise"], times, removal=True, pin=pin)
 
 
-# each constraint: its pin, its edges and the slots of one probe run
-CONSTRAINTS = {"setup_rising": ("D", ("rise", "fall"), _setup),
-               "hold_rising": ("D", ("rise", "fall"), _hold),
-               "recovery_rising": ("RESET_B", ("rise",), _recovery),
-               "removal_rising": ("RESET_B", ("rise",), _removal)}
+def _both_released(slots, offsets, times, hold):
+    """From both pins low, SET_B rises at the slot's edge and RESET_B offset before it (setup), when
+    Q must end set, or offset after it (hold), when Q must stay clear. One slot with CLK low and
+    one with CLK high, because the outcome of a close release depends on the clock phase."""
+    preset_t, reset_t, reference, limit, wait = times
+    for edge, clock_level in (("clk_low", 0), ("clk_high", 1)):
+        slots.run.edge("RESET_B", 0)
+        slots.run.edge("SET_B", 0)
+        slots.run.edge("CLK", clock_level)
+        edge_time = _gap(slots, limit, max(preset_t, reset_t))
+        reset_time = edge_time + offsets[edge] if hold else edge_time - offsets[edge]
+        slots.place("SET_B", edge_time, 1, preset_t)
+        slots.place("RESET_B", reset_time, 1, reset_t)
+        end = max(edge_time, reset_time) + limit + wait
+        if hold:
+            slots.expect_low_throughout(edge, edge_time - limit, end)
+        else:
+            slots.expect_delay(edge, reset_time, reset_t, True, PUSH_OUT * reference[edge], trigger="RESET_B")
+        slots.expect_level(edge, end, not hold)
+        slots.run.time = end + 0.1 * NS
 
 
-def constraint_probe(kind, bench, clock_t, data_t, load_pf, reference, limit):
-    """The probe of one table point: offsets in, passed or failed for each edge out."""
+def _non_seq_setup(slots, offsets, times):
+    _both_released(slots, offsets, times, hold=False)
+
+
+def _non_seq_hold(slots, offsets, times):
+    _both_released(slots, offsets, times, hold=True)
+
+
+# each constraint by its kind and pin: the related pin, the edges and the slots of one probe run
+CONSTRAINTS = {("setup_rising", "D"): ("CLK", ("rise", "fall"), _setup),
+               ("hold_rising", "D"): ("CLK", ("rise", "fall"), _hold),
+               ("recovery_rising", "RESET_B"): ("CLK", ("rise",), _recovery),
+               ("removal_rising", "RESET_B"): ("CLK", ("rise",), _removal),
+               ("recovery_rising", "SET_B"): ("CLK", ("rise",), _recovery),
+               ("removal_rising", "SET_B"): ("CLK", ("rise",), _removal),
+               ("non_seq_setup_rising", "RESET_B"): ("SET_B", ("clk_low", "clk_high"), _non_seq_setup),
+               ("non_seq_hold_rising", "RESET_B"): ("SET_B", ("clk_low", "clk_high"), _non_seq_hold)}
+
+
+def constraint_kinds(cell):
+    """The constraints of a flip-flop in the order of their searches."""
+    return [(kind, pin) for kind, pin in CONSTRAINTS
+            if pin in cell.inputs and CONSTRAINTS[kind, pin][0] in cell.inputs]
+
+
+def constraint_probe(kind, bench, clock_t, data_t, load_pf, reference, limit, pin="D"):
+    """The probe of one table point: offsets in, passed or failed for each edge out. clock_t is the
+    related pin's transition and data_t the constrained pin's."""
     wait = settle(load_pf, bench.corner) + max(clock_t, data_t) * FULL_RAMP
     times = clock_t, data_t, reference, limit, wait
-    _, _, place = CONSTRAINTS[kind]
+    _, _, place = CONSTRAINTS[kind, pin]
 
     def probe(offsets):
         slots = Slots(bench, load_pf)
-        place(slots, offsets, times)
+        if place in (_recovery, _removal):
+            place(slots, offsets, times, pin)
+        else:
+            place(slots, offsets, times)
         return slots.results()
 
     return probe
@@ -779,7 +955,7 @@ def constraint_probe(kind, bench, clock_t, data_t, load_pf, reference, limit):
 CLOCK_PULSES = (("high_rise", 1, 1), ("high_fall", 1, 0), ("low_rise", 0, 1), ("low_fall", 0, 0))
 
 
-def clock_pulse_probe(bench, clock_t, load_pf, limit):
+def clock_pulse_probe(bench, clock_t, load_pf, limit, pin="CLK"):
     wait = settle(load_pf, bench.corner) + clock_t * FULL_RAMP
 
     def probe(offsets):
@@ -803,18 +979,20 @@ def clock_pulse_probe(bench, clock_t, load_pf, limit):
     return probe
 
 
-def reset_pulse_probe(bench, reset_t, load_pf, limit):
-    wait = settle(load_pf, bench.corner) + reset_t * FULL_RAMP
+def asynchronous_pulse_probe(bench, pin_t, load_pf, limit, pin="RESET_B"):
+    """A low pulse of RESET_B (SET_B) must clear (set) Q, with CLK low and with CLK high."""
+    held = ASYNCHRONOUS["preset" if pin == "SET_B" else "clear"][1]
+    wait = settle(load_pf, bench.corner) + pin_t * FULL_RAMP
 
     def probe(offsets):
         slots = Slots(bench, load_pf)
         for edge, clock_level in (("clk_low", 0), ("clk_high", 1)):
-            slots.run.load(1, wait)
+            slots.run.load(1 - held, wait)
             slots.run.edge("CLK", clock_level)
-            edge_time = _gap(slots, limit, reset_t)
-            slots.pulse("RESET_B", edge_time, offsets[edge], reset_t)
+            edge_time = _gap(slots, limit, pin_t)
+            slots.pulse(pin, edge_time, offsets[edge], pin_t)
             end = edge_time + limit + wait
-            slots.expect_level(edge, end, False)
+            slots.expect_level(edge, end, bool(held))
             slots.run.time = end + 0.1 * NS
             slots.run.edge("CLK", 0)
         return slots.results()
@@ -888,4 +1066,3 @@ def run(job, group=None):
     partial.write_text(json.dumps(result, indent=1) + "\n")
     os.replace(partial, job.json_path)
     return result
-

@@ -15,12 +15,25 @@ SUMMARY = {
     "DFFRX1": "DFFRX1 is a D flip-flop that takes D into Q on the rising edge of CLK. Its clear is "
               "asynchronous and active low. While RESET_B is low, Q is 0 whatever CLK and D do, and after "
               "RESET_B rises, Q stays 0 until the next rising edge of CLK.",
+    "DFFSRX1": "DFFSRX1 is a D flip-flop that takes D into Q on the rising edge of CLK, with an asynchronous "
+               "clear (RESET_B) and an asynchronous preset (SET_B), both active low. While RESET_B is low, Q is 0, "
+               "and while SET_B alone is low, Q is 1, whatever CLK and D do. When both are low, the clear wins "
+               "and Q is 0. After the pins rise, Q holds its value until the next rising edge of CLK.",
 }
 FUNCTION = {
     "INVX1": ["| A | Y |", "|---|---|", "| 0 | 1 |", "| 1 | 0 |"],
     "BUFX2": ["| A | X |", "|---|---|", "| 0 | 0 |", "| 1 | 1 |"],
     "DFFRX1": ["| CLK | D | RESET_B | Q |", "|---|---|---|---|", "| rising | 0 | 1 | 0 |", "| rising | 1 | 1 | 1 |",
                "| not rising | any | 1 | Q held |", "| any | any | 0 | 0 |"],
+    "DFFSRX1": ["| CLK | D | RESET_B | SET_B | Q |", "|---|---|---|---|---|", "| rising | 0 | 1 | 1 | 0 |",
+                "| rising | 1 | 1 | 1 | 1 |", "| not rising | any | 1 | 1 | Q held |", "| any | any | 0 | 1 | 0 |",
+                "| any | any | 1 | 0 | 1 |", "| any | any | 0 | 0 | 0 |"],
+}
+# what follows the function table
+RELEASE = {
+    "DFFSRX1": ["", "After both pins have been low, Q ends at 1 if RESET_B rises first and at 0 if SET_B rises first. "
+                "RESET_B must rise at least the non-sequential setup before SET_B or at least the non-sequential "
+                "hold after it. Between the two, Q can end at either value, depending on the phase of CLK."],
 }
 DIRECTIONS = {"primary_power": "power", "primary_ground": "ground", "nwell": "n-well", "pwell": "p-well"}
 
@@ -55,25 +68,41 @@ def rows(cell):
             (f"Transition of {output} falling (ns)", delay_entry("A"), (*timing, "fall_transition", DELAY)),
         ]
     clock = ("Q", "CLK", "rising_edge")
-    return [
+    clear, preset = cell.clear_pin, cell.preset_pin
+    asynchronous = [clear] + [preset] * bool(preset)
+    found = [
         ("Clock to Q, Q rising (ns)", delay_entry("CLK"), (*clock, "cell_rise", DELAY)),
         ("Clock to Q, Q falling (ns)", delay_entry("CLK"), (*clock, "cell_fall", DELAY)),
-        ("Clear, RESET_B falling to Q falling (ns)", delay_entry("RESET_B"),
-         ("Q", "RESET_B", "clear", "cell_fall", DELAY)),
+        (f"Clear, {clear} falling to Q falling (ns)", delay_entry(clear), ("Q", clear, "clear", "cell_fall", DELAY)),
+    ]
+    if preset:
+        found.append((f"Preset, {preset} falling to Q rising (ns)", delay_entry(preset),
+                      ("Q", preset, "preset", "cell_rise", DELAY)))
+    found += [
         ("Setup, D rising (ns)", check_entry("CLK", "D"), ("D", "CLK", "setup_rising", "rise_constraint", CONSTRAINT)),
         ("Setup, D falling (ns)", check_entry("CLK", "D"), ("D", "CLK", "setup_rising", "fall_constraint", CONSTRAINT)),
         ("Hold, D rising (ns)", check_entry("CLK", "D"), ("D", "CLK", "hold_rising", "rise_constraint", CONSTRAINT)),
         ("Hold, D falling (ns)", check_entry("CLK", "D"), ("D", "CLK", "hold_rising", "fall_constraint", CONSTRAINT)),
-        ("Recovery, RESET_B rising (ns)", check_entry("CLK", "RESET_B"),
-         ("RESET_B", "CLK", "recovery_rising", "rise_constraint", CONSTRAINT)),
-        ("Removal, RESET_B rising (ns)", check_entry("CLK", "RESET_B"),
-         ("RESET_B", "CLK", "removal_rising", "rise_constraint", CONSTRAINT)),
+    ]
+    for pin in asynchronous:
+        found += [(f"Recovery, {pin} rising (ns)", check_entry("CLK", pin),
+                   (pin, "CLK", "recovery_rising", "rise_constraint", CONSTRAINT)),
+                  (f"Removal, {pin} rising (ns)", check_entry("CLK", pin),
+                   (pin, "CLK", "removal_rising", "rise_constraint", CONSTRAINT))]
+    if preset:
+        found += [(f"Non-sequential setup, {clear} rising before {preset} rising (ns)", check_entry(preset, clear),
+                   (clear, preset, "non_seq_setup_rising", "rise_constraint", CONSTRAINT)),
+                  (f"Non-sequential hold, {clear} rising after {preset} rising (ns)", check_entry(preset, clear),
+                   (clear, preset, "non_seq_hold_rising", "rise_constraint", CONSTRAINT))]
+    found += [
         ("Minimum pulse width, CLK high (ns)", width_entry("CLK"),
          ("CLK", "CLK", "min_pulse_width", "rise_constraint", WIDTH)),
         ("Minimum pulse width, CLK low (ns)", width_entry("CLK"),
          ("CLK", "CLK", "min_pulse_width", "fall_constraint", WIDTH)),
-        ("Minimum pulse width, RESET_B low (ns)", width_entry("RESET_B"),
-         ("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", WIDTH)),
+    ]
+    found += [(f"Minimum pulse width, {pin} low (ns)", width_entry(pin),
+               (pin, pin, "min_pulse_width", "fall_constraint", WIDTH)) for pin in asynchronous]
+    return found + [
         ("Leakage (nW)", "least to greatest over the states of the Liberty file", "leakage"),
         ("Internal energy, CLK to Q rising (fJ)", delay_entry("CLK"), (*clock, "rise_power", DELAY)),
         ("Internal energy, CLK to Q falling (fJ)", delay_entry("CLK"), (*clock, "fall_power", DELAY)),
@@ -119,8 +148,20 @@ def table(head, lines):
     return [f"| {' | '.join(head)} |", "|" + "---|" * len(head)] + [f"| {' | '.join(line)} |" for line in lines]
 
 
-def text(cell_name, figures_by_corner, liberty_names, command):
-    """views/datasheets/CELL.md from the figures of each corner and the Liberty file each went into."""
+def clock_state(cell_name, corner, pins, pin):
+    """A pin's capacitance with CLK low and with CLK high, in fF, from the characterisation's pins."""
+    label = f"{cell_name} at {corner}: capacitance of pin {pin}"
+    entry = pins.get(pin) if isinstance(pins, dict) else None
+    if not isinstance(entry, dict):
+        raise InputError(f"{label} by clock state is missing")
+    return [f"{entry_of(entry.get(key), (), f'{label}, {key}') * 1000:.2f}" for key in ("clk_low_pf", "clk_high_pf")]
+
+
+def text(cell_name, figures_by_corner, liberty_names, command, clock_states=None):
+    """views/datasheets/CELL.md from the figures of each corner and the Liberty file each went into.
+
+    clock_states gives a flip-flop's input capacitance with CLK low and high by corner and pin, which
+    the Liberty does not hold."""
     cell = library.cell(cell_name)
     if cell_name not in SUMMARY or (cell.has_logic and cell_name not in FUNCTION):
         raise InputError(f"{cell_name}: the datasheet writer holds no description of this cell")
@@ -157,7 +198,7 @@ def text(cell_name, figures_by_corner, liberty_names, command):
              f"The figures below come from the Liberty file of each corner, written by `{command}`.", ""]
     lines += table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Liberty file"], corners)
     if cell.has_logic:
-        lines += ["", "## Function", ""] + FUNCTION[cell_name]
+        lines += ["", "## Function", ""] + FUNCTION[cell_name] + RELEASE.get(cell_name, [])
 
     # pins
     names = list(figures_by_corner)
@@ -176,6 +217,18 @@ def text(cell_name, figures_by_corner, liberty_names, command):
     if cell.has_logic:
         lines += ["Input capacitance is given as rise / fall.", ""]
     lines += table(head, pins)
+    if cell.ff is not None:
+        data_pins = [pin for pin in cell.inputs if pin != cell.clock]
+        for corner in names:
+            if not isinstance((clock_states or {}).get(corner), dict):
+                raise InputError(f"{cell_name} at {corner}: no input capacitance by clock state")
+        by_state = [[pin] + sum((clock_state(cell_name, corner, clock_states[corner], pin) for corner in names), [])
+                    for pin in data_pins]
+        lines += ["", "The capacitance of the inputs other than CLK depends on the state of CLK. The table below "
+                  "gives the mean of rise and fall with CLK held low and held high. It comes from the "
+                  "characterisation run that wrote the Liberty files, which hold the value with CLK low.", ""]
+        lines += table(["Pin"] + [f"{corner}, CLK {level} (fF)" for corner in names for level in ("low", "high")],
+                       by_state)
 
     area = areas[0]
     lines += ["", "## Size", "", f"The cell is {area / ROW_HEIGHT_UM:.2f} um wide and {ROW_HEIGHT_UM:.2f} um high "
@@ -187,7 +240,9 @@ def text(cell_name, figures_by_corner, liberty_names, command):
         lines += ["", "## Timing and power", ""]
         lines += table(["Figure", "Table entry"] + names, figures_rows)
         if cell.ff is not None:
-            lines += ["", "A positive setup or recovery means that D or RESET_B must settle before the rising edge "
+            others = [pin for pin in cell.inputs if pin != cell.clock]
+            pins_named = f"{', '.join(others[:-1])} or {others[-1]}"
+            lines += ["", f"A positive setup or recovery means that {pins_named} must settle before the rising edge "
                       "of CLK. A positive hold or removal means that it must stay until after the edge, and a "
                       "negative one that it may change before the edge.", "",
                       "Internal energy is the energy drawn from the supplies on one edge, less leakage and less "

@@ -714,10 +714,15 @@ def markdown(result, lib_path, command_line, commit, cores):
     if result.miss:
         lines += [result.miss, ""]
     pulse = result.sta_pulse_period_ps
-    if pulse is not None and pulse > result.sta_period_ps:
+    if pulse is not None and pulse > max(result.sta_period_ps, result.worst.period_ps):
         lines += [f"Both figures count the setup paths only. OpenSTA's clock pulse-width check "
                   f"needs a period of {pulse:.2f} ps at 50 % duty, longer than either, so at "
                   f"{result.corner} the clock's pulse width sets the block's shortest period.", ""]
+    elif pulse is not None and pulse > result.sta_period_ps:
+        lines += [f"Both figures count the setup paths only. OpenSTA's clock pulse-width check "
+                  f"needs a period of {pulse:.2f} ps at 50 % duty, longer than OpenSTA's setup paths "
+                  f"and shorter than the ngspice sum, so at {result.corner} the pulse width sets "
+                  "OpenSTA's shortest period and the ngspice sum is longer still.", ""]
     lines += ["| launch | capture | D edge | launch CLK -> D (ps) | skew (ps) | D slew (ps) | "
               "CLK slew (ps) | setup (ps) | shortest period (ps) |",
               "|---|---|---|---|---|---|---|---|---|"]

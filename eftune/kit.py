@@ -100,14 +100,15 @@ def _cell(cell, path):
     return _group(text, match.start(), where), where
 
 
-def read_checks(cell, path):
-    """{(timing_type, "rise" or "fall"): Table} of D against CLK and RESET_B against CLK,
-    indexed by CLK transition, then the constrained pin's, and {pin: capacitance in pF}."""
+def read_checks(cell, path, pins=("D", "RESET_B")):
+    """{(pin, timing_type, "rise" or "fall"): Table} of each pin's checks against CLK (setup and hold
+    of D, recovery and removal of RESET_B and SET_B), indexed by CLK transition, then the constrained
+    pin's, and {pin: capacitance in pF}."""
     body, where = _cell(cell, path)
     checks = {}
     capacitance = {}
-    for pin, kinds in (("D", ("setup_rising", "hold_rising")),
-                       ("RESET_B", ("recovery_rising", "removal_rising"))):
+    for pin in pins:
+        kinds = ("setup_rising", "hold_rising") if pin == "D" else ("recovery_rising", "removal_rising")
         found = re.search(rf"\bpin\s*\(\s*\"{pin}\"\s*\)", body)
         if not found:
             raise ToolError(f"{where}: no pin {pin}")
@@ -127,8 +128,8 @@ def read_checks(cell, path):
                 raise ToolError(f"{where}: pin {pin} has no {kind} group")
             for edge in ("rise", "fall"):
                 if re.search(rf"\b{edge}_constraint\s*\(", group):
-                    checks[(kind, edge)] = _table(group, f"{edge}_constraint",
-                                                  f"{where} {pin} {kind}")
+                    checks[(pin, kind, edge)] = _table(group, f"{edge}_constraint",
+                                                       f"{where} {pin} {kind}")
     return checks, capacitance
 
 

@@ -36,7 +36,8 @@ FAMILIES = {
     "pulse_widths": (("pin",), "pulse width of {0}", ((None, ("high_ns", "low_ns"), PULSE),)),
 }
 ARC_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
-CHECK_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
+CHECK_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "non_seq_setup_rising",
+               "non_seq_hold_rising")
 
 
 def _template(variables):
@@ -100,6 +101,11 @@ def _needs(cell):
             for check in ("recovery_rising", "removal_rising"):
                 needs["constraints"][pin, clock, check] = ("rise_ns" if low else "fall_ns",)
             needs["pulse_widths"][pin,] = ("low_ns" if low else "high_ns",)
+
+    # the release of the clear against the release of the preset
+    if cell.clear_pin and cell.preset_pin:
+        for check in ("non_seq_setup_rising", "non_seq_hold_rising"):
+            needs["constraints"][cell.clear_pin, cell.preset_pin, check] = ("rise_ns",)
     return needs
 
 
@@ -481,10 +487,19 @@ def _read_table(group, variables, templates, index, path):
     return rows
 
 
+def _ff(group, path):
+    ff = group.one("ff", path)
+    return {key: value for key, (value, _) in ff.simple.items()} if ff else None
+
+
 def _read_cell(group, corner, templates, index, path):
     name = group.args[0] if group.args else ""
     if name not in library.CELLS:
         raise ToolError(f"{path}:{group.line}: cell {name!r} is not a cell of the library")
+    written = _ff(group, path)
+    if written != library.CELLS[name].ff:
+        raise ToolError(f"{path}:{group.line}: the ff group of {name} is {written}, "
+                        f"not the library's {library.CELLS[name].ff}")
     figures = {"cell": name, "corner": dict(corner), "area_um2": group.number("area", path)}
     if not library.CELLS[name].has_logic:
         return figures
@@ -536,7 +551,8 @@ def _read_cell(group, corner, templates, index, path):
 
 
 def read(path):
-    """Library name, corner and the figures of each cell from a Liberty file that text() wrote."""
+    """Library name, corner, the figures of each cell and each cell's ff group (None for a gate) from a
+    Liberty file that text() wrote."""
     path = Path(path)
     try:
         source = path.read_text()
@@ -558,7 +574,7 @@ def read(path):
                             conditions[0].number("temperature", path))
 
     templates, index = _axes(top, path)
-    cells = {}
+    cells, ffs = {}, {}
     for group in top.all("cell"):
         figures = _read_cell(group, vars(corner), templates, index, path)
         if figures["cell"] in cells:
@@ -568,4 +584,5 @@ def read(path):
         except ToolError as error:
             raise ToolError(f"{path}:{group.line}: {error}") from None
         cells[figures["cell"]] = figures
-    return {"library": name, "corner": vars(corner), "cells": cells}
+        ffs[figures["cell"]] = _ff(group, path)
+    return {"library": name, "corner": vars(corner), "cells": cells, "ff": ffs}

@@ -36,6 +36,19 @@ class LibraryCell:
     def has_logic(self):
         return bool(self.outputs)
 
+    @property
+    def clear_pin(self):
+        return self._asynchronous("clear")
+
+    @property
+    def preset_pin(self):
+        return self._asynchronous("preset")
+
+    def _asynchronous(self, kind):
+        if not self.ff or kind not in self.ff:
+            return None
+        return self.ff[kind].lstrip("!")
+
 
 CELLS = {
     "INVX1": LibraryCell("INVX1", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",),
@@ -49,6 +62,13 @@ CELLS = {
                           ("CLK", "D", "RESET_B"), {"Q": "IQ"}, clock="CLK",
                           ff={"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"},
                           about="rising-edge D flip-flop with an active-low asynchronous clear"),
+    # with both SET_B and RESET_B low the clear wins, so IQ is L and IQ_N is H
+    "DFFSRX1": LibraryCell("DFFSRX1", ("CLK", "D", "RESET_B", "SET_B", "VGND", "VNB", "VPB", "VPWR", "Q"),
+                           ("CLK", "D", "RESET_B", "SET_B"), {"Q": "IQ"}, clock="CLK",
+                           ff={"clear": "!RESET_B", "preset": "!SET_B", "clear_preset_var1": "L",
+                               "clear_preset_var2": "H", "clocked_on": "CLK", "next_state": "D"},
+                           about="rising-edge D flip-flop with an active-low asynchronous clear "
+                                 "and preset, the clear winning"),
 }
 
 

@@ -83,12 +83,20 @@ def liberty_value(cell_name, figures, pin, related_pin, timing_type, table, entr
 
 
 def flip_flop(cell):
-    """Output, state, clock, data and clear pins of a rising-edge flip-flop with an active-low clear."""
+    """Output, state, clock, data, clear and preset pins of a rising-edge flip-flop with an active-low
+    clear and, where it has one, an active-low preset (else None)."""
     clock, data, clear = cell.ff["clocked_on"], cell.ff["next_state"], cell.ff.get("clear") or ""
-    if not (re.fullmatch(r"\w+", clock) and re.fullmatch(r"!\w+", clear)):
-        raise InputError(f"{cell.name}: the model writer knows rising-edge flip-flops with an active-low clear only")
+    preset = cell.ff.get("preset")
+    if not (re.fullmatch(r"\w+", clock) and re.fullmatch(r"!\w+", clear)
+            and (preset is None or re.fullmatch(r"!\w+", preset))):
+        raise InputError(f"{cell.name}: the model writer knows rising-edge flip-flops with an active-low clear "
+                         "and, if any, an active-low preset only")
+    # the model's both-low branch is written for a clear that wins
+    if preset and (cell.ff.get("clear_preset_var1"), cell.ff.get("clear_preset_var2")) != ("L", "H"):
+        raise InputError(f"{cell.name}: the model writer knows a clear that wins over the preset only "
+                         "(clear_preset_var1 L, clear_preset_var2 H)")
     output, state = next(iter(cell.outputs.items()))
-    return output, state, clock, data, clear[1:]
+    return output, state, clock, data, clear[1:], preset[1:] if preset else None
 
 
 def statements(cell_name, figures):
@@ -107,22 +115,32 @@ def statements(cell_name, figures):
                                (output, pin, "combinational", "cell_fall", DELAY)]))
         return found
 
-    output, _, clock, data, clear = flip_flop(cell)
+    output, _, clock, data, clear, preset = flip_flop(cell)
+    asynchronous = [clear] + [preset] * bool(preset)
     found.append((f"(posedge {clock} => ({output} +: {data})) = ({{}}, {{}});",
                   [(output, clock, "rising_edge", "cell_rise", DELAY),
                    (output, clock, "rising_edge", "cell_fall", DELAY)]))
     found.append((f"(negedge {clear} => ({output} +: {clear})) = ({{}});"
                   f"  // one value, as in the kit's models: {output} only falls here",
                   [(output, clear, "clear", "cell_fall", DELAY)]))
+    if preset:
+        found.append((f"(negedge {preset} => ({output} -: {preset})) = ({{}});  // {output} only rises here",
+                      [(output, preset, "preset", "cell_rise", DELAY)]))
     for data_edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
         found.append((f"$setuphold(posedge {clock}, {data_edge} {data}, {{}}, {{}});",
                       [(data, clock, "setup_rising", table, CONSTRAINT),
                        (data, clock, "hold_rising", table, CONSTRAINT)]))
-    found.append((f"$recrem(posedge {clear}, posedge {clock}, {{}}, {{}});",
-                  [(clear, clock, "recovery_rising", "rise_constraint", CONSTRAINT),
-                   (clear, clock, "removal_rising", "rise_constraint", CONSTRAINT)]))
-    for width_edge, pin, table in (("posedge", clock, "rise_constraint"), ("negedge", clock, "fall_constraint"),
-                                   ("negedge", clear, "fall_constraint")):
+    for pin in asynchronous:
+        found.append((f"$recrem(posedge {pin}, posedge {clock}, {{}}, {{}});",
+                      [(pin, clock, "recovery_rising", "rise_constraint", CONSTRAINT),
+                       (pin, clock, "removal_rising", "rise_constraint", CONSTRAINT)]))
+    if preset:
+        found.append((f"$setuphold(posedge {preset}, posedge {clear}, {{}}, {{}});",
+                      [(clear, preset, "non_seq_setup_rising", "rise_constraint", CONSTRAINT),
+                       (clear, preset, "non_seq_hold_rising", "rise_constraint", CONSTRAINT)]))
+    widths = [("posedge", clock, "rise_constraint"), ("negedge", clock, "fall_constraint")]
+    widths += [("negedge", pin, "fall_constraint") for pin in asynchronous]
+    for width_edge, pin, table in widths:
         found.append((f"$width({width_edge} {pin}, {{}});", [(pin, pin, "min_pulse_width", table, WIDTH)]))
     return found
 
@@ -179,15 +197,38 @@ def logic(cell):
     if cell.ff is None:
         return [f"    assign {output} = {verilog_expression(cell.name, function)};"
                 for output, function in cell.outputs.items()]
-    output, state, clock, data, clear = flip_flop(cell)
+    output, state, clock, data, clear, preset = flip_flop(cell)
+    if preset is None:
+        return [
+            f"    reg {state};",
+            "",
+            f"    always @(posedge {clock} or negedge {clear})",
+            f"        if (!{clear})",
+            f"            {state} <= 1'b0;",
+            "        else",
+            f"            {state} <= {data};",
+            "",
+            f"    buf ({output}, {state});",
+        ]
+
     return [
         f"    reg {state};",
         "",
-        f"    always @(posedge {clock} or negedge {clear})",
-        f"        if (!{clear})",
+        f"    // {clear} and {preset} act by level, because an edge-triggered block sees no event when",
+        "    // one of two low pins is released. With both low the clear wins and the state is 0.",
+        f"    always @({clear} or {preset})",
+        f"        if ({clear} === 1'b0)",
         f"            {state} <= 1'b0;",
-        "        else",
+        f"        else if ({clear} === 1'b1 && {preset} === 1'b0)",
+        f"            {state} <= 1'b1;",
+        f"        else if ({clear} !== 1'b1 || {preset} !== 1'b1)",
+        f"            {state} <= 1'bx;",
+        "",
+        f"    always @(posedge {clock})",
+        f"        if ({clear} === 1'b1 && {preset} === 1'b1)",
         f"            {state} <= {data};",
+        f"        else if ({clear} !== 1'b0 && {preset} !== 1'b0)",
+        f"            {state} <= 1'bx;",
         "",
         f"    buf ({output}, {state});",
     ]

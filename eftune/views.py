@@ -16,12 +16,17 @@ def liberty_name(corner):
     return f"views/lib/{library.NAME}__{corner}.lib"
 
 
-def command(corner_text, out=None, char_out=None):
+def command(corner_text, out=None, char_out=None, cells=None):
+    """Characterises the cells (every cell of the library unless named) and writes their views."""
     corners = corner_names(corner_text)
+    cells = list(cells or library.CELLS)
+    for cell in cells:
+        library.cell(cell)
     out = Path(out or OUT)
     words = f"eftune views --corners {','.join(corners)}"
-    jobs = [characterise.plan(cell, corner, char_out) for corner in corners
-            for cell in library.CELLS]
+    if cells != list(library.CELLS):
+        words += f", for {', '.join(cells)} only"
+    jobs = [characterise.plan(cell, corner, char_out) for corner in corners for cell in cells]
     futures = run_all(jobs, runner=characterise.run)
 
     status = 0
@@ -47,9 +52,8 @@ def command(corner_text, out=None, char_out=None):
     (out / "lib").mkdir(parents=True, exist_ok=True)
     written = {}
     for corner in corners:
-        cells = [results[(cell, corner)] for cell in library.CELLS]
         path = out / "lib" / f"{library.NAME}__{corner}.lib"
-        path.write_text(liberty.text(corner, cells, words))
+        path.write_text(liberty.text(corner, [results[(cell, corner)] for cell in cells], words))
         written[corner] = path
         print(shown(path))
 
@@ -57,25 +61,23 @@ def command(corner_text, out=None, char_out=None):
     read = {corner: liberty.read(path)["cells"] for corner, path in written.items()}
     if TYPICAL in read:
         (out / "verilog").mkdir(parents=True, exist_ok=True)
-        for cell in library.CELLS:
+        for cell in cells:
             path = out / "verilog" / f"{cell}.v"
             path.write_text(verilog.text(cell, read[TYPICAL][cell], liberty_name(TYPICAL), words))
             print(shown(path))
     else:
         print(f"eftune: no Verilog written, because {TYPICAL} is not among the corners")
-    # the library's flip-flops beside the kit's; a drawn cell that the library does not
-    # characterise yet has no Liberty to compare
-    for cell in library.CELLS:
-        kit_cell = KIT_FLOP.get(cell)
+    for cell, kit_cell in KIT_FLOP.items():
         for corner in read:
-            if kit_cell and corner in SIGNED:
+            if corner in SIGNED and cell in cells:
                 print(comparison(cell, read[corner][cell], kit_cell, corner))
     if all(corner in read for corner in SIGNED):
         (out / "datasheets").mkdir(parents=True, exist_ok=True)
-        for cell in library.CELLS:
+        for cell in cells:
             path = out / "datasheets" / f"{cell}.md"
+            clock_states = {c: results[(cell, c)].get("pins") for c in SIGNED}
             path.write_text(datasheet.text(cell, {c: read[c][cell] for c in SIGNED},
-                                           {c: liberty_name(c) for c in SIGNED}, words))
+                                           {c: liberty_name(c) for c in SIGNED}, words, clock_states))
             print(shown(path))
     else:
         print(f"eftune: no datasheets written, because they need {' and '.join(SIGNED)}")
@@ -84,13 +86,15 @@ def command(corner_text, out=None, char_out=None):
 
 def comparison(cell, figures, kit_cell, corner):
     """Our Liberty beside the kit's at the balance point and the first constraint entry."""
+    asynchronous = [pin for pin in ("RESET_B", "SET_B") if pin in library.CELLS[cell].inputs]
     flop = kit.read_flop(kit_cell, kit.liberty_path(corner))
-    checks, capacitance = kit.read_checks(kit_cell, kit.liberty_path(corner))
+    checks, capacitance = kit.read_checks(kit_cell, kit.liberty_path(corner), ("D", *asynchronous))
     i = library.TRANSITIONS_NS.index(KIT_TRANSITION_NS)
     j = library.LOADS_PF.index(KIT_LOAD_PF)
     clock = library.CONSTRAINT_TRANSITIONS_NS[0]
     arcs = {arc["related_pin"]: arc["tables"] for arc in figures["arcs"]}
-    constraints = {entry["timing_type"]: entry for entry in figures["constraints"]}
+    constraints = {(entry["pin"], entry["timing_type"]): entry for entry in figures["constraints"]
+                   if entry["related_pin"] == "CLK"}
 
     def capacitance_ff(pin):
         entry = figures["pins"][pin]
@@ -102,18 +106,20 @@ def comparison(cell, figures, kit_cell, corner):
              flop.clock_to_q_fall.at(KIT_TRANSITION_NS, KIT_LOAD_PF) * 1000),
             ("RESET_B to Q (ps)", arcs["RESET_B"]["cell_fall"][i][j] * 1000,
              flop.clear_to_q_fall.at(KIT_TRANSITION_NS, KIT_LOAD_PF) * 1000)]
-    for kind, edge, words in (("setup_rising", "rise", "setup, D rising"),
-                              ("setup_rising", "fall", "setup, D falling"),
-                              ("hold_rising", "rise", "hold, D rising"),
-                              ("hold_rising", "fall", "hold, D falling"),
-                              ("recovery_rising", "rise", "recovery"),
-                              ("removal_rising", "rise", "removal")):
-        rows.append((f"{words} (ps)", constraints[kind][f"{edge}_ns"][0][0] * 1000,
-                     checks[(kind, edge)].at(clock, clock) * 1000))
-    rows += [("CLK capacitance (fF)", capacitance_ff("CLK"), flop.clock_pf * 1000),
-             ("D capacitance (fF)", capacitance_ff("D"), capacitance["D"] * 1000),
-             ("RESET_B capacitance (fF)", capacitance_ff("RESET_B"), capacitance["RESET_B"] * 1000),
-             ("area (um2)", figures["area_um2"], flop.area_um2)]
+    if "SET_B" in asynchronous:
+        rows.append(("SET_B to Q (ps)", arcs["SET_B"]["cell_rise"][i][j] * 1000,
+                     flop.preset_to_q_rise.at(KIT_TRANSITION_NS, KIT_LOAD_PF) * 1000))
+    named = [("D", "setup_rising", "rise", "setup, D rising"), ("D", "setup_rising", "fall", "setup, D falling"),
+             ("D", "hold_rising", "rise", "hold, D rising"), ("D", "hold_rising", "fall", "hold, D falling")]
+    for pin in asynchronous:
+        named += [(pin, "recovery_rising", "rise", f"recovery, {pin}"),
+                  (pin, "removal_rising", "rise", f"removal, {pin}")]
+    for pin, kind, edge, words in named:
+        rows.append((f"{words} (ps)", constraints[pin, kind][f"{edge}_ns"][0][0] * 1000,
+                     checks[(pin, kind, edge)].at(clock, clock) * 1000))
+    rows += [("CLK capacitance (fF)", capacitance_ff("CLK"), flop.clock_pf * 1000)]
+    rows += [(f"{pin} capacitance (fF)", capacitance_ff(pin), capacitance[pin] * 1000) for pin in ("D", *asynchronous)]
+    rows.append(("area (um2)", figures["area_um2"], flop.area_um2))
 
     lines = [f"{cell} beside the kit's {kit_cell} at {corner}: delays at a {KIT_TRANSITION_NS} ns "
              f"input transition and {KIT_LOAD_PF * 1000:g} fF, constraints at {clock} ns on "

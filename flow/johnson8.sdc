@@ -5,10 +5,11 @@ create_clock -name clk -period 2.0 [get_ports CLK]
 set_propagated_clock [all_clocks]
 
 # inputs come from a BUFX2 outside the block
-set_driving_cell -lib_cell BUFX2 -pin X [get_ports {CLK RESET_B}]
+set_driving_cell -lib_cell BUFX2 -pin X [get_ports {CLK RESET_B SET_B}]
 
-# RESET_B is released by a flip-flop outside, on the same clock, so 20 % of the period goes to it
-set_input_delay 0.4 -clock clk [get_ports RESET_B]
+# RESET_B and SET_B are released by flip-flops outside, on the same clock, so 20 % of the
+# period goes to them
+set_input_delay 0.4 -clock clk [get_ports {RESET_B SET_B}]
 
 # Q feeds one flip-flop of a neighbouring block (a D pin is 5.5 fF), which keeps 20 % of the period
 set_output_delay 0.4 -clock clk [get_ports {Q[*]}]

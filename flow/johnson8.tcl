@@ -7,7 +7,7 @@ set_thread_count $threads
 # libraries and netlist
 read_lef $tech_lef
 read_lef views/lef/eftune12t_site.lef
-foreach cell {INVX1 BUFX2 DFFRX1 TAP FILL1} {
+foreach cell {INVX1 BUFX2 DFFRX1 DFFSRX1 TAP FILL1} {
     read_lef views/lef/$cell.lef
 }
 read_liberty views/lib/eftune__tt_025C_1v80.lib

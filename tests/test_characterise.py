@@ -32,7 +32,7 @@ def test_flip_flops_at_ss_start_first():
             for corner in (TT, SS) for cell in library.CELLS]
     order = [(job.cell, job.corner.name) for job in sorted(jobs, key=lambda job: job.weight,
                                                            reverse=True)]
-    assert order[:2] == [("DFFRX1", SS), ("DFFRX1", TT)]
+    assert order[:4] == [("DFFSRX1", SS), ("DFFSRX1", TT), ("DFFRX1", SS), ("DFFRX1", TT)]
     assert {cell for cell, _ in order[-4:]} == {"TAP", "FILL1"}
 
 
@@ -70,6 +70,31 @@ def test_comparison_takes_the_balance_point_and_the_first_constraint_entry():
         arcs["RESET_B"]["cell_fall"][1][1] * 1000, abs=0.005)
     assert float(rows["setup, D falling (ps)"]) == pytest.approx(
         setup["fall_ns"][0][0] * 1000, abs=0.005)
+
+
+def test_comparison_takes_each_pin_of_a_flip_flop_with_set_and_reset():
+    import sys
+    from pathlib import Path
+
+    from eftune import views
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "verilog"))
+    from synthetic_library import figures
+
+    ours = figures("DFFSRX1", TT)
+    rows = {line.split(" | ")[0].lstrip("| "): (float(line.split(" | ")[1]), float(line.split(" | ")[2].rstrip(" |")))
+            for line in views.comparison("DFFSRX1", ours, "dfbbp_1", TT).splitlines()[3:]}
+    arcs = {arc["related_pin"]: arc["tables"] for arc in ours["arcs"]}
+    checks = {(entry["pin"], entry["timing_type"]): entry["rise_ns"][0][0] * 1000 for entry in ours["constraints"]
+              if entry["related_pin"] == "CLK" and entry["pin"] != "D"}
+    assert rows["SET_B to Q (ps)"][0] == pytest.approx(arcs["SET_B"]["cell_rise"][1][1] * 1000, abs=0.005)
+    for pin in ("RESET_B", "SET_B"):
+        for kind in ("recovery", "removal"):
+            assert rows[f"{kind}, {pin} (ps)"][0] == pytest.approx(checks[pin, f"{kind}_rising"], abs=0.005)
+    # the kit's two pins differ, so a swap of RESET_B and SET_B shows
+    assert rows["recovery, RESET_B (ps)"][1] == pytest.approx(64.26, abs=0.005)
+    assert rows["recovery, SET_B (ps)"][1] == pytest.approx(-39.50, abs=0.005)
+    assert rows["SET_B capacitance (fF)"][1] == pytest.approx(3.44, abs=0.005)
 
 
 class StandInBench(characterise.Bench):
@@ -122,3 +147,144 @@ def test_removal_needs_q_under_half_vdd_throughout(highest, passed):
     slots.expect_low_throughout("rise", 1e-9, 5e-9)
     slots.expect_level("rise", 5e-9, False)
     assert slots.results()["rise"] is passed
+
+
+# DFFSRX1
+
+def test_leakage_states_of_both_flip_flops():
+    states = characterise.leakage_states(library.CELLS["DFFRX1"])
+    assert [tuple(state.values()) for state in states] == [
+        (1, 1, 1, 1), (1, 1, 0, 1), (1, 0, 1, 1), (1, 0, 0, 1), (1, 1, 1, 0), (1, 1, 0, 0), (1, 0, 1, 0),
+        (1, 0, 0, 0), (0, 1, 1, 0), (0, 1, 0, 0), (0, 0, 1, 0), (0, 0, 0, 0)]
+    assert list(states[0]) == ["RESET_B", "CLK", "D", "Q"]
+
+    states = characterise.leakage_states(library.CELLS["DFFSRX1"])
+    assert len(states) == 20 and len({tuple(state.values()) for state in states}) == 20
+    assert list(states[0]) == ["RESET_B", "SET_B", "CLK", "D", "Q"]
+    # Q is forced wherever a pin is low, and the clear wins
+    for state in states:
+        if not state["RESET_B"]:
+            assert state["Q"] == 0
+        elif not state["SET_B"]:
+            assert state["Q"] == 1
+    assert sum(1 for state in states if not state["RESET_B"] and not state["SET_B"]) == 4
+
+
+def test_side_states():
+    flop, set_reset = library.CELLS["DFFRX1"], library.CELLS["DFFSRX1"]
+    assert characterise.side_states(flop, "clear") == characterise.CLEAR_STATES
+    clear = characterise.side_states(set_reset, "clear")
+    assert len(clear) == 8 and clear[:4] == tuple(state + (1,) for state in characterise.CLEAR_STATES)
+    assert characterise.side_states(set_reset, "preset") == characterise.CLEAR_STATES
+    assert characterise._state_name((1, 0, 0)) == "CLK&!D&!SET_B"
+    assert characterise._state_name((0, 1)) == "!CLK&D"
+
+
+def test_constraints_of_each_flip_flop():
+    assert characterise.constraint_kinds(library.CELLS["DFFRX1"]) == [
+        ("setup_rising", "D"), ("hold_rising", "D"), ("recovery_rising", "RESET_B"), ("removal_rising", "RESET_B")]
+    assert characterise.constraint_kinds(library.CELLS["DFFSRX1"]) == [
+        ("setup_rising", "D"), ("hold_rising", "D"), ("recovery_rising", "RESET_B"), ("removal_rising", "RESET_B"),
+        ("recovery_rising", "SET_B"), ("removal_rising", "SET_B"), ("non_seq_setup_rising", "RESET_B"),
+        ("non_seq_hold_rising", "RESET_B")]
+
+
+def test_plan_refuses_a_flip_flop_without_its_extraction(tmp_path, monkeypatch):
+    from eftune.errors import InputError
+
+    monkeypatch.setattr(characterise, "EXTRACTED", tmp_path)
+    for cell in ("DFFRX1", "DFFSRX1"):
+        with pytest.raises(InputError, match=f"{cell}.spice does not exist; run eftune extract"):
+            characterise.plan(cell, TT, tmp_path)
+
+
+class SetResetBench(StandInBench):
+    def __init__(self, values):
+        super().__init__(values)
+        self.cell = library.CELLS["DFFSRX1"]
+
+
+@pytest.mark.parametrize("lowest, passed", [(0.9001, True), (0.9, False)])
+def test_set_removal_needs_q_over_half_vdd_throughout(lowest, passed):
+    slots = characterise.Slots(SetResetBench({"rise_m": lowest, "rise_v": 1.8}), 0.005)
+    times = 0.01e-9, 0.01e-9, {"rise": 3e-10, "fall": 3e-10}, 4e-10, 1e-9
+    characterise._release(slots, 1e-11, times, removal=True, pin="SET_B")
+    assert slots.specs["rise_m"].startswith("MIN v(q)")
+    assert slots.results()["rise"] is passed
+
+
+@pytest.mark.parametrize("delay, level, passed", [(330e-12, 0.18, True), (330.1e-12, 0.18, False),
+                                                  (300e-12, 0.1801, False)])
+def test_set_recovery_needs_q_to_take_d_low(delay, level, passed):
+    slots = characterise.Slots(SetResetBench({"rise_d": delay, "rise_v": level}), 0.005)
+    times = 0.01e-9, 0.01e-9, {"rise": 2e-10, "fall": 3e-10}, 4e-10, 1e-9
+    characterise._release(slots, 1e-11, times, removal=False, pin="SET_B")
+    # Q falls, against the falling clock-to-Q
+    assert "TARG v(q)" in slots.specs["rise_d"] and "FALL=1" in slots.specs["rise_d"].split("TARG")[1]
+    assert slots.results()["rise"] is passed
+
+
+def test_release_of_both_pins_checks_each_clock_phase():
+    times = 0.01e-9, 0.01e-9, {"clk_low": 3e-10, "clk_high": 2e-10}, 4e-10, 1e-9
+    setup = characterise.Slots(SetResetBench({"clk_low_d": 330e-12, "clk_low_v": 1.7,
+                                              "clk_high_d": 220.1e-12, "clk_high_v": 1.7}), 0.005)
+    characterise._non_seq_setup(setup, {"clk_low": 5e-11, "clk_high": 5e-11}, times)
+    assert setup.specs["clk_low_d"].startswith("TRIG v(reset_b)")
+    assert setup.results() == {"clk_low": True, "clk_high": False}
+
+    hold = characterise.Slots(SetResetBench({"clk_low_m": 0.8999, "clk_low_v": 0.0,
+                                             "clk_high_m": 0.9, "clk_high_v": 0.0}), 0.005)
+    characterise._non_seq_hold(hold, {"clk_low": -5e-11, "clk_high": 5e-11}, times)
+    assert hold.results() == {"clk_low": True, "clk_high": False}
+
+    # RESET_B rises the offset after SET_B in each slot, the first with CLK low and the second with CLK high
+    def rises(pin):
+        points = hold.run.waves[pin].points
+        return [(start + end) / 2 for (start, low), (end, high) in zip(points, points[1:]) if low < high]
+
+    preset, reset = rises("SET_B")[-2:], rises("RESET_B")[-2:]
+    assert [b - a for a, b in zip(preset, reset)] == [pytest.approx(-5e-11, abs=1e-15), pytest.approx(5e-11, abs=1e-15)]
+    clock = rises("CLK")
+    assert len(clock) == 1 and preset[0] < clock[0] < preset[1]
+
+
+def test_views_of_named_cells_only(tmp_path, monkeypatch):
+    import sys
+    from concurrent.futures import Future
+    from pathlib import Path
+
+    from eftune import liberty, views
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "verilog"))
+    from synthetic_library import clock_states, figures
+
+    def plan(cell, corner, out):
+        return characterise.Job(cell, corners.corner(corner), tmp_path / "char" / cell / corner)
+
+    def run_all(jobs, runner):
+        found = {}
+        for job in jobs:
+            result = figures(job.cell, job.corner.name)
+            for pin, states in clock_states(job.cell, job.corner.name).items():
+                result["pins"][pin].update(states)
+            found[id(job)] = Future()
+            found[id(job)].set_result(result)
+        return found
+
+    monkeypatch.setattr(views.characterise, "plan", plan)
+    monkeypatch.setattr(views, "run_all", run_all)
+    assert views.command(f"{TT},{SS}", tmp_path / "views", cells=["DFFSRX1"]) == 0
+    text = (tmp_path / "views" / "lib" / f"eftune__{TT}.lib").read_text()
+    assert text.startswith(f"/* Written by eftune views --corners {TT},{SS}, for DFFSRX1 only from")
+    assert list(liberty.read(tmp_path / "views" / "lib" / f"eftune__{TT}.lib")["cells"]) == ["DFFSRX1"]
+    assert [path.name for path in (tmp_path / "views" / "verilog").iterdir()] == ["DFFSRX1.v"]
+
+    # the datasheet's capacitance by clock state comes from the characterisation's own figures
+    sheet = (tmp_path / "views" / "datasheets" / "DFFSRX1.md").read_text()
+    set_b = clock_states("DFFSRX1", SS)["SET_B"]
+    assert f"| {set_b['clk_low_pf'] * 1000:.2f} | {set_b['clk_high_pf'] * 1000:.2f} |" in sheet
+
+    from eftune.errors import InputError
+
+    with pytest.raises(InputError, match="unknown cell DFFSRX9"):
+        views.command(TT, tmp_path / "views", cells=["DFFSRX9"])

@@ -29,13 +29,12 @@ def test_rail_contact_between_equal_gates_is_narrow():
     assert columns.NARROW == 215
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "the strap now steps around the pad into the room at the cell's side, so the contact "
-    "keeps the narrow pitch"))
-def test_strap_beside_a_padded_gate_is_wide():
+def test_strap_beside_a_padded_gate_steps_toward_the_cell_side():
+    # the strap steps away from the pad into the room at the cell's side and keeps the narrow pitch
     island = [Contact("y", "y"), gate("MN_A", "MP_A", "a"), Contact("VGND", "VPWR")]
     plan = Plan(ROWS, pads={(1, "both"): ("R1", True)})
-    assert pitches(island, plan)[0] == columns.WIDE == 340
+    assert pitches(island, plan)[0] == columns.NARROW
+    assert columns.WIDE == 340
 
 
 def test_strap_beside_a_gate_without_pad_is_narrow():
@@ -119,3 +118,30 @@ def test_pin_takes_the_other_track_when_the_nearer_is_blocked():
 def test_pin_off_its_column_li1_is_refused():
     with pytest.raises(ValueError, match="no li1 at y = 2300 nm"):
         columns._pin_crossing(TEMPLATE, "X", "A", 1, 2300, LI1)
+
+
+# met1 rows
+
+def test_met1_of_one_mcon_is_lengthened_to_the_area_rule():
+    left, right = columns._met1_span(1000, 1000)
+    assert (right - left) * 2 * columns.MET1_HALF >= 83000
+    assert (left, right) == (1000 - columns.MET1_END - 40, 1000 + columns.MET1_END + 40)
+
+
+@pytest.mark.parametrize("apart, lengthened", [(71, False), (70, True)])
+def test_met1_just_long_enough_is_kept(apart, lengthened):
+    # 361 nm at 230 nm wide meets m1.6; the mcons' met1 is 290 nm plus their distance
+    left, right = columns._met1_span(1000, 1000 + apart)
+    assert ((left, right) != (1000 - columns.MET1_END, 1000 + apart + columns.MET1_END)) is lengthened
+    assert (right - left) * 2 * columns.MET1_HALF >= 83000
+
+
+@pytest.mark.parametrize("gap, clash", [(140, False), (135, True)])
+def test_met1_rows_keep_m12_in_both_orders(gap, clash):
+    for first, second in (("a", "b"), ("b", "a")):
+        drawn = {(first, "R1"): (0, 500), (second, "R1"): (500 + gap, 900)}
+        if clash:
+            with pytest.raises(ValueError, match="met1 row R1 has . and . too close"):
+                columns._check_rows("X", drawn)
+        else:
+            columns._check_rows("X", drawn)

@@ -421,6 +421,22 @@ def test_pulse_width_named_when_it_sets_the_period(measured, monkeypatch, pulse,
     assert ("pulse width sets the block's shortest period" in report) == named
 
 
+@pytest.mark.parametrize("sta_period, pulse, words", [
+    (640.0, 645.0, "the pulse width sets OpenSTA's shortest period and the ngspice sum is longer still"),
+    (640.0, 655.0, "longer than either"), (660.0, 655.0, None)],
+    ids=["pulse between the two", "pulse past both", "pulse under OpenSTA's setup"])
+def test_pulse_width_against_both_sums(measured, monkeypatch, sta_period, pulse, words):
+    # the ngspice sum of the measured block is 650 ps
+    reply = SimpleNamespace(min_period_ps=sta_period, fmax_mhz=1e6 / sta_period, pulse_period_ps=pulse)
+    monkeypatch.setattr(fmax.sta, "run", lambda corner_name: reply)
+    fmax.run()
+    report = (measured / "runs" / "fmax" / "johnson8.md").read_text()
+    assert ("longer than either" in report) == (words == "longer than either")
+    assert ("longer still" in report) == (words is not None and "longer still" in words)
+    if words:
+        assert words in report
+
+
 def test_another_corner_writes_its_own_report(measured, monkeypatch):
     monkeypatch.setattr(fmax.sta, "run", lambda corner_name: answer(650.0))
     monkeypatch.setattr(fmax.corners, "corner", lambda name: SimpleNamespace(name=name))

@@ -77,11 +77,24 @@ def test_kit_checks_at_the_first_entry():
     checks, capacitance = read_checks("dfrtp_1", liberty_path("tt_025C_1v80"))
     at = {key: table.at(0.01, 0.01) * 1000 for key, table in checks.items()}
     # as printed in the kit's Liberty, first entry of each table
-    assert at == pytest.approx({("setup_rising", "rise"): 56.9316, ("setup_rising", "fall"): 106.9805,
-                                ("hold_rising", "rise"): -32.1797, ("hold_rising", "fall"): -39.5039,
-                                ("recovery_rising", "rise"): -228.7129,
-                                ("removal_rising", "rise"): 301.0723}, abs=1e-3)
+    assert at == pytest.approx({("D", "setup_rising", "rise"): 56.9316, ("D", "setup_rising", "fall"): 106.9805,
+                                ("D", "hold_rising", "rise"): -32.1797, ("D", "hold_rising", "fall"): -39.5039,
+                                ("RESET_B", "recovery_rising", "rise"): -228.7129,
+                                ("RESET_B", "removal_rising", "rise"): 301.0723}, abs=1e-3)
     assert capacitance == {"D": 0.001977, "RESET_B": 0.003596}
+
+
+def test_kit_checks_of_both_asynchronous_pins():
+    checks, capacitance = read_checks("dfbbp_1", liberty_path("tt_025C_1v80"), ("D", "RESET_B", "SET_B"))
+    at = {key: table.at(0.01, 0.01) * 1000 for key, table in checks.items() if key[0] != "D"}
+    # as printed in the kit's Liberty, first entry of each table; the two pins differ in sign
+    assert at == pytest.approx({("RESET_B", "recovery_rising", "rise"): 64.2559,
+                                ("RESET_B", "removal_rising", "rise"): -38.2832,
+                                ("SET_B", "recovery_rising", "rise"): -39.5039,
+                                ("SET_B", "removal_rising", "rise"): 116.7461}, abs=1e-3)
+    assert capacitance == {"D": 0.001595, "RESET_B": 0.001597, "SET_B": 0.003438}
+    with pytest.raises(ToolError, match="no pin SET_B"):
+        read_checks("dfrtp_1", liberty_path("tt_025C_1v80"), ("D", "RESET_B", "SET_B"))
 
 
 def test_kit_checks_need_every_group():

@@ -8,8 +8,9 @@ import pytest
 from eftune import library, liberty
 from eftune.errors import InputError, ToolError
 
-sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "verilog"))
-from synthetic_figures import figures  # noqa: E402
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES / "verilog"))
+from synthetic_library import figures  # noqa: E402
 
 TT = "tt_025C_1v80"
 COMMAND = "eftune views --corners tt_025C_1v80,ss_100C_1v60"
@@ -81,7 +82,8 @@ def test_round_trip(tmp_path, written):
     read = liberty.read(path)
     assert read["library"] == "eftune__tt_025C_1v80"
     assert read["corner"] == {"name": TT, "process": "tt", "vdd": 1.8, "temp": 25.0}
-    assert list(read["cells"]) == ["INVX1", "BUFX2", "TAP", "FILL1", "DFFRX1"]
+    assert list(read["cells"]) == ["INVX1", "BUFX2", "TAP", "FILL1", "DFFRX1", "DFFSRX1"]
+    assert read["ff"]["DFFSRX1"] == library.CELLS["DFFSRX1"].ff and read["ff"]["INVX1"] is None
     for figures in cells:
         wanted = {key: value for key, value in figures.items() if key not in ("session", "netlist", "netlist_sha256")}
         assert read["cells"][figures["cell"]] == wanted
@@ -288,7 +290,8 @@ def test_unknown_corner():
 
 def test_corner_mismatch():
     cells = figures_set()
-    cells[-1] = figures_set("ss_100C_1v60")[-1]
+    flop = [figures["cell"] for figures in cells].index("DFFRX1")
+    cells[flop] = figures_set("ss_100C_1v60")[flop]
     with pytest.raises(ToolError, match=re.escape("DFFRX1 at tt_025C_1v80: the figures are of corner ss_100C_1v60")):
         liberty.text(TT, cells, COMMAND)
 
@@ -359,3 +362,103 @@ def test_garbled_files(tmp_path, written):
 def test_missing_file(tmp_path):
     with pytest.raises(InputError, match="no such Liberty file"):
         liberty.read(tmp_path / "none.lib")
+
+
+# DFFSRX1: the preset, the both-low state and the release of both pins
+
+def test_set_reset_flop_groups(written):
+    cells, text = written
+    flop = by_name(cells)["DFFSRX1"]
+    cell = groups(text, 'cell ("DFFSRX1")')[0]
+    assert re.search(r'ff \("IQ","IQ_N"\) \{\s*clear : "!RESET_B";\s*clear_preset_var1 : "L";\s*'
+                     r'clear_preset_var2 : "H";\s*clocked_on : "CLK";\s*next_state : "D";\s*preset : "!SET_B";\s*\}',
+                     cell)
+
+    output = groups(cell, 'pin ("Q")')[0]
+    preset = timing(output, related_pin="SET_B", timing_type="preset")
+    assert 'timing_sense : "negative_unate";' in preset
+    assert table(preset, "cell_rise") == flop["arcs"][2]["tables"]["cell_rise"]
+    assert table(preset, "rise_transition") == flop["arcs"][2]["tables"]["rise_transition"]
+    assert "cell_fall" not in preset and "fall_transition" not in preset
+    power, = [group for group in groups(output, "internal_power ()") if 'related_pin : "SET_B"' in group]
+    assert table(power, "rise_power") == flop["arcs"][2]["power"]["rise_pj"]
+    assert "fall_power" not in power
+
+    clear, preset_pin = groups(cell, 'pin ("RESET_B")')[0], groups(cell, 'pin ("SET_B")')[0]
+    for k, kind in enumerate(("recovery_rising", "removal_rising"), 6):
+        check = timing(preset_pin, related_pin="CLK", timing_type=kind)
+        assert table(check, "rise_constraint") == flop["constraints"][k]["rise_ns"]
+        assert "fall_constraint" not in check
+    width = timing(preset_pin, timing_type="min_pulse_width", related_pin="SET_B", related_output_pin="Q")
+    assert table(width, "fall_constraint") == [flop["pulse_widths"][2]["low_ns"]]
+
+    # rows along SET_B's transition, columns along RESET_B's
+    for k, kind in enumerate(("non_seq_setup_rising", "non_seq_hold_rising"), 4):
+        check = timing(clear, related_pin="SET_B", timing_type=kind)
+        assert table(check, "rise_constraint") == flop["constraints"][k]["rise_ns"]
+        assert "fall_constraint" not in check
+    assert "non_seq" not in preset_pin
+
+
+SET_RESET_REFUSED = [
+    (drop(["DFFSRX1", "arcs", 2]), "DFFSRX1 at tt_025C_1v80: no arc Q from SET_B (preset)"),
+    (drop(["DFFSRX1", "arcs", 2, "tables", "cell_rise"]), "arc Q from SET_B (preset) has no cell_rise"),
+    (drop(["DFFSRX1", "arcs", 2, "power"]), "arc Q from SET_B (preset) has no rise_pj"),
+    (drop(["DFFSRX1", "constraints", 4]), "no non_seq_setup_rising of RESET_B to SET_B"),
+    (drop(["DFFSRX1", "constraints", 5, "rise_ns"]), "non_seq_hold_rising of RESET_B to SET_B has no rise_ns"),
+    (put(["DFFSRX1", "constraints", 5, "rise_ns"], [[0.1] * 3] * 2),
+     "non_seq_hold_rising of RESET_B to SET_B: rise_ns holds 2 entries, not 3"),
+    (drop(["DFFSRX1", "constraints", 7]), "no removal_rising of SET_B to CLK"),
+    (drop(["DFFSRX1", "pulse_widths", 2]), "no pulse width of SET_B"),
+    (drop(["DFFSRX1", "pins", "SET_B"]), "DFFSRX1 at tt_025C_1v80: pins has no SET_B"),
+    (put(["DFFSRX1", "constraints", 4, "related_pin"], "Q"), "non_seq_setup_rising of RESET_B to Q is not one"),
+]
+
+
+@pytest.mark.parametrize("change, words", SET_RESET_REFUSED, ids=[words for _, words in SET_RESET_REFUSED])
+def test_broken_set_reset_figures(change, words):
+    cells = figures_set()
+    change(cells)
+    with pytest.raises(ToolError, match=re.escape(words)):
+        liberty.text(TT, cells, COMMAND)
+
+
+def test_reader_refuses_another_both_low_state(tmp_path, written):
+    _, text = written
+    path = tmp_path / "eftune__tt_025C_1v80.lib"
+    flipped = text.replace('clear_preset_var1 : "L";\n            clear_preset_var2 : "H";',
+                           'clear_preset_var1 : "H";\n            clear_preset_var2 : "L";')
+    assert flipped != text
+    path.write_text(flipped)
+    at = line_of(text, 'cell ("DFFSRX1")')
+    with pytest.raises(ToolError, match=re.escape(f"{path}:{at}: the ff group of DFFSRX1 is")):
+        liberty.read(path)
+
+    # a gate with an ff group, and a flip-flop without one
+    path.write_text(text.replace('ff ("IQ","IQ_N") {\n            clear : "!RESET_B";\n            clocked_on',
+                                 'latch ("IQ","IQ_N") {\n            clear : "!RESET_B";\n            clocked_on'))
+    with pytest.raises(ToolError, match="the ff group of DFFRX1 is None"):
+        liberty.read(path)
+
+
+# The writer must give the five cells of before DFFSRX1 exactly the text it gave them then.
+# The case file was written by the Liberty writer of commit 4834685 from figures_set() without DFFSRX1.
+
+def test_text_of_the_other_cells_unchanged():
+    cells = [figures for figures in figures_set() if figures["cell"] != "DFFSRX1"]
+    assert liberty.text(TT, cells, COMMAND) == (CASES / "liberty_synthetic_five_cells.lib").read_text()
+
+
+@pytest.mark.parametrize("corner", [TT, "ss_100C_1v60"])
+def test_committed_liberty_rewritten_unchanged(corner):
+    path = Path(__file__).resolve().parents[1] / "views" / "lib" / f"eftune__{corner}.lib"
+    read = liberty.read(path)
+    assert "DFFRX1" in read["cells"]
+    command = re.match(r"/\* Written by (.*) from the ngspice", path.read_text()).group(1)
+    text = liberty.text(corner, list(read["cells"].values()), command)
+
+    # cell_leakage_power and a pin's capacitance are means, here of printed values, so their last digit can move
+    mean = re.compile(r"(?:cell_leakage_power|\bcapacitance) : (\S+);")
+    assert mean.sub("", text) == mean.sub("", path.read_text())
+    assert [float(value) for value in mean.findall(text)] == pytest.approx(
+        [float(value) for value in mean.findall(path.read_text())], rel=1e-9)

@@ -343,3 +343,93 @@ def test_pass_limits(push_out, end, rises, passed):
                                                ([[7, 2], [3, 4]], [[1, 2], [3, 5]], (0, 0))])
 def test_widest_point(rise, fall, point):
     assert widest(rise, fall) == point
+
+
+# D capacitance by clock state, from the datasheet against a run of its own
+
+DATASHEET = ROOT / "views" / "datasheets" / "DFFRX1.md"
+# a slower ramp than the characterisation's 60 ps, and a window that holds the master node's charge
+CAPACITANCE_RAMP = 0.2 * NS
+CAPACITANCE_WINDOW = 1.5 * NS
+
+
+def datasheet_by_clock_state(text, pin, corner):
+    """A pin's capacitance with CLK low and with CLK high in fF, from the datasheet's table."""
+    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in text.splitlines()
+            if line.startswith("| Pin |") or line.startswith(f"| {pin} |")]
+    heads = [row for row in rows if row[0] == "Pin" and f"{corner}, CLK low (fF)" in row]
+    if len(heads) != 1:
+        raise ToolError(f"the datasheet holds no single table of capacitance by clock state at {corner}")
+    head = heads[0]
+    found = [row for row in rows if row[0] == pin and len(row) == len(head)]
+    if len(found) != 1:
+        raise ToolError(f"the datasheet's table by clock state holds no single row of {pin}")
+    try:
+        return tuple(float(found[0][head.index(f"{corner}, CLK {level} (fF)")]) for level in ("low", "high"))
+    except ValueError:
+        raise ToolError(f"the datasheet's row of {pin} by clock state is not a number: {found[0]}") from None
+
+
+def capacitance_problems(sheet_low, sheet_high, run_low, run_high):
+    """Each datasheet figure within 10 % of its own run and nearer it than the other state's run."""
+    problems = []
+    for name, sheet, own, other in (("CLK low", sheet_low, run_low, run_high),
+                                    ("CLK high", sheet_high, run_high, run_low)):
+        if abs(sheet - own) > 0.10 * own:
+            problems.append(f"{name}: {sheet} fF in the datasheet against {own:.3f} fF in the run")
+        if abs(sheet - own) >= abs(sheet - other):
+            problems.append(f"{name}: {sheet} fF is no nearer its own state's {own:.3f} fF than {other:.3f} fF")
+    return problems
+
+
+def capacitance_deck(clock_level):
+    start = 2 * NS
+    sources = {"reset_b": pwl(0, (0.2 * NS, 1, FAST)),
+               "clk": pwl(0, *([(0.5 * NS, 1, FAST)] if clock_level else [])),
+               "d": pwl(0, (start, 1, CAPACITANCE_RAMP), (start + CAPACITANCE_WINDOW, 0, CAPACITANCE_RAMP))}
+    lines = []
+    for name, middle in (("rise", start), ("fall", start + CAPACITANCE_WINDOW)):
+        begin = middle - CAPACITANCE_RAMP * FULL_RAMP / 2
+        lines.append(f".meas tran {name} INTEG i(vd) FROM={begin:.6e} TO={begin + CAPACITANCE_WINDOW:.6e}")
+    stop = start + 2 * CAPACITANCE_WINDOW + 0.1 * NS
+    return "\n".join([
+        "DFFRX1 D capacitance", *deck_module.model_lines(CORNER), f".temp {CORNER.temp:g}",
+        f".include {NETLIST}", f"VPWR vpwr 0 {VDD:g}", "VGND vgnd 0 0",
+        *(f"V{pin} {pin} 0 {wave}" for pin, wave in sources.items()),
+        "CQ q 0 5f", "X1 clk d reset_b vgnd vgnd vpwr vpwr q DFFRX1",
+        ".options noinit", f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", *lines, ".end"]) + "\n"
+
+
+def test_d_capacitance_by_clock_state(tmp_path):
+    if not NETLIST.is_file():
+        raise InputError(f"{NETLIST} does not exist; run eftune extract")
+    decks = {f"clk_{level}": (capacitance_deck(value), ["rise", "fall"]) for level, value in (("low", 0), ("high", 1))}
+    found = simulate(tmp_path, decks)
+    run = {level: (abs(found[f"clk_{level}"]["rise"]) + abs(found[f"clk_{level}"]["fall"])) / 2 / VDD * 1e15
+           for level in ("low", "high")}
+    sheet = datasheet_by_clock_state(DATASHEET.read_text(), "D", CORNER.name)
+    assert not capacitance_problems(*sheet, run["low"], run["high"]), (sheet, run)
+
+
+def test_capacitance_check_refuses_swap():
+    assert not capacitance_problems(5.15, 1.16, 5.0, 1.2)
+    assert capacitance_problems(1.16, 5.15, 5.0, 1.2)
+
+
+@pytest.mark.parametrize("sheet_high, passed", [(1.319, True), (1.321, False), (1.081, True), (1.079, False)])
+def test_capacitance_check_limits(sheet_high, passed):
+    assert (not capacitance_problems(5.0, sheet_high, 5.0, 1.2)) is passed
+
+
+def test_capacitance_reader_refuses_garbled_tables():
+    text = DATASHEET.read_text()
+    low, high = datasheet_by_clock_state(text, "D", "tt_025C_1v80")
+    assert low > high
+    with pytest.raises(ToolError, match="no single table"):
+        datasheet_by_clock_state(text.replace("CLK low (fF)", "CLK off (fF)"), "D", "tt_025C_1v80")
+    row = f"| D | {low:.2f} | {high:.2f} |"
+    assert row in text
+    with pytest.raises(ToolError, match="no single row of D"):
+        datasheet_by_clock_state(text.replace(row, f"| DD | {low:.2f} | {high:.2f} |"), "D", "tt_025C_1v80")
+    with pytest.raises(ToolError, match="not a number"):
+        datasheet_by_clock_state(text.replace(row, f"| D | {low:.2f} | x |"), "D", "tt_025C_1v80")

@@ -335,9 +335,11 @@ def test_run(corner):
     assert abs(hand_period(path) - timing.min_period_ps) <= 1.0
     assert abs(timing.period_ps - path.slack_ps - timing.min_period_ps) <= 0.2
 
-    # the setup time from DFFRX1's table at the path's clock and data slews
-    assert path.data.description == f"{path.end}/D (DFFRX1)"
-    flop = liberty.read(ROOT / "views" / "lib" / f"eftune__{corner}.lib")["cells"]["DFFRX1"]
+    # the setup time from the capturing flip-flop's table at the path's clock and data slews
+    cells = liberty.read(ROOT / "views" / "lib" / f"eftune__{corner}.lib")["cells"]
+    cell = re.fullmatch(rf"{re.escape(path.end)}/D \((\w+)\)", path.data.description).group(1)
+    assert cell in ("DFFRX1", "DFFSRX1")
+    flop = cells[cell]
     setup = next(check for check in flop["constraints"]
                  if (check["pin"], check["timing_type"]) == ("D", "setup_rising"))
     table = setup["rise_ns" if path.data.edge == "^" else "fall_ns"]
@@ -353,12 +355,21 @@ def test_run(corner):
         (timing.pulse_pin, timing.pulse_sense, timing.pulse_slack_ps)
     assert abs(hand_pulse_period(check) - timing.pulse_period_ps) <= 0.05
 
-    # The required high width from DFFRX1's CLK table at the rising clock slew. Every flip-flop is
-    # on the one clock_buffer net, so the capture pin's slew stands for the others.
-    assert check.width.sense == "high" and check.width.pin.endswith("/CLK")
-    pulse = next(pulse for pulse in flop["pulse_widths"] if pulse["pin"] == "CLK")
-    required = interpolated_line(axis, pulse["high_ns"], path.clock_slew_ps / 1000) * 1000
-    assert abs(required - check.width.required_ps) <= 0.05
+    # The required width from the CLK table of the pin's own cell. Every flip-flop is on the one
+    # clock_buffer net, so the capture pin's rising slew stands for the others. The report holds
+    # no falling slew, so a low pulse is only held between its entries at 0.01 ns and at the
+    # rising slew, which the falling edge of BUFX2 does not exceed.
+    instance, pin = check.width.pin.split("/")
+    assert pin == "CLK"
+    netlist = (ROOT / "build" / "johnson8" / "final.v").read_text()
+    pulse_cell = re.search(rf"^\s*(\w+)\s+{re.escape(instance)}\s*\(", netlist, re.M).group(1)
+    pulse = next(pulse for pulse in cells[pulse_cell]["pulse_widths"] if pulse["pin"] == "CLK")
+    table = pulse[f"{check.width.sense}_ns"]
+    at_rising = interpolated_line(axis, table, path.clock_slew_ps / 1000) * 1000
+    if check.width.sense == "high":
+        assert abs(at_rising - check.width.required_ps) <= 0.05
+    else:
+        assert table[0] * 1000 - 0.05 <= check.width.required_ps <= at_rising + 0.05
 
 
 def test_run_unknown_corner():

@@ -5,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from eftune import library, verilog
+from eftune import liberty, library, verilog
 from eftune.errors import InputError
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "verilog"))
-from synthetic_figures import figures, lookup  # noqa: E402
+from synthetic_library import figures, lookup  # noqa: E402
 
 COMMAND = "eftune views --corners tt_025C_1v80,ss_100C_1v60"
 LIBERTY = "views/lib/eftune__tt_025C_1v80.lib"
@@ -36,6 +36,27 @@ EXPECTED = {
         "$width(posedge CLK": [("CLK", "CLK", "min_pulse_width", "rise_constraint", WIDTH)],
         "$width(negedge CLK": [("CLK", "CLK", "min_pulse_width", "fall_constraint", WIDTH)],
         "$width(negedge RESET_B": [("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", WIDTH)],
+    },
+    "DFFSRX1": {
+        "(posedge CLK => (Q +: D))": [("Q", "CLK", "rising_edge", "cell_rise", DELAY),
+                                      ("Q", "CLK", "rising_edge", "cell_fall", DELAY)],
+        "(negedge RESET_B => (Q +: RESET_B))": [("Q", "RESET_B", "clear", "cell_fall", DELAY)],
+        "(negedge SET_B => (Q -: SET_B))": [("Q", "SET_B", "preset", "cell_rise", DELAY)],
+        "$setuphold(posedge CLK, posedge D": [("D", "CLK", "setup_rising", "rise_constraint", CHECK),
+                                              ("D", "CLK", "hold_rising", "rise_constraint", CHECK)],
+        "$setuphold(posedge CLK, negedge D": [("D", "CLK", "setup_rising", "fall_constraint", CHECK),
+                                              ("D", "CLK", "hold_rising", "fall_constraint", CHECK)],
+        "$recrem(posedge RESET_B, posedge CLK": [("RESET_B", "CLK", "recovery_rising", "rise_constraint", CHECK),
+                                                 ("RESET_B", "CLK", "removal_rising", "rise_constraint", CHECK)],
+        "$recrem(posedge SET_B, posedge CLK": [("SET_B", "CLK", "recovery_rising", "rise_constraint", CHECK),
+                                               ("SET_B", "CLK", "removal_rising", "rise_constraint", CHECK)],
+        "$setuphold(posedge SET_B, posedge RESET_B": [
+            ("RESET_B", "SET_B", "non_seq_setup_rising", "rise_constraint", CHECK),
+            ("RESET_B", "SET_B", "non_seq_hold_rising", "rise_constraint", CHECK)],
+        "$width(posedge CLK": [("CLK", "CLK", "min_pulse_width", "rise_constraint", WIDTH)],
+        "$width(negedge CLK": [("CLK", "CLK", "min_pulse_width", "fall_constraint", WIDTH)],
+        "$width(negedge RESET_B": [("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", WIDTH)],
+        "$width(negedge SET_B": [("SET_B", "SET_B", "min_pulse_width", "fall_constraint", WIDTH)],
     },
 }
 
@@ -75,7 +96,7 @@ def test_synthetic_values_distinct():
     assert len(set(numbers)) == len(numbers)
 
 
-@pytest.mark.parametrize("cell", ["INVX1", "BUFX2", "DFFRX1"])
+@pytest.mark.parametrize("cell", ["INVX1", "BUFX2", "DFFRX1", "DFFSRX1"])
 def test_specify_values_are_their_liberty_entries(cell):
     data = figures(cell)
     text = verilog.text(cell, data, LIBERTY, COMMAND)
@@ -275,3 +296,31 @@ def test_supply_cell_compiles(tmp_path, cell, power):
     command = ["iverilog", "-g2012"] + ["-DUSE_POWER_PINS"] * power + ["-o", "bench.vvp", f"{cell}.v", "bench.v"]
     run = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0 and not (run.stdout + run.stderr).strip(), run.stdout + run.stderr
+
+
+def test_committed_models_rewritten_unchanged():
+    # the models of the cells before DFFSRX1, from the committed typical Liberty
+    root = Path(__file__).resolve().parents[1]
+    cells = liberty.read(root / LIBERTY)["cells"]
+    for cell in ("INVX1", "BUFX2", "TAP", "FILL1", "DFFRX1"):
+        path = root / "views" / "verilog" / f"{cell}.v"
+        command = re.match(r"// Written by (.*?);", path.read_text()).group(1)
+        assert verilog.text(cell, cells[cell], LIBERTY, command) == path.read_text(), cell
+
+
+def test_set_reset_model_acts_by_level():
+    text = verilog.text("DFFSRX1", figures("DFFSRX1"), LIBERTY, COMMAND)
+    assert "always @(RESET_B or SET_B)" in text and "always @(posedge CLK)" in text
+    assert "negedge RESET_B or" not in text and "negedge SET_B or" not in text
+
+
+@pytest.mark.parametrize("ff, words", [
+    ({"clear_preset_var1": "H", "clear_preset_var2": "L"}, "a clear that wins over the preset only"),
+    ({"preset": "SET_B"}, "if any, an active-low preset only"),
+])
+def test_model_writer_refuses_what_it_cannot_write(monkeypatch, ff, words):
+    cell = library.CELLS["DFFSRX1"]
+    monkeypatch.setitem(library.CELLS, "DFFSRX1", library.LibraryCell(
+        cell.name, cell.ports, cell.inputs, cell.outputs, cell.clock, {**cell.ff, **ff}, cell.about))
+    with pytest.raises(InputError, match=re.escape(words)):
+        verilog.text("DFFSRX1", figures("DFFSRX1"), LIBERTY, COMMAND)

@@ -399,10 +399,11 @@ def build(template, name, ports, islands, plan, widths, lef_class="CORE"):
         cell.add("mcon", x - HALF_CUT, y - HALF_CUT, x + HALF_CUT, y + HALF_CUT)
         low, high = segments.get((net, row), (x, x))
         segments[(net, row)] = (min(low, x), max(high, x))
-    for (net, row), (low, high) in segments.items():
+    drawn = {key: _met1_span(low, high) for key, (low, high) in segments.items()}
+    for (net, row), (low, high) in drawn.items():
         y = rows[row]
-        cell.add("met1", low - MET1_END, y - MET1_HALF, high + MET1_END, y + MET1_HALF)
-    _check_rows(name, segments)
+        cell.add("met1", low, y - MET1_HALF, high, y + MET1_HALF)
+    _check_rows(name, drawn)
 
     # pins: an li1 stub from the column to a neighbouring li1 track, labelled at the crossing
     li1 = _li1_columns(placed, pieces)
@@ -474,14 +475,26 @@ def _pin_crossing(template, name, port, index, y, li1):
     return crossing
 
 
-def _check_rows(name, segments):
+def _met1_span(low, high):
+    """Ends of a row's met1 from its first and last mcon, lengthened evenly to m1.6 where it holds
+    one mcon or two close ones."""
+    left, right = low - MET1_END, high + MET1_END
+    short = -(-rule("m1.6") // (2 * MET1_HALF)) - (right - left)
+    if short > 0:
+        grid = 5
+        pad = -(-short // (2 * grid)) * grid
+        left, right = left - pad, right + pad
+    return left, right
+
+
+def _check_rows(name, drawn):
     by_row = {}
-    for (net, row), span in segments.items():
+    for (net, row), span in drawn.items():
         by_row.setdefault(row, []).append((span, net))
     for row, spans in by_row.items():
         spans.sort()
         for ((_, high), net), ((low, _), other) in zip(spans, spans[1:]):
-            if low - high < 2 * MET1_END + rule("m1.2"):
+            if low - high < rule("m1.2"):
                 raise ValueError(f"{name}: met1 row {row} has {net} and {other} too close")
 
 

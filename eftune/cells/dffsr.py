@@ -39,12 +39,12 @@ DFFSR_PLAN = Plan(
     # Q column keeps the narrow pitch, and at R3 it clears MP_Q even at 0.84 um.
     bars=[(3, 6, "R3")],
     drops={(8, "both"): "R2", (10, "both"): "R4", (14, "n"): "R5", (20, "both"): "R2",
-           (23, "both"): "R1", (25, "n"): "R5"},
+           (23, "both"): "R1", (25, "n"): "R5", (34, "both"): "R5"},
     risers={(5, "n"): "N", (5, "p"): "P", (9, "p"): "P", (17, "p"): "P", (21, "n"): "R1",
             (21, "p"): "P"},
     taps={0: ["R3"], 11: ["N"], 13: ["R1"], 15: ["R1"], 26: ["R2"], 32: ["R5"], 33: ["R4"],
           37: ["R3"]},
-    pins={"Q": (4, 7), "D": (29, 3), "CLK": (36, 3), "RESET_B": (34, 5), "SET_B": (18, 4)},
+    pins={"Q": (4, 7), "D": (29, 3), "CLK": (36, 3), "RESET_B": (34, 7), "SET_B": (18, 4)},
 )
 
 

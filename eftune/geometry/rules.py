@@ -41,6 +41,7 @@ RULES = {
     "m1.2": (140, "met1 spacing"),
     "m1.4": (30, "met1 enclosure of mcon"),
     "m1.5": (60, "met1 enclosure of mcon, one direction"),
+    "m1.6": (83000, "met1 area"),
 }
 
 

@@ -4,20 +4,20 @@ Written by `eftune report DFFRX1` from `build/measure/DFFRX1/CORNER.json`, which
 
 | figure | unit | DFFRX1 tt_025C_1v80 | dfrtp_1 tt_025C_1v80 | DFFRX1 ss_100C_1v60 | dfrtp_1 ss_100C_1v60 |
 |---|---|---|---|---|---|
-| ckq_rise_ps | ps | 374.05 | 335.50 | 611.47 | 658.92 |
-| ckq_fall_ps | ps | 387.09 | 371.28 | 658.04 | 752.50 |
-| mismatch_pct | % | 3.37 | 9.64 | 7.08 | 12.44 |
-| ckq_worst_ps | ps | 387.09 | 371.28 | 658.04 | 752.50 |
-| reset_clk_low_ps | ps | 351.83 | 214.48 | 612.08 | 431.37 |
-| reset_clk_high_ps | ps | 444.54 | 214.48 | 758.20 | 431.37 |
-| clock_cap_ff | fF | 2.10 | 1.79 | 2.06 | 1.69 |
-| energy_fj | fJ | 85.97 | not compared | 68.79 | not compared |
-| area_um2 | um2 | 46.92 | 25.02 | 46.92 | 25.02 |
+| ckq_rise_ps | ps | 367.56 | 335.50 | 600.47 | 658.92 |
+| ckq_fall_ps | ps | 371.18 | 371.28 | 627.61 | 752.50 |
+| mismatch_pct | % | 0.97 | 9.64 | 4.32 | 12.44 |
+| ckq_worst_ps | ps | 371.18 | 371.28 | 627.61 | 752.50 |
+| reset_clk_low_ps | ps | 348.63 | 214.48 | 606.59 | 431.37 |
+| reset_clk_high_ps | ps | 425.52 | 214.48 | 724.99 | 431.37 |
+| clock_cap_ff | fF | 2.15 | 1.79 | 2.10 | 1.69 |
+| energy_fj | fJ | 83.48 | not compared | 66.54 | not compared |
+| area_um2 | um2 | 35.66 | 25.02 | 35.66 | 25.02 |
 
 | session | corner | wall (s) | CPU (s) | peak memory (MB) | run folder |
 |---|---|---|---|---|---|
-| DFFRX1 | tt_025C_1v80 | 4.60 | 4.59 | 38 | build/measure/DFFRX1/tt_025C_1v80 |
-| DFFRX1 | ss_100C_1v60 | 3.97 | 3.96 | 38 | build/measure/DFFRX1/ss_100C_1v60 |
+| DFFRX1 | tt_025C_1v80 | 5.95 | 5.29 | 42 | build/measure/DFFRX1/tt_025C_1v80 |
+| DFFRX1 | ss_100C_1v60 | 5.42 | 5.17 | 38 | build/measure/DFFRX1/ss_100C_1v60 |
 
 The area is the outline of DFFRX1 as the generator draws it from `cells/DFFRX1.widths.toml`.
 

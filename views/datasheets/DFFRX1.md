@@ -24,40 +24,47 @@ Input capacitance is given as rise / fall.
 
 | Pin | Direction | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|
-| CLK | input | 2.13 / 2.12 | 2.08 / 2.08 |
-| D | input | 5.48 / 5.48 | 5.55 / 5.55 |
-| RESET_B | input | 3.71 / 3.71 | 3.61 / 3.61 |
+| CLK | input | 2.15 / 2.15 | 2.10 / 2.10 |
+| D | input | 5.15 / 5.14 | 5.20 / 5.20 |
+| RESET_B | input | 3.72 / 3.72 | 3.62 / 3.62 |
 | VGND | ground |  |  |
 | VNB | p-well |  |  |
 | VPB | n-well |  |  |
 | VPWR | power |  |  |
 | Q | output |  |  |
 
+The capacitance of the inputs other than CLK depends on the state of CLK. The table below gives the mean of rise and fall with CLK held low and held high. It comes from the characterisation run that wrote the Liberty files, which hold the value with CLK low.
+
+| Pin | tt_025C_1v80, CLK low (fF) | tt_025C_1v80, CLK high (fF) | ss_100C_1v60, CLK low (fF) | ss_100C_1v60, CLK high (fF) |
+|---|---|---|---|---|
+| D | 5.15 | 1.16 | 5.20 | 1.22 |
+| RESET_B | 3.72 | 3.72 | 3.62 | 3.62 |
+
 ## Size
 
-The cell is 10.12 um wide and 4.08 um high (one row), with an area of 41.2896 um2.
+The cell is 8.74 um wide and 4.08 um high (one row), with an area of 35.6592 um2.
 
 ## Timing and power
 
 | Figure | Table entry | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| Clock to Q, Q rising (ns) | CLK transition 0.06 ns, load 5 fF | 0.3683 | 0.6006 |
-| Clock to Q, Q falling (ns) | CLK transition 0.06 ns, load 5 fF | 0.3808 | 0.6471 |
-| Clear, RESET_B falling to Q falling (ns) | RESET_B transition 0.06 ns, load 5 fF | 0.4387 | 0.7475 |
-| Setup, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0136 | 0.0671 |
-| Setup, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0921 | 0.1628 |
-| Hold, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0461 | 0.0893 |
-| Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0065 | -0.0119 |
-| Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | -0.0418 | -0.0471 |
-| Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.0777 | 0.1389 |
-| Minimum pulse width, CLK high (ns) | CLK transition 0.01 ns | 0.2285 | 0.4721 |
-| Minimum pulse width, CLK low (ns) | CLK transition 0.01 ns | 0.2082 | 0.3302 |
-| Minimum pulse width, RESET_B low (ns) | RESET_B transition 0.01 ns | 0.2612 | 0.4661 |
-| Leakage (nW) | least to greatest over the states of the Liberty file | 0.066 to 0.086 | 0.068 to 0.079 |
-| Internal energy, CLK to Q rising (fJ) | CLK transition 0.06 ns, load 5 fF | 39.69 | 34.15 |
-| Internal energy, CLK to Q falling (fJ) | CLK transition 0.06 ns, load 5 fF | 39.06 | 31.26 |
-| Internal energy, CLK rising with Q steady (fJ) | CLK transition 0.06 ns | 18.84 | 15.09 |
-| Internal energy, CLK falling with Q steady (fJ) | CLK transition 0.06 ns | 26.18 | 20.82 |
+| Clock to Q, Q rising (ns) | CLK transition 0.06 ns, load 5 fF | 0.3676 | 0.6005 |
+| Clock to Q, Q falling (ns) | CLK transition 0.06 ns, load 5 fF | 0.3712 | 0.6276 |
+| Clear, RESET_B falling to Q falling (ns) | RESET_B transition 0.06 ns, load 5 fF | 0.4256 | 0.7251 |
+| Setup, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0136 | 0.0639 |
+| Setup, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0796 | 0.1421 |
+| Hold, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0436 | 0.0804 |
+| Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0031 | -0.0063 |
+| Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | -0.0411 | -0.0501 |
+| Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.0716 | 0.1244 |
+| Minimum pulse width, CLK high (ns) | CLK transition 0.01 ns | 0.2200 | 0.4519 |
+| Minimum pulse width, CLK low (ns) | CLK transition 0.01 ns | 0.2014 | 0.3190 |
+| Minimum pulse width, RESET_B low (ns) | RESET_B transition 0.01 ns | 0.2542 | 0.4507 |
+| Leakage (nW) | least to greatest over the states of the Liberty file | 0.066 to 0.086 | 0.064 to 0.075 |
+| Internal energy, CLK to Q rising (fJ) | CLK transition 0.06 ns, load 5 fF | 40.51 | 32.31 |
+| Internal energy, CLK to Q falling (fJ) | CLK transition 0.06 ns, load 5 fF | 37.86 | 30.27 |
+| Internal energy, CLK rising with Q steady (fJ) | CLK transition 0.06 ns | 17.71 | 14.16 |
+| Internal energy, CLK falling with Q steady (fJ) | CLK transition 0.06 ns | 25.86 | 20.53 |
 
 A positive setup or recovery means that D or RESET_B must settle before the rising edge of CLK. A positive hold or removal means that it must stay until after the edge, and a negative one that it may change before the edge.
 

@@ -1,0 +1,83 @@
+# DFFSRX1
+
+DFFSRX1 is a D flip-flop that takes D into Q on the rising edge of CLK, with an asynchronous clear (RESET_B) and an asynchronous preset (SET_B), both active low. While RESET_B is low, Q is 0, and while SET_B alone is low, Q is 1, whatever CLK and D do. When both are low, the clear wins and Q is 0. After the pins rise, Q holds its value until the next rising edge of CLK.
+
+The figures below come from the Liberty file of each corner, written by `eftune views --corners tt_025C_1v80,ss_100C_1v60`.
+
+| Corner | Process | VDD (V) | Temperature (C) | Liberty file |
+|---|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 | 25 | `views/lib/eftune__tt_025C_1v80.lib` |
+| ss_100C_1v60 | ss | 1.60 | 100 | `views/lib/eftune__ss_100C_1v60.lib` |
+
+## Function
+
+| CLK | D | RESET_B | SET_B | Q |
+|---|---|---|---|---|
+| rising | 0 | 1 | 1 | 0 |
+| rising | 1 | 1 | 1 | 1 |
+| not rising | any | 1 | 1 | Q held |
+| any | any | 0 | 1 | 0 |
+| any | any | 1 | 0 | 1 |
+| any | any | 0 | 0 | 0 |
+
+After both pins have been low, Q ends at 1 if RESET_B rises first and at 0 if SET_B rises first. RESET_B must rise at least the non-sequential setup before SET_B or at least the non-sequential hold after it. Between the two, Q can end at either value, depending on the phase of CLK.
+
+## Pins
+
+Input capacitance is given as rise / fall.
+
+| Pin | Direction | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) |
+|---|---|---|---|
+| CLK | input | 1.98 / 1.98 | 1.93 / 1.93 |
+| D | input | 1.69 / 1.68 | 1.65 / 1.63 |
+| RESET_B | input | 2.02 / 2.02 | 1.97 / 1.97 |
+| SET_B | input | 4.18 / 4.20 | 4.07 / 4.12 |
+| VGND | ground |  |  |
+| VNB | p-well |  |  |
+| VPB | n-well |  |  |
+| VPWR | power |  |  |
+| Q | output |  |  |
+
+The capacitance of the inputs other than CLK depends on the state of CLK. The table below gives the mean of rise and fall with CLK held low and held high. It comes from the characterisation run that wrote the Liberty files, which hold the value with CLK low.
+
+| Pin | tt_025C_1v80, CLK low (fF) | tt_025C_1v80, CLK high (fF) | ss_100C_1v60, CLK low (fF) | ss_100C_1v60, CLK high (fF) |
+|---|---|---|---|---|
+| D | 1.68 | 1.58 | 1.64 | 1.53 |
+| RESET_B | 2.02 | 2.02 | 1.97 | 1.97 |
+| SET_B | 4.19 | 4.18 | 4.10 | 4.08 |
+
+## Size
+
+The cell is 11.04 um wide and 4.08 um high (one row), with an area of 45.0432 um2.
+
+## Timing and power
+
+| Figure | Table entry | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| Clock to Q, Q rising (ns) | CLK transition 0.06 ns, load 5 fF | 0.4104 | 0.7474 |
+| Clock to Q, Q falling (ns) | CLK transition 0.06 ns, load 5 fF | 0.4081 | 0.6654 |
+| Clear, RESET_B falling to Q falling (ns) | RESET_B transition 0.06 ns, load 5 fF | 0.4565 | 0.7491 |
+| Preset, SET_B falling to Q rising (ns) | SET_B transition 0.06 ns, load 5 fF | 0.6054 | 1.1515 |
+| Setup, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.2621 | 0.3952 |
+| Setup, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.2796 | 0.5227 |
+| Hold, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0363 | -0.0639 |
+| Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.1095 | -0.1684 |
+| Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.2070 | 0.2965 |
+| Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | -0.0021 | 0.0128 |
+| Recovery, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | -0.0208 | -0.0066 |
+| Removal, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | 0.0566 | 0.1021 |
+| Non-sequential setup, RESET_B rising before SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | 0.4307 | 0.8585 |
+| Non-sequential hold, RESET_B rising after SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | -0.3410 | -0.5849 |
+| Minimum pulse width, CLK high (ns) | CLK transition 0.01 ns | 0.2096 | 0.4157 |
+| Minimum pulse width, CLK low (ns) | CLK transition 0.01 ns | 0.4240 | 0.7162 |
+| Minimum pulse width, RESET_B low (ns) | RESET_B transition 0.01 ns | 0.2852 | 0.4968 |
+| Minimum pulse width, SET_B low (ns) | SET_B transition 0.01 ns | 0.3995 | 0.7780 |
+| Leakage (nW) | least to greatest over the states of the Liberty file | 0.069 to 0.089 | 0.066 to 0.088 |
+| Internal energy, CLK to Q rising (fJ) | CLK transition 0.06 ns, load 5 fF | 42.10 | 33.69 |
+| Internal energy, CLK to Q falling (fJ) | CLK transition 0.06 ns, load 5 fF | 43.04 | 34.24 |
+| Internal energy, CLK rising with Q steady (fJ) | CLK transition 0.06 ns | 18.37 | 14.73 |
+| Internal energy, CLK falling with Q steady (fJ) | CLK transition 0.06 ns | 27.58 | 21.80 |
+
+A positive setup or recovery means that D, RESET_B or SET_B must settle before the rising edge of CLK. A positive hold or removal means that it must stay until after the edge, and a negative one that it may change before the edge.
+
+Internal energy is the energy drawn from the supplies on one edge, less leakage and less the C VDD^2 that charges the load.
