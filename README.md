@@ -68,10 +68,10 @@ as signed off. `SIGNOFF OPEN` means that everything that failed stands on the pe
 `make test` can pass while the library is not signed off. No release is cut while
 `signoff/pending` holds a row.
 
-The library today holds five cells: the first flip-flop DFFRX1 and the inverter, buffer, tap
-and fill cells around it. Each is characterised at tt_025C_1v80 and ss_100C_1v60, and its
+The library today holds six cells: the flip-flops DFFRX1 and DFFSRX1 and the inverter, buffer,
+tap and fill cells around them. Each is characterised at tt_025C_1v80 and ss_100C_1v60, and its
 Liberty, Verilog model and datasheet are committed under `views/`. The test block johnson8 is
-built from them, placed, routed, signed off and timed. The other flip-flops, the tuner,
+built from them, placed, routed, signed off and timed. The other four cells, the tuner
 `eftune tune` and `eftune compare` follow, and every part that is not built yet has its own row
 in `signoff/pending`.
 
@@ -90,8 +90,8 @@ Liberty is not committed, because CI does not rebuild it.
 | BUFX2 | X = A | A VGND VNB VPB VPWR X | 5 | 9.3840 |
 | TAP | ties the nwell to VPWR and the substrate to VGND | VGND VPWR | 2 | 3.7536 |
 | FILL1 | one site of rails and wells | VGND VNB VPB VPWR | 1 | 1.8768 |
-| DFFRX1 | rising-edge flip-flop, RESET_B low clears Q | CLK D RESET_B VGND VNB VPB VPWR Q | 22 | 41.2896 |
-| DFFSRX1 | rising-edge flip-flop, RESET_B low clears Q, SET_B low presets Q, both low clear it | CLK D RESET_B SET_B VGND VNB VPB VPWR Q | 25 | 46.9200 |
+| DFFRX1 | rising-edge flip-flop, RESET_B low clears Q | CLK D RESET_B VGND VNB VPB VPWR Q | 19 | 35.6592 |
+| DFFSRX1 | rising-edge flip-flop, RESET_B low clears Q, SET_B low presets Q, both low clear it | CLK D RESET_B SET_B VGND VNB VPB VPWR Q | 24 | 45.0432 |
 
 The areas are the `area_um2` figures of `signoff run signoff/eftune.toml` in the CI run named
 under CI and time below.
@@ -136,26 +136,36 @@ through the gap beside a gate with a pad. Two gates across one contact whose pad
 or neighbouring rows stand 0.64 um apart, for npc.2. A pin is an li1 stub from its column to the
 nearer li1 track that the stub reaches clear of other li1, labelled at the track crossing.
 
+A contact's li1 strap can step 0.125 um sideways, away from a neighbouring gate's pad, at the
+pad's height, and so keep the 0.215 um pitch. The step overlaps the straight strap by 0.17 um
+(li.1) and never leaves the contact cuts. The compiler tries the straight strap and each step for
+every contact, column by column from the left, keeps a step only where the cell gets narrower,
+and places every column against all the li1 already placed, pin stubs and the two mcons of a met1
+row included (ct.2). A contact between the two gates of a transmission-gate pair keeps 0.34 um,
+because a pad stands on both sides of it at one height. The DFFRX1 plan moved two nets for the
+steps: clkp also reaches TG2's pad on met1 row R1, and mb crosses to the slave on row N as well.
+
 | compiler | DFFRX1 sites | commit |
 |---|---|---|
 | contact to gate at 0.34 um beside any gap li1, pin columns moved onto li1 tracks | 25 | 4a8fee3 |
 | pins as li1 stubs to their track | 23 | a build of the working tree on 293ca9d, before pitch by need was written; not committed alone |
 | pitch by need | 22 | 4834685 |
+| straps that step around pads | 19 | 3644a0f |
 
-The third step of the plan, li1 straps that jog around the pads of their neighbouring gates with a
-pad-row assignment, is not built. DFFRX1 is therefore 22 sites against the goal of 19, two sites
-wider than the kit's dfrtp_1 (20 sites of the kit's 0.46 um site), and this is a listed miss.
-Fifteen of its contact-to-gate pitches are still 0.34 um because li1 in the gap on the contact
-passes the li1 of a padded gate. The narrower DFFRX1 has less clock wire: `eftune extract` gives
-clkn 3.53 fF and clkp 3.04 fF at b1066e3, against 3.67 and 3.12 fF at 25 sites in the CI run of
-293ca9d.
+DFFRX1 is now 19 sites (8.74 um), one site narrower than the kit's dfrtp_1 (20 sites of the
+kit's 0.46 um site), with 18 contact-to-gate pitches at 0.215 um, 6 at 0.34 um and 2 at 0.275 um.
+The narrower cell has less clock wire: `eftune extract` gives clkn 3.45 fF and clkp 3.01 fF at
+e21a3cc, against 3.53 and 3.04 fF at 22 sites (b1066e3) and 3.67 and 3.12 fF at 25 sites (the CI
+run of 293ca9d).
 
 The flip-flop's pads limit its devices to nfets of 0.52 um and pfets of 0.72 um at most (the
 output and slave inverters' pfets to 0.84 um), and the generator refuses wider ones. Both ends
-of that range (`tests/cases/widths_dffrx1_widest.toml` and `_narrowest.toml`) were drawn and
-passed signoff's drc and abutment checks in one run outside CI
-(`signoff run signoff/eftune.toml -D layout_dir=FOLDER --only drc,abutment`), which CI does not
-repeat.
+of that range (`tests/cases/widths_dffrx1_widest.toml` and `_narrowest.toml`), and both ends of
+every knob of both flip-flops, were drawn with the stepping straps and passed signoff's drc and
+abutment checks in runs outside CI at e21a3cc (`signoff run signoff/eftune.toml -D
+layout_dir=FOLDER --only drc,abutment`), which CI does not repeat. A width vector can change the
+cell's width now: DFFSRX1 with its clock_n knob at the low end draws 25 sites instead of 24, and
+passed those checks with a LEF of its own.
 
 ## DFFSRX1
 
@@ -169,36 +179,69 @@ both pins low, rst wins and Q is 0. The schematic is `cells/DFFSRX1.cdl` (34 dev
 transient of it at tt took Q through clear, data, preset across a clock edge, both pins low and
 both releases as intended (a run by hand with the first widths, before b1066e3, not in CI).
 
-The cell is 25 sites (11.50 um, 46.92 um2) in four islands with three diffusion breaks, drawn by
+The cell is 24 sites (11.04 um, 45.04 um2) in four islands with three diffusion breaks, drawn by
 the same compiler as DFFRX1, and it passes signoff's drc, abutment, lvs, pex, lef and original
-checks. The kit's dfbbp_1 is 11.96 um wide on its 2.72 um row (32.53 um2) and also has Q_N.
+checks. It was 25 sites before the straps stepped around pads. The rst and clkn inverter island
+is mirrored against the 25-site cell, which lets one more contact keep the narrow pitch. RESET_B
+is then met on its gate column under the clkn met1 row, where OpenROAD found no access point
+(DRT-0073), so its pad's li1 runs up to row R5, where an mcon and a short met1 stub, lengthened to
+the met1 area rule (m1.6), give the pin a landing clear of every other net. The kit's dfbbp_1 is
+11.96 um wide on its 2.72 um row (32.53 um2) and also has Q_N.
 
 Its first extraction at tt gave a clock-to-Q mismatch of 15.5 % (fall 465.8 ps, rise 393.7 ps),
 set by sb rising through MP_S into the output inverter. MP_S was widened by hand in three
 extracted runs of `eftune measure DFFSRX1` before b1066e3 was committed: 0.64 um gave 3.69 %, 0.84
-um 3.84 % and 0.72 um 0.33 %, which the widths file keeps. At ss the same widths give 10.05 %; the
-specification bounds the balance at tt only. The tuner of the next issue takes the sizing further.
+um 3.84 % and 0.72 um 0.33 %, which the widths file keeps. At 24 sites the same widths give
+0.59 % at tt and 11.00 % at ss; the specification bounds the balance at tt only. The tuner of the
+next issue takes the sizing further.
 
 | figure at a 60 ps input transition and 5 fF | DFFSRX1 tt | dfbbp_1 tt | DFFSRX1 ss | dfbbp_1 ss |
 |---|---|---|---|---|
-| CLK to Q rise (ps) | 413.1 | 513.5 | 752.8 | 966.7 |
-| CLK to Q fall (ps) | 414.5 | 444.8 | 677.1 | 895.2 |
-| mismatch (%) | 0.33 | 13.37 | 10.05 | 7.39 |
-| RESET_B to Q, CLK low / high (ps) | 422.4 / 460.6 | 340.9 | 754.1 / 756.9 | 650.6 |
-| SET_B to Q, CLK low / high (ps) | 601.8 / 579.8 | 381.6 | 1145.4 / 1011.1 | 761.5 |
-| CLK capacitance (fF) | 2.00 | 1.79 | 1.95 | 1.66 |
-| area (um2) | 46.92 | 32.53 | 46.92 | 32.53 |
+| CLK to Q rise (ps) | 410.4 | 513.5 | 747.4 | 966.7 |
+| CLK to Q fall (ps) | 408.0 | 444.8 | 665.2 | 895.2 |
+| mismatch (%) | 0.59 | 13.37 | 11.00 | 7.39 |
+| RESET_B to Q, CLK low / high (ps) | 418.8 / 456.5 | 340.9 | 746.7 / 749.1 | 650.6 |
+| SET_B to Q, CLK low / high (ps) | 600.2 / 578.1 | 381.6 | 1141.9 / 1007.5 | 761.5 |
+| CLK capacitance (fF) | 1.98 | 1.79 | 1.93 | 1.66 |
+| area (um2) | 45.04 | 32.53 | 45.04 | 32.53 |
 
 The figures are `runs/measure/DFFSRX1.md`, written by `eftune report DFFSRX1` from `eftune measure
-DFFSRX1` on the extracted netlist at b1066e3, with dfbbp_1 read from the kit's Liberty. Clear and
+DFFSRX1` on the extracted netlist at e288b69, with dfbbp_1 read from the kit's Liberty. Clear and
 preset are slower than the kit's, because SET_B reaches Q through an AOI21 and the slave's two
 inverters, RESET_B through its own inverter first, and the AOI21s pull up through two pfets in
-series. In the extraction, clkn carries 3.99 fF, clkp 3.29 fF and rst 3.68 fF; rst runs on the
+series. In the extraction, clkn carries 4.06 fF, clkp 3.33 fF and rst 3.68 fF; rst runs on the
 met1 row between the two clock rows for most of the cell's width.
 
-Not landed yet: DFFSRX1's characterisation, Liberty, Verilog model and datasheet, so signoff's
-logic, liberty and arcs checks and the routed block cannot take it. Each of these stands on its
-own row of `signoff/pending`. johnson8 still uses DFFRX1 only.
+The Liberty figures of both corners, from `eftune views`, stand beside the kit's dfbbp_1 below
+(delays at a 0.06 ns transition and 5 fF, constraints at 0.01 ns on both pins, as printed by the
+run named under Budget, in the section Views).
+
+| figure | DFFSRX1 tt | dfbbp_1 tt | DFFSRX1 ss | dfbbp_1 ss |
+|---|---|---|---|---|
+| clock to Q, Q rising (ps) | 410.38 | 513.50 | 747.37 | 966.65 |
+| clock to Q, Q falling (ps) | 408.13 | 444.82 | 665.40 | 895.23 |
+| RESET_B to Q (ps) | 456.46 | 340.92 | 749.13 | 650.55 |
+| SET_B to Q (ps) | 605.42 | 381.57 | 1151.49 | 761.47 |
+| setup, D rising (ps) | 262.11 | 71.58 | 395.21 | 148.48 |
+| setup, D falling (ps) | 279.59 | 170.46 | 522.67 | 399.34 |
+| hold, D rising (ps) | -36.33 | -46.83 | -63.87 | -106.03 |
+| hold, D falling (ps) | -109.47 | -85.89 | -168.36 | -204.91 |
+| recovery, RESET_B (ps) | 207.03 | 64.26 | 296.48 | 108.20 |
+| removal, RESET_B (ps) | -2.05 | -38.28 | 12.79 | -49.27 |
+| recovery, SET_B (ps) | -20.80 | -39.50 | -6.64 | -78.57 |
+| removal, SET_B (ps) | 56.64 | 116.75 | 102.15 | 236.38 |
+| CLK capacitance (fF) | 1.98 | 1.79 | 1.93 | 1.66 |
+| D capacitance (fF) | 1.68 | 1.59 | 1.64 | 1.48 |
+| RESET_B capacitance (fF) | 2.02 | 1.60 | 1.97 | 1.53 |
+| SET_B capacitance (fF) | 4.19 | 3.44 | 4.10 | 3.19 |
+| area (um2) | 45.04 | 32.53 | 45.04 | 32.53 |
+
+D loads its driver with 1.68 fF with CLK low and 1.58 fF with CLK high at tt, under dfrtp_1's
+1.98 fF and about dfbbp_1's 1.59 fF in the kit's Liberty, because the clocked inverter puts only
+two gates on it. The price is setup: D must
+settle about 260 to 280 ps before CLK at tt, against 72 to 170 ps for dfbbp_1, because the new
+value must pass the clocked inverter and the master's AOI21 before the master closes. SET_B loads
+its driver with 4.2 fF, because it drives a pfet and an nfet in each of the two AOI21s.
 
 ## Figures
 
@@ -218,22 +261,23 @@ over the window, so it is not the internal energy of a Liberty table.
 
 | figure | INVX1 tt | INVX1 ss | BUFX2 tt | BUFX2 ss | DFFRX1 tt | DFFRX1 ss |
 |---|---|---|---|---|---|---|
-| delay or clock-to-Q, rise (ps) | 89.51 | 117.86 | 108.90 | 161.18 | 374.05 | 611.47 |
-| delay or clock-to-Q, fall (ps) | 53.46 | 74.05 | 127.55 | 183.31 | 387.09 | 658.04 |
-| rise/fall mismatch (%) | | | | | 3.37 | 7.08 |
-| RESET_B to Q, CLK low / high (ps) | | | | | 351.83 / 444.54 | 612.08 / 758.20 |
-| clock-pin capacitance (fF) | | | | | 2.100 | 2.056 |
-| energy per cycle (fJ) | 21.83 | 17.61 | 41.06 | 33.03 | 85.97 | 68.79 |
+| delay or clock-to-Q, rise (ps) | 89.51 | 117.86 | 108.90 | 161.18 | 367.56 | 600.47 |
+| delay or clock-to-Q, fall (ps) | 53.46 | 74.05 | 127.55 | 183.31 | 371.18 | 627.61 |
+| rise/fall mismatch (%) | | | | | 0.97 | 4.32 |
+| RESET_B to Q, CLK low / high (ps) | | | | | 348.63 / 425.52 | 606.59 / 724.99 |
+| clock-pin capacitance (fF) | | | | | 2.148 | 2.104 |
+| energy per cycle (fJ) | 21.83 | 17.61 | 41.06 | 33.03 | 83.48 | 66.54 |
 
-These figures were printed by `make measure` on commit b6df8de, and again, unchanged, by
-`eftune measure --all --corners tt_025C_1v80,ss_100C_1v60` on commit f8cecf9. The
+These figures were printed by `eftune measure --all --corners tt_025C_1v80,ss_100C_1v60` on
+commit e288b69, with the 19-site DFFRX1. The inverter and buffer figures are the same as on
+commit b6df8de, and the 25-site DFFRX1 had given 374.05 / 387.09 ps and 3.37 % at tt. The
 specification bounds the DFFRX1 mismatch at tt to under 10 %, and signoff's own balance bench
-(`benches/ckq_DFFRX1.sp`, on its own extraction) read 3.368 % in `signoff run
-signoff/eftune.toml` on commit b6df8de and again in the CI run on commit 2905d71.
+(`benches/ckq_DFFRX1.sp`, on its own extraction) read 0.973 % in `signoff run
+signoff/eftune.toml` on commit e288b69.
 
 The extracted DFFRX1 is much slower than its schematic, which gives 211 and 229 ps clock-to-Q
 at tt (`eftune measure DFFRX1 --corner tt_025C_1v80 --schematic`). The clock pair of 0.42 and
-0.64 um drives 3.67 fF of extracted capacitance on clkn and 3.12 fF on clkp (as `eftune
+0.64 um drives 3.45 fF of extracted capacitance on clkn and 3.01 fF on clkp (as `eftune
 extract` prints them), because the clock rows run the length of the cell. The widths have not
 been tuned yet. `runs/measure/DFFRX1.md`, written by `eftune report DFFRX1`, sets the
 flip-flop beside the kit's dfrtp_1 read from the kit's Liberty at the same point.
@@ -293,22 +337,26 @@ taken at 50 % and transitions from 20 to 80 %, and every input is a straight ram
 80 % time is the table's index. Constraint and pulse-width tables run over 0.01, 0.5 and 1.5 ns
 of the clock's transition by the constrained pin's, with 5 fF on Q.
 
-The clear arc (RESET_B falling to Q falling) must be that of the slowest side state. At the
-lightest load of each transition, all four states of CLK and D are simulated and the slowest is
-kept for the rest of that row. CLK high is the slowest state (445 ps against 352 ps with CLK
-low at tt), because the clear then reaches Q through the master's NAND and the open slave
-transmission gate rather than through the slave's own NAND.
+The clear arc (RESET_B falling to Q falling) and the preset arc (SET_B falling to Q rising) must
+be those of the slowest side state. At the lightest load of each transition, every state of CLK
+and D is simulated and the slowest is kept for the rest of that row. For DFFSRX1's clear, SET_B
+low is a side state too, because the clear wins over the preset, so its clear arc is searched
+over eight states. DFFRX1's slowest state is CLK high (425.6 ps against 348.6 ps with CLK low at tt), because the clear
+then reaches Q through the master's NAND and the open slave transmission gate rather than through
+the slave's own NAND.
 
 The internal energy of an output edge is the energy drawn from VPWR over that edge's window,
 less the leakage and less the energy that charged the load. The load's share is C VDD times the
 rise of the output within the window, because a heavy load is still charging when its window
 ends. An input pin's energy is taken from its edges that move no output (CLK with D equal to Q,
-D with CLK low, RESET_B with Q already clear), at 5 fF.
+D with CLK low, RESET_B with Q already clear, SET_B with Q already set), at 5 fF.
 
 A pin's capacitance is the charge that its source delivers over a full swing divided by VDD,
-rising and falling, with a 60 ps ramp. D is measured with CLK low, when the master's
-transmission gate is open and D also charges the master node (5.5 fF, against 1.2 fF with CLK
-high), so that a timing tool never sees less than the pin can draw.
+rising and falling, with a 60 ps ramp. The Liberty holds each input with CLK low. For DFFRX1's D
+that is the larger figure, because the master's transmission gate is then open and D also
+charges the master node (5.15 fF at tt, against 1.16 fF with CLK high), so a timing tool never sees less than the pin can draw.
+DFFSRX1's D drives a clocked inverter and draws about the same in both states (1.68 fF with CLK low and 1.58 fF with CLK high at tt). The
+datasheets give every input other than CLK in both clock states, from the same run.
 
 Leakage is the power from every source in each state of the cell, by an operating point. A
 transient sets each state, and the nodes at that moment seed the operating point, because a
@@ -317,7 +365,8 @@ nodes such as the one between two off nfets. ngspice's default gmin of 1e-12 S s
 and at that gmin the figure is mostly gmin current. For INVX1 with A high, signoff's arcs check
 printed 5.889 pW at the default gmin and 2.653 pW at 1e-15 S, in a run on an earlier Liberty
 whose leakage was still read off a transient (11.21 pW, which failed). DFFRX1 has twelve
-states, and INVX1 and BUFX2 have two each, which is every state that a one-input cell has.
+states and DFFSRX1 twenty (eight with both pins high, four with each pin low alone and four with
+both low), and INVX1 and BUFX2 have two each, which is every state that a one-input cell has.
 
 ### Constraints and pulse widths
 
@@ -330,10 +379,18 @@ transition and 5 fF).
 |---|---|---|
 | setup, D rising or falling | D, before CLK by the offset | Q takes the new D |
 | hold, D rising or falling | D, after CLK by the offset | Q takes the old D |
-| recovery | RESET_B rising, before CLK by the offset | Q takes D = 1 |
-| removal | RESET_B rising, after CLK by the offset | Q stays under VDD/2 throughout and ends clear |
+| recovery of RESET_B | RESET_B rising, before CLK by the offset | Q takes D = 1 |
+| removal of RESET_B | RESET_B rising, after CLK by the offset | Q stays under VDD/2 throughout and ends clear |
+| recovery of SET_B | SET_B rising, before CLK by the offset | Q takes D = 0 |
+| removal of SET_B | SET_B rising, after CLK by the offset | Q stays over VDD/2 throughout and ends set |
+| non-sequential setup of RESET_B to SET_B | from both low, RESET_B rising before SET_B by the offset, with CLK low and with CLK high | Q ends set, within 10 % of the delay from RESET_B rising with SET_B held low |
+| non-sequential hold of RESET_B to SET_B | from both low, RESET_B rising after SET_B by the offset, with CLK low and with CLK high | Q stays under VDD/2 throughout and ends clear |
 | min_pulse_width of CLK high and low | the pulse's width | Q takes D, for D = 1 and D = 0, the wider kept |
-| min_pulse_width of RESET_B low | the pulse's width | Q clears, with CLK low and high, the wider kept |
+| min_pulse_width of RESET_B and SET_B low | the pulse's width | Q clears or sets, with CLK low and high, the wider kept |
+
+A release of both pins close together ends in a state that depends on the clock phase, and
+signoff moves one pin at a time, so the non-sequential tables bound it. Each entry is the larger
+of the CLK-low and CLK-high searches.
 
 The search (`eftune/search.py`) starts from the answer of the neighbouring table point and
 simulates both ends of a 100 ps bracket around it. While the near end passes or the far end
@@ -361,30 +418,50 @@ longer, at most twice, and counts the repeats in the session's `repeated` figure
 The `specify` block of each model takes its values from `views/lib/eftune__tt_025C_1v80.lib`.
 Delays are the entries at a 0.06 ns input transition and 5 fF, and setup, hold, recovery,
 removal and pulse widths the entries at 0.01 ns on both pins. `tests/test_verilog.py` holds
-every value of DFFRX1's block, INVX1's and BUFX2's to the Liberty entry that it names, and runs
-each model in Icarus Verilog with and without `-gspecify` and `USE_POWER_PINS`. The DFFRX1
-model is an edge-triggered register with an asynchronous clear, and the clear arc carries one
-value, as in the kit's models, because Q only falls there.
+every value of each block to the Liberty entry that it names, and runs each model in Icarus
+Verilog with and without `-gspecify` and `USE_POWER_PINS`. The DFFRX1 model is an edge-triggered
+register with an asynchronous clear, and the clear arc carries one value, as in the kit's models,
+because Q only falls there. The DFFSRX1 model acts on RESET_B and SET_B by level, because an
+edge-triggered block sees no event when one of two low pins is released and would keep Q at its
+both-low value. With both pins low its state is 0, and a `$setuphold` of RESET_B against SET_B
+carries the non-sequential entries. `tests/test_dffsr.py` takes the model through 29 steps that
+release the pins in both orders and together, and takes the edge-triggered form
+(`tests/cases/verilog/dffsr_edge_model.v`) through the same steps, where it misses every release
+of RESET_B while SET_B stays low.
 
 The datasheets read both Liberty files and give the function table, the pins with their
 capacitance at each corner, the size and the main figures at each corner, each with its table
-entry.
+entry. DFFSRX1's function table has its both-low row (Q = 0) and a sentence on the release of
+both pins.
+
+### Both pins low
+
+signoff's logic check leaves Q unknown while clear and preset are both active, and reads no
+datasheet, so `tests/test_dffsr.py` holds that state to the transistors itself. It simulates the
+extracted DFFSRX1 in ngspice at tt and ss with both pins low in eight slots (CLK low and high,
+either pin falling first, Q 0 and 1 before), takes the one level Q reaches in all of them, and
+holds the committed Liberty's `clear_preset_var1` (L) and `clear_preset_var2` (H), the committed
+datasheet's both-low row and the committed Verilog model to it. Q is 0 in every slot at both
+corners.
 
 ### Budget
 
-The sessions below were printed by `eftune views --corners tt_025C_1v80,ss_100C_1v60` in the CI
-run on commit 5dba5b7 (8 cores by `nproc`), and by `make ff` on the same commit, run beside it.
-`eftune views` at both corners took about 16 min of wall time there, set by DFFRX1 at ss
-(951 s). Transients count every run, repeats included.
+The sessions below were printed by `eftune views --corners tt_025C_1v80,ss_100C_1v60` on the
+tree of commit e288b69 (8 cores by `nproc`), with the 19-site DFFRX1 and the 24-site DFFSRX1.
+It took 39 min 19 s of wall time, set by DFFSRX1 at ss (2357 s). The ff rows are from `make ff`
+on commit 5dba5b7, with the 25-site DFFRX1, and were not run again. Transients count every run,
+repeats included.
 
 | cell | corner | transients | repeated | CPU (s) | peak memory (MB) |
 |---|---|---|---|---|---|
-| INVX1 | tt_025C_1v80 | 27 | 0 | 3.4 | 38 |
-| INVX1 | ss_100C_1v60 | 31 | 4 | 4.6 | 38 |
+| INVX1 | tt_025C_1v80 | 27 | 0 | 3.5 | 38 |
+| INVX1 | ss_100C_1v60 | 31 | 4 | 4.8 | 38 |
 | BUFX2 | tt_025C_1v80 | 27 | 0 | 5.0 | 41 |
-| BUFX2 | ss_100C_1v60 | 30 | 3 | 7.0 | 42 |
-| DFFRX1 | tt_025C_1v80 | 637 | 0 | 783.5 | 96 |
-| DFFRX1 | ss_100C_1v60 | 683 | 4 | 948.2 | 95 |
+| BUFX2 | ss_100C_1v60 | 30 | 3 | 7.0 | 41 |
+| DFFRX1 | tt_025C_1v80 | 638 | 0 | 823.3 | 96 |
+| DFFRX1 | ss_100C_1v60 | 684 | 2 | 997.5 | 95 |
+| DFFSRX1 | tt_025C_1v80 | 1204 | 0 | 1832.5 | 117 |
+| DFFSRX1 | ss_100C_1v60 | 1324 | 3 | 2350.4 | 118 |
 | INVX1 | ff_n40C_1v95 | 27 | 0 | 3.2 | 38 |
 | BUFX2 | ff_n40C_1v95 | 27 | 0 | 3.9 | 42 |
 | DFFRX1 | ff_n40C_1v95 | 619 | 0 | 720.9 | 96 |
@@ -393,40 +470,43 @@ The repeats are the "timestep too small" stops above, read from each session's
 `build/views/char/CELL/CORNER.json` of the same runs.
 
 Of DFFRX1's transients at tt, 582 belong to the 42 searches (36 constraint points and 6 pulse
-widths), at 12 to 17 runs each, 50 to the delay and power tables, and the other 5 to the
-reference clock-to-Q, the capacitances and the leakage states. The plan counted about
-550 transients and 5 to 6 CPU minutes for a DFFRX1 corner. The count holds, but a transient
-costs about 1.2 s on average against the planned 0.2 to 0.5 s, because every search run holds
-two slots with a clock pulse each to load Q and waits long enough for 1.5 ns ramps. The
-DFFRX1 sessions at tt and ss run side by side, so the characterisation's wall time is that of
-DFFRX1 at ss, and it would be the same on 2 cores.
+widths), at 12 to 17 runs each, 50 to the delay and power tables, and the other 6 to the
+reference clock-to-Q, the capacitances and the leakage states. DFFSRX1 has 81 searches at tt
+(72 constraint points, from eight constraint tables, and 9 pulse widths) with 1120 runs, and its
+clear arc is searched over eight side states. The plan counted about 550 transients and 5 to 6
+CPU minutes for a DFFRX1 corner and about 1,160 transients for DFFSRX1. The counts hold, but a
+transient costs about 1.3 to 1.8 s against the planned 0.2 to 0.5 s, because every search run
+holds two slots with a clock pulse each to load Q and waits long enough for 1.5 ns ramps. All
+sessions run side by side, so the characterisation's wall time is that of DFFSRX1 at ss. On
+2 cores the four flip-flop sessions (about 100 CPU minutes) would take about 50 min, which is
+why the characterisation budget is the next piece of work before any further flip-flop.
 
 ### DFFRX1 beside dfrtp_1
 
 `eftune views` prints DFFRX1's Liberty figures beside the kit's dfrtp_1, read from the kit's
 Liberty of the same corner, with delays at the balance point (a 0.06 ns transition into 5 fF)
 and constraints at 0.01 ns on both pins, where both libraries have a table entry. At tt, as
-the CI run on commit 5dba5b7 printed them:
+the run named under Budget printed them for the 19-site DFFRX1:
 
 | figure | DFFRX1 | dfrtp_1 |
 |---|---|---|
-| clock to Q, Q rising (ps) | 374.00 | 335.50 |
-| clock to Q, Q falling (ps) | 387.09 | 371.28 |
-| RESET_B to Q (ps) | 444.61 | 214.48 |
-| setup, D rising (ps) | 13.87 | 56.93 |
-| setup, D falling (ps) | 95.80 | 106.98 |
-| hold, D rising (ps) | 47.66 | -32.18 |
-| hold, D falling (ps) | -6.93 | -39.50 |
-| recovery (ps) | -44.34 | -228.71 |
-| removal (ps) | 81.35 | 301.07 |
-| CLK capacitance (fF) | 2.10 | 1.79 |
-| D capacitance (fF) | 5.53 | 1.98 |
-| RESET_B capacitance (fF) | 3.69 | 3.60 |
-| area (um2) | 46.92 | 25.02 |
+| clock to Q, Q rising (ps) | 367.56 | 335.50 |
+| clock to Q, Q falling (ps) | 371.18 | 371.28 |
+| RESET_B to Q (ps) | 425.58 | 214.48 |
+| setup, D rising (ps) | 13.57 | 56.93 |
+| setup, D falling (ps) | 79.59 | 106.98 |
+| hold, D rising (ps) | 43.55 | -32.18 |
+| hold, D falling (ps) | -3.12 | -39.50 |
+| recovery, RESET_B (ps) | -41.11 | -228.71 |
+| removal, RESET_B (ps) | 71.58 | 301.07 |
+| CLK capacitance (fF) | 2.15 | 1.79 |
+| D capacitance (fF) | 5.15 | 1.98 |
+| RESET_B capacitance (fF) | 3.72 | 3.60 |
+| area (um2) | 35.66 | 25.02 |
 
 DFFRX1 clears twice as slowly as dfrtp_1 and its D pin draws almost three times the charge,
 because D drives the master's transmission gate and node directly. Its hold of D rising is
-positive (48 ps), where dfrtp_1 may let D change 32 ps before the edge.
+positive (44 ps), where dfrtp_1 may let D change 32 ps before the edge.
 
 ### Second sources
 
@@ -440,21 +520,32 @@ only to a factor of 1.35, so the project checks them itself at one point.
 | DFFRX1 setup of D rising and falling and hold of D rising, at 0.01 ns | a direct run at the Liberty value (must pass) and at 2 ps less (must fail) | `tests/test_second_source.py` |
 | every Verilog delay and check | the Liberty entry that it names | `tests/test_verilog.py` |
 | the clear arc's side state and the pulse widths | unequal delays and widths in both orders | `tests/test_characterise.py` |
+| DFFRX1 D capacitance with CLK low and high in the datasheet | a run of D's charge over a 0.2 ns ramp in each clock state (5.146 and 1.164 fF at tt against 5.15 and 1.16 fF), each figure within 10 % and nearer its own state | `tests/test_second_source.py` |
+| DFFSRX1 Q with both pins low in the Liberty, datasheet and Verilog model | ngspice on the extracted cell at tt and ss, eight slots | `tests/test_dffsr.py` |
+| DFFSRX1 non-sequential setup and hold at 0.01 ns | a search at that point again and a direct run at a 1 ps step in both clock phases, at the value (must pass) and 2 ps less (must fail) | `tests/test_dffsr.py` |
+| the comparison with dfbbp_1, pin by pin | the kit's Liberty entries of RESET_B and SET_B, which differ in sign | `tests/test_kit.py`, `tests/test_characterise.py` |
 
 Two of the direct runs are misses, kept as expected failures in the test. With D at exactly the
 Liberty value, the setup of D falling (95.80 ps at tt) and the hold of D rising (47.66 ps) fail
 by 0.4 to 1.5 mV of Q against the 50 % mark at the push-out limit. In that bench, with a 1 ps
 step and its own reference clock-to-Q, the threshold lies 0.1 to 0.5 ps past the Liberty value.
 The runs 2 ps short fail as they must, and signoff's arcs check, which works the cell at each
-constraint, passes.
+constraint, passes. DFFSRX1's non-sequential setup with CLK low is a miss of the same kind: the
+direct run's threshold lies under 0.1 ps past the characterised 430.7 ps at tt (Q 5 mV short of
+the 50 % mark there), and the test is kept as a strict expected failure.
 
 ## Test block
 
 johnson8 is the specification's test block, an 8-bit Johnson counter with an active-low
-asynchronous reset (`rtl/johnson8.v`). Its eight flip-flops are inferred from the RTL and mapped
-to DFFRX1 by Yosys's `dfflibmap`. The feedback inverter (INVX1) and the clock and reset buffers
-(BUFX2) are instantiated by name, because `abc` refuses a Liberty file with only two cell classes.
-Nothing is left for `abc` to map, and its log says so. As more cells are drawn, the block takes
+asynchronous reset (`rtl/johnson8.v`). Its first stage is a DFFSRX1 instantiated by name, and the
+other seven flip-flops are inferred from the RTL and mapped to DFFRX1 by Yosys's `dfflibmap`. A
+flip-flop with set and reset cannot be inferred, because `dfflibmap` would leave an and-not gate
+for the priority of the two pins, which no cell of the library maps. The feedback inverter
+(INVX1) and the clock, reset and set buffers (BUFX2) are instantiated by name too, because `abc`
+refuses a Liberty file with only two cell classes. Nothing is left for `abc` to map, and its log
+says so. SET_B comes from a port of the block until a tie cell exists, and it has a buffer of its
+own like RESET_B: driven straight from the port, SET_B reached DFFSRX1 108 ps before the buffered
+clock and missed its removal time by 75.7 ps at ss. As more cells are drawn, the block takes
 them in.
 
 | stage | tool and script | output in `build/johnson8/` |
@@ -480,20 +571,20 @@ holds LU.2 and LU.3: with the eight TAP instances taken out of a copy of the GDS
 LU.2 and 154 LU.3 errors, and none with them in (a run by hand at 865028b, not part of CI).
 
 The SDC sets a 2 ns clock on CLK, propagated through the built tree, BUFX2 as the driver of every
-input, 0.4 ns of input delay on RESET_B, and 0.4 ns of output delay with 5.5 fF (about one D pin)
-on each Q. OpenSTA reports the worst setup and hold slack, the shortest period of the setup paths
+input, 0.4 ns of input delay on RESET_B and SET_B, and 0.4 ns of output delay with 5.5 fF (about
+one D pin) on each Q. OpenSTA reports the worst setup and hold slack, the shortest period of the setup paths
 between flip-flops (`report_clock_min_period`), and the worst minimum pulse width of the clock.
 The block's shortest period is the larger of the setup period and the 50 % duty period at which
 the worst pulse-width slack reaches zero (`period - 2 slack`). Every loaded net must carry the
 SPEF's parasitics, and any warning in the report fails the run. OpenSTA does not check the
-pulse width of RESET_B, which carries no clock.
+pulse width of RESET_B and SET_B, which carry no clock.
 
 `eftune fmax johnson8` applies T_clk >= t_clk-to-Q + t_logic + t_setup to the routed block.
-`flow/extract_block.tcl` has Magic read the block's GDS, label each DFFRX1's CLK and D pin,
+`flow/extract_block.tcl` has Magic read the block's GDS, label each flip-flop's CLK and D pin,
 flatten it and extract it with capacitance to substrate and coupling capacitance, and no
 resistance. The netlist guard reads the result and refuses a netlist without a capacitor, and
 `eftune fmax` also refuses one in which a timed node carries none. One ngspice run at the corner
-holds RESET_B low for 1 ns and then clocks the block for 20 cycles of 3 ns, so that every
+holds RESET_B low for 1 ns, holds SET_B high, and then clocks the block for 20 cycles of 3 ns, so that every
 flip-flop's D rises and falls after a launching edge. For every path between two flip-flops and
 both D edges, the first two terms are measured from CLK rising at the launching flip-flop's own
 CLK pin to the capturing flip-flop's D pin, the clock arrival at the capture pin minus that at the
@@ -512,36 +603,36 @@ check refuses. Turning off only the coupling capacitance leaves 80 capacitors to
 
 ### Block figures
 
-The block was built by `eftune block johnson8 -j 8` at commit 14be87d, with the 22-site DFFRX1,
-and `eftune fmax johnson8` ran at tt and ss on the same build and commit
-(`runs/fmax/johnson8.md` and `runs/fmax/johnson8_ss_100C_1v60.md`). The machine has 8 cores
-(`nproc`).
+The block was built by `eftune block johnson8 -j 8` on the tree of commit e288b69, with the
+19-site DFFRX1, the 24-site DFFSRX1 and the Liberty files of that commit, and `eftune fmax
+johnson8` ran at tt and ss on the same build (`runs/fmax/johnson8.md` and
+`runs/fmax/johnson8_ss_100C_1v60.md`). The machine has 8 cores (`nproc`).
 
 | figure | value |
 |---|---|
-| cells | 8 DFFRX1, 2 BUFX2, 1 INVX1, 4 TAP, 163 FILL1 (178 instances in 6 rows) |
-| die and core | 32.2 x 32.2 um die, core of 6 rows of 60 sites, 675.6 um2 |
-| utilisation | 54.7 % (369.7 um2 of cells and taps in the core) |
-| wire length | 384 um, 0 detailed-route violations |
-| OpenSTA at tt, 2 ns clock | setup slack 830.3 ps, hold slack 363.7 ps |
-| OpenSTA at ss, 2 ns clock | setup slack 379.3 ps, hold slack 311.7 ps |
-| OpenSTA shortest period at tt | 649.1 ps (1540.6 MHz), set by the setup path `_7_` to `_0_`; the clock pulse width needs 646.9 ps |
-| OpenSTA shortest period at ss | 1194.2 ps (837.4 MHz), set by the clock's high pulse width at the flip-flops; the setup paths need 1061.9 ps |
-| `eftune fmax` at tt | 669.3 ps (1494.1 MHz), +3.1 % from OpenSTA's 649.1 ps |
-| `eftune fmax` at ss | 1099.7 ps (909.4 MHz), +3.6 % from OpenSTA's 1061.9 ps |
-| wall time of `eftune block johnson8` | 4.5 s (synthesis 0.2 s, place and route 3.3 s, GDS 0.4 s, OpenSTA 0.1 s a corner) |
-| wall time of `eftune fmax johnson8` | 35.2 s at tt and 41.4 s at ss, nearly all in ngspice on one thread |
+| cells | 7 DFFRX1, 1 DFFSRX1, 3 BUFX2, 1 INVX1, 4 TAP, 165 FILL1 (181 instances in 6 rows) |
+| die and core | 31.1 x 31.1 um die, core of 6 rows of 58 sites, 653.1 um2 |
+| utilisation | 52.6 % (343.5 um2 of cells and taps in the core) |
+| wire length | 407 um, 0 detailed-route violations |
+| OpenSTA at tt, 2 ns clock | setup slack 828.9 ps, hold slack 225.1 ps |
+| OpenSTA at ss, 2 ns clock | setup slack 318.0 ps, hold slack 116.3 ps |
+| OpenSTA shortest period at tt | 781.4 ps (1279.7 MHz), set by the low pulse width of CLK at DFFSRX1; the setup paths need 766.1 ps |
+| OpenSTA shortest period at ss | 1325.8 ps (754.3 MHz), set by the same pulse width; the setup paths need 1307.3 ps |
+| `eftune fmax` at tt | 806.3 ps (1240.2 MHz), +5.2 % from OpenSTA's 766.1 ps |
+| `eftune fmax` at ss | 1391.0 ps (718.9 MHz), +6.4 % from OpenSTA's 1307.3 ps |
+| wall time of `eftune block johnson8` | 6.6 s (synthesis 0.3 s, place and route 5.8 s, GDS 0.3 s, OpenSTA 0.1 s a corner) |
+| wall time of `eftune fmax johnson8` | 50.2 s at tt and 61.4 s at ss, nearly all in ngspice on one thread |
 
-`eftune fmax` and OpenSTA pick the same worst path, `_7_` through the feedback inverter to `_0_`
-with D falling. The extraction has capacitance and no resistance, so every CLK pin of the clock
-net is one node and the skew line reads 0 by construction; OpenSTA, with the SPEF's resistance,
-gives 0.3 ps (239.3 ps at `_7_/CLK`, 239.6 ps at `_0_/CLK`). The ngspice bench drives CLK and
-RESET_B with ideal 100 ps ramps, while the SDC puts a BUFX2 in front of them. The CLK slew at the
-flip-flops comes out at 254.2 ps in ngspice and 208.1 ps in OpenSTA, which moves the setup time on
-the worst path from 72.7 ps (OpenSTA) to 57.5 ps (`eftune fmax`). Both runs of `eftune fmax` sum
-the setup path only, as the guide does, and at ss the clock's pulse width sets a longer period
-than either. With 25-site DFFRX1 cells the same block had 8 TAP, a core of 720.7 um2 and 397 um of
-wire, and `eftune fmax` gave 671.6 ps at tt (+3.3 %) at commit ed39360.
+`eftune fmax` and OpenSTA pick the same worst path, `_6_` through the feedback inverter to the
+DFFSRX1 `first_stage` with D falling, because DFFSRX1's setup (224.2 ps at tt on that path) is
+far longer than DFFRX1's. The extraction has capacitance and no resistance, so every CLK pin of
+the clock net is one node and the skew line reads 0 by construction. The ngspice bench drives CLK
+and RESET_B with ideal 100 ps ramps and holds SET_B high, while the SDC puts a BUFX2 in front of
+every input. The CLK slew at the flip-flops comes out at 249.8 ps in ngspice and 192.4 ps in
+OpenSTA. Both runs of `eftune fmax` sum the setup path only, as the guide does. OpenSTA's
+shortest period at both corners is set by DFFSRX1's CLK low pulse width, which lies between its
+own setup period and the ngspice sum. With 22-site DFFRX1 cells and no DFFSRX1 the same block
+needed 649.1 ps at tt (setup) and 1194.2 ps at ss (pulse width) at commit 14be87d.
 
 ## Template
 

@@ -4,36 +4,38 @@ johnson8 is the test block, an 8-bit Johnson counter on our cells. The routed jo
 
 ```
 HOW FAST CAN YOU CLOCK IT
-    launch CLK -> capture D         611.84 ps    (ngspice, extracted block, tt_025C_1v80)
+    launch CLK -> capture D         582.15 ps    (ngspice, extracted block, tt_025C_1v80)
     clock skew, capture - launch      0.00 ps    (same run)
-    D setup at the flop              57.47 ps    (views/lib/eftune__tt_025C_1v80.lib)
-    shortest legal period           669.31 ps
-    f_max                          1494.08 MHz
-    OpenSTA                        1540.60 MHz   (final.v and final.spef, same corner)
-    worst path: _7_ -> _0_, D fall
+    D setup at the flop             224.18 ps    (views/lib/eftune__tt_025C_1v80.lib)
+    shortest legal period           806.33 ps
+    f_max                          1240.19 MHz
+    OpenSTA                        1305.27 MHz   (final.v and final.spef, same corner)
+    worst path: _6_ -> first_stage, D fall
 ```
 
-The shortest legal period is +3.1 % from OpenSTA's 649.10 ps, and a difference of more than 10 % is a miss.
+The shortest legal period is +5.2 % from OpenSTA's 766.12 ps, and a difference of more than 10 % is a miss.
+
+Both figures count the setup paths only. OpenSTA's clock pulse-width check needs a period of 781.44 ps at 50 % duty, longer than OpenSTA's setup paths and shorter than the ngspice sum, so at tt_025C_1v80 the pulse width sets OpenSTA's shortest period and the ngspice sum is longer still.
 
 | launch | capture | D edge | launch CLK -> D (ps) | skew (ps) | D slew (ps) | CLK slew (ps) | setup (ps) | shortest period (ps) |
 |---|---|---|---|---|---|---|---|---|
-| _7_ | _0_ | fall | 611.84 | 0.00 | 61.42 | 254.20 | 57.47 | 669.31 |
-| _1_ | _2_ | fall | 538.79 | 0.00 | 146.38 | 254.12 | 96.39 | 635.17 |
-| _7_ | _0_ | rise | 643.09 | 0.00 | 77.80 | 253.70 | -16.49 | 626.60 |
-| _5_ | _6_ | fall | 531.30 | 0.00 | 136.96 | 253.71 | 92.18 | 623.48 |
-| _6_ | _7_ | fall | 529.46 | 0.00 | 133.71 | 253.47 | 90.74 | 620.21 |
-| _3_ | _4_ | fall | 526.76 | 0.00 | 138.16 | 253.78 | 92.71 | 619.47 |
-| _2_ | _3_ | fall | 523.72 | 0.00 | 136.35 | 253.88 | 91.86 | 615.58 |
-| _0_ | _1_ | fall | 519.21 | 0.00 | 130.80 | 254.16 | 89.25 | 608.45 |
-| _4_ | _5_ | fall | 516.04 | 0.00 | 131.86 | 253.77 | 89.83 | 605.87 |
-| _1_ | _2_ | rise | 536.32 | 0.00 | 208.19 | 253.77 | 32.52 | 568.84 |
-| _3_ | _4_ | rise | 523.35 | 0.00 | 184.09 | 254.11 | 23.38 | 546.73 |
-| _5_ | _6_ | rise | 520.32 | 0.00 | 190.70 | 254.16 | 25.85 | 546.17 |
-| _6_ | _7_ | rise | 522.58 | 0.00 | 179.91 | 254.41 | 21.74 | 544.31 |
-| _2_ | _3_ | rise | 517.89 | 0.00 | 185.76 | 254.01 | 24.03 | 541.92 |
-| _4_ | _5_ | rise | 512.10 | 0.00 | 175.00 | 254.13 | 19.96 | 532.06 |
-| _0_ | _1_ | rise | 510.44 | 0.00 | 168.67 | 253.75 | 17.67 | 528.11 |
+| _6_ | first_stage | fall | 582.15 | 0.00 | 51.92 | 249.79 | 224.18 | 806.33 |
+| _6_ | first_stage | rise | 603.10 | 0.00 | 64.91 | 249.33 | 193.36 | 796.46 |
+| first_stage | _0_ | fall | 549.84 | 0.00 | 90.70 | 249.64 | 62.33 | 612.17 |
+| _0_ | _1_ | fall | 520.17 | 0.00 | 141.75 | 249.55 | 85.28 | 605.45 |
+| first_stage | _0_ | rise | 581.51 | 0.00 | 178.79 | 249.48 | 23.09 | 604.59 |
+| _2_ | _3_ | fall | 520.23 | 0.00 | 139.25 | 249.79 | 84.10 | 604.33 |
+| _3_ | _4_ | fall | 515.55 | 0.00 | 139.06 | 249.49 | 84.08 | 599.63 |
+| _4_ | _5_ | fall | 507.73 | 0.00 | 135.47 | 249.51 | 82.46 | 590.19 |
+| _5_ | _6_ | fall | 506.23 | 0.00 | 129.96 | 249.34 | 80.03 | 586.26 |
+| _1_ | _2_ | fall | 494.96 | 0.00 | 123.16 | 249.65 | 76.91 | 571.87 |
+| _2_ | _3_ | rise | 530.14 | 0.00 | 197.02 | 249.38 | 29.98 | 560.11 |
+| _0_ | _1_ | rise | 528.25 | 0.00 | 198.83 | 249.58 | 30.61 | 558.86 |
+| _3_ | _4_ | rise | 521.39 | 0.00 | 191.29 | 249.63 | 27.76 | 549.15 |
+| _5_ | _6_ | rise | 513.99 | 0.00 | 176.54 | 249.78 | 22.17 | 536.16 |
+| _4_ | _5_ | rise | 510.83 | 0.00 | 183.66 | 249.65 | 24.88 | 535.71 |
+| _1_ | _2_ | rise | 501.85 | 0.00 | 157.33 | 249.46 | 15.01 | 516.85 |
 
 Each row is the worst of that edge over the run's clock cycles. Slews are taken between the Liberty's own slew points. The extraction has no resistance, so every CLK pin of the clock net is one node and the skew is zero by construction.
 
-Run: `eftune fmax johnson8 --corner tt_025C_1v80` at commit 14be87d on 8 cores (nproc), 35.2 s in all: extraction 0.9 s, ngspice 33.8 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.
+Run: `eftune fmax johnson8 --corner tt_025C_1v80` at commit e288b69 on 8 cores (nproc), 50.2 s in all: extraction 1.3 s, ngspice 48.2 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.

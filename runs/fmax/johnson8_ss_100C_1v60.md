@@ -4,38 +4,38 @@ johnson8 is the test block, an 8-bit Johnson counter on our cells. The routed jo
 
 ```
 HOW FAST CAN YOU CLOCK IT
-    launch CLK -> capture D        1018.36 ps    (ngspice, extracted block, ss_100C_1v60)
+    launch CLK -> capture D         970.40 ps    (ngspice, extracted block, ss_100C_1v60)
     clock skew, capture - launch      0.00 ps    (same run)
-    D setup at the flop              81.30 ps    (views/lib/eftune__ss_100C_1v60.lib)
-    shortest legal period          1099.65 ps
-    f_max                           909.38 MHz
-    OpenSTA                         941.73 MHz   (final.v and final.spef, same corner)
-    worst path: _7_ -> _0_, D fall
+    D setup at the flop             420.60 ps    (views/lib/eftune__ss_100C_1v60.lib)
+    shortest legal period          1390.99 ps
+    f_max                           718.91 MHz
+    OpenSTA                         764.92 MHz   (final.v and final.spef, same corner)
+    worst path: _6_ -> first_stage, D fall
 ```
 
-The shortest legal period is +3.6 % from OpenSTA's 1061.88 ps, and a difference of more than 10 % is a miss.
+The shortest legal period is +6.4 % from OpenSTA's 1307.32 ps, and a difference of more than 10 % is a miss.
 
-Both figures count the setup paths only. OpenSTA's clock pulse-width check needs a period of 1194.18 ps at 50 % duty, longer than either, so at ss_100C_1v60 the clock's pulse width sets the block's shortest period.
+Both figures count the setup paths only. OpenSTA's clock pulse-width check needs a period of 1325.80 ps at 50 % duty, longer than OpenSTA's setup paths and shorter than the ngspice sum, so at ss_100C_1v60 the pulse width sets OpenSTA's shortest period and the ngspice sum is longer still.
 
 | launch | capture | D edge | launch CLK -> D (ps) | skew (ps) | D slew (ps) | CLK slew (ps) | setup (ps) | shortest period (ps) |
 |---|---|---|---|---|---|---|---|---|
-| _7_ | _0_ | fall | 1018.36 | 0.00 | 91.38 | 314.57 | 81.30 | 1099.65 |
-| _7_ | _0_ | rise | 1093.70 | 0.00 | 115.51 | 314.24 | -4.66 | 1089.04 |
-| _1_ | _2_ | fall | 926.34 | 0.00 | 239.71 | 314.44 | 152.86 | 1079.20 |
-| _5_ | _6_ | fall | 912.91 | 0.00 | 224.89 | 314.03 | 145.88 | 1058.79 |
-| _3_ | _4_ | fall | 908.40 | 0.00 | 226.34 | 314.22 | 146.50 | 1054.90 |
-| _6_ | _7_ | fall | 909.63 | 0.00 | 219.77 | 313.95 | 143.44 | 1053.08 |
-| _2_ | _3_ | fall | 899.70 | 0.00 | 223.42 | 314.29 | 145.07 | 1044.77 |
-| _0_ | _1_ | fall | 892.82 | 0.00 | 213.59 | 314.53 | 140.24 | 1033.06 |
-| _4_ | _5_ | fall | 890.25 | 0.00 | 216.16 | 314.18 | 141.61 | 1031.87 |
-| _1_ | _2_ | rise | 881.51 | 0.00 | 302.85 | 314.36 | 78.38 | 959.89 |
-| _3_ | _4_ | rise | 865.09 | 0.00 | 269.82 | 314.59 | 63.64 | 928.73 |
-| _5_ | _6_ | rise | 857.61 | 0.00 | 279.49 | 314.78 | 67.85 | 925.46 |
-| _6_ | _7_ | rise | 862.45 | 0.00 | 264.82 | 314.86 | 61.31 | 923.76 |
-| _2_ | _3_ | rise | 853.61 | 0.00 | 272.42 | 314.51 | 64.82 | 918.43 |
-| _4_ | _5_ | rise | 847.67 | 0.00 | 256.90 | 314.62 | 57.89 | 905.56 |
-| _0_ | _1_ | rise | 843.67 | 0.00 | 249.68 | 314.28 | 54.83 | 898.50 |
+| _6_ | first_stage | fall | 970.40 | 0.00 | 75.90 | 309.24 | 420.60 | 1390.99 |
+| _6_ | first_stage | rise | 1025.08 | 0.00 | 94.61 | 308.21 | 277.94 | 1303.02 |
+| first_stage | _0_ | rise | 1040.96 | 0.00 | 253.52 | 308.63 | 58.30 | 1099.26 |
+| _0_ | _1_ | fall | 893.73 | 0.00 | 231.67 | 308.71 | 135.18 | 1028.90 |
+| _2_ | _3_ | fall | 893.64 | 0.00 | 228.52 | 308.63 | 133.67 | 1027.31 |
+| _3_ | _4_ | fall | 884.18 | 0.00 | 228.27 | 308.47 | 133.61 | 1017.79 |
+| _4_ | _5_ | fall | 873.10 | 0.00 | 222.67 | 308.38 | 130.92 | 1004.02 |
+| first_stage | _0_ | fall | 908.77 | 0.00 | 139.81 | 308.84 | 90.42 | 999.19 |
+| _5_ | _6_ | fall | 870.40 | 0.00 | 214.09 | 308.25 | 126.80 | 997.19 |
+| _1_ | _2_ | fall | 850.36 | 0.00 | 202.12 | 308.66 | 120.82 | 971.18 |
+| _2_ | _3_ | rise | 874.47 | 0.00 | 286.60 | 308.84 | 73.03 | 947.50 |
+| _0_ | _1_ | rise | 871.23 | 0.00 | 288.92 | 308.76 | 74.10 | 945.33 |
+| _3_ | _4_ | rise | 859.03 | 0.00 | 280.13 | 309.00 | 70.07 | 929.10 |
+| _5_ | _6_ | rise | 851.08 | 0.00 | 258.84 | 309.23 | 60.45 | 911.52 |
+| _4_ | _5_ | rise | 844.93 | 0.00 | 269.09 | 309.09 | 65.09 | 910.02 |
+| _1_ | _2_ | rise | 832.33 | 0.00 | 232.92 | 308.81 | 49.00 | 881.33 |
 
 Each row is the worst of that edge over the run's clock cycles. Slews are taken between the Liberty's own slew points. The extraction has no resistance, so every CLK pin of the clock net is one node and the skew is zero by construction.
 
-Run: `eftune fmax johnson8 --corner ss_100C_1v60` at commit 14be87d on 8 cores (nproc), 41.4 s in all: extraction 0.9 s, ngspice 39.6 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.
+Run: `eftune fmax johnson8 --corner ss_100C_1v60` at commit e288b69 on 8 cores (nproc), 61.4 s in all: extraction 1.1 s, ngspice 59.7 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.
