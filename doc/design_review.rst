@@ -29,7 +29,7 @@ the section named beside it.
      - One ngspice session per cell and corner needs about 900 transients for DFFSRX1 (75 delay points, 72 constraint points at about 11 bisection steps, pulse widths and power). At 0.22 s (10 ps step) to 1.95 s (1 ps) each, that is 4.6 to 37 min per corner against the planned 3 CPU minutes, and up to 124 min for four flip-flops at two corners on 2 cores.
      - high
      - The corner's model files are included instead of ``.lib`` (0.3 s against 9 s to load), the largest step is fixed at 5 ps after a convergence run, each bisection starts from its neighbour with a 50 ps bracket, and rise and fall are searched together. The budget is a count of transients times a measured time, and sessions run in parallel with the longest first (the architecture, sections Figures and CI and budgets).
-     - ``eftune views --corners tt_025C_1v80,ss_100C_1v60`` prints the transients, CPU seconds, wall seconds and peak memory of every session, and the README's characterisation budget table keeps them with the run that printed them. The models come from the corner's own files, the largest step is fixed (2 ps for tables, 5 ps for pass-or-fail runs), every search starts from its neighbour's answer and rise and fall are searched in one transient. Open: a run on 2 cores, and the four flip-flops, of which only DFFRX1 exists.
+     - ``eftune views --corners tt_025C_1v80,ss_100C_1v60`` prints the transients, CPU seconds, wall seconds and peak memory of every session, and the README's characterisation budget table keeps them with the run that printed them. The models come from the corner's own files, the largest step is fixed (2 ps for tables, 5 ps for pass-or-fail runs), every search starts from its neighbour's answer and rise and fall are searched in one transient. Open: a run on 2 cores, and the four flip-flops, of which DFFRX1 and DFFSRX1 exist (DFFSRX1 at ss, 1324 transients and 2350 CPU s, sets the wall time of the views).
    * - R4
      - Two ``signoff extract`` runs of one cell without ``--out`` share a log folder. Of four started together, three exited 2 ("another run is using ..."), so CI's parallel tt and ss sessions of DFFRX1 would collide and tuner workers would lose 27 % (2 workers) to 89 % (8 workers) of their evaluations.
      - high
