@@ -112,6 +112,13 @@ def cmd_widths(args):
     return 0
 
 
+def cmd_tune(args):
+    from eftune import tune
+
+    pdk.kit_root()
+    return tune.command(args)
+
+
 def cmd_block(args):
     from eftune import block
 
@@ -186,6 +193,17 @@ def parser():
                                  "can draw, and each tuner knob's range")
     widths.add_argument("cell")
     widths.set_defaults(run=cmd_widths)
+
+    tune = commands.add_parser("tune", help="search the knobs of cells/CELL.widths.toml for the "
+                               "goal, each evaluation drawn, extracted and simulated; or keep one")
+    tune.add_argument("cell")
+    tune.add_argument("--goal", help="balance")
+    tune.add_argument("--budget", type=int, help="evaluations, the starting design included")
+    tune.add_argument("--seed", type=int, default=1, help="seed of the Sobol sample")
+    tune.add_argument("--workers", type=int, default=1, help="evaluations at once")
+    tune.add_argument("--keep", type=int, metavar="K",
+                      help="write evaluation K's widths into cells/CELL.widths.toml and CELL.cdl")
+    tune.set_defaults(run=cmd_tune)
 
     block = commands.add_parser("block", help="synthesise, place, route and stream a test "
                                 "block into build/DESIGN")

@@ -54,6 +54,7 @@ class Subckt:
     name: str
     ports: list
     devices: list
+    line: int
 
 
 def _length(text, path, number):
@@ -82,7 +83,7 @@ def read_cdl(path):
         if head == ".subckt":
             if subckt or len(words) < 2:
                 raise InputError(f"{path}:{number}: unexpected .subckt line")
-            subckt = Subckt(words[1], words[2:], [])
+            subckt = Subckt(words[1], words[2:], [], number)
         elif head == ".ends":
             if not subckt:
                 raise InputError(f"{path}:{number}: .ends before .subckt")
@@ -103,6 +104,54 @@ def read_cdl(path):
     if not subckt or not ended:
         raise InputError(f"{path}: no complete .subckt")
     return subckt
+
+
+def size_text(width_nm):
+    """A width in um as the cells' CDL writes it: two decimals, three off the 0.01 um grid."""
+    return f"{width_nm / 1000:.2f}" if width_nm % 10 == 0 else f"{width_nm / 1000:.3f}"
+
+
+def write_widths(source_path, widths_nm, template=None):
+    """The text of a cell's CDL with each device at its key's width in nm, and each nfet under
+    the model of its width. Every other character of the file stays as it is."""
+    from eftune import template as template_module
+    from eftune import widths as widths_module
+
+    path = Path(source_path)
+    template = template or template_module.load()
+    subckt = read_cdl(path)
+
+    # devices and keys pair up
+    names = {device.name for device in subckt.devices}
+    for device in subckt.devices:
+        if device.name not in widths_nm:
+            raise InputError(f"{path}:{device.line}: {device.name} has no key in the widths")
+    for key in widths_nm:
+        if key not in names:
+            raise InputError(f"{path}:{subckt.line}: .subckt {subckt.name} has no device {key} "
+                             f"for widths.{key}")
+
+    lines = path.read_text().splitlines(keepends=True)
+    for device in subckt.devices:
+        where = f"{path}:{device.line}"
+        width = widths_nm[device.name]
+        nfet = device.model in (NFET, NFET_NARROW)
+        if nfet and widths_module.refused(device.name, width, template):
+            raise InputError(f"{where}: {device.name} at w={width / 1000:g} um is refused: "
+                             f"{widths_module.refusal(template)}")
+
+        # words at odd places, the blanks between them at even ones
+        raw = lines[device.line - 1]
+        body = raw.rstrip("\r\n")
+        parts = re.split(r"(\S+)", body)
+        if nfet:
+            parts[11] = nfet_model(width, template)
+        for place in range(13, len(parts), 2):
+            key, sep, _ = parts[place].partition("=")
+            if sep and key.lower() == "w":
+                parts[place] = f"{key}={size_text(width)}"
+        lines[device.line - 1] = "".join(parts) + raw[len(body):]
+    return "".join(lines)
 
 
 def check_against_widths(subckt, widths, path="CDL"):

@@ -16,13 +16,14 @@ KEYS = {
     "pins": ["layer", "row"],
     "wells": ["nwell_bottom", "nwell_overhang", "implant_split", "implant_edge_margin",
               "hvtp_bottom", "tap_psdm_top", "tap_nsdm_bottom"],
-    "devices": ["nfet", "nfet_narrow", "nfet_narrow_below", "pfet", "length", "nfet_min_width",
-                "pfet_min_width", "nfet_bottom", "nfet_top", "pfet_bottom", "pfet_top", "side_margin"],
+    "devices": ["nfet", "nfet_narrow", "nfet_narrow_below", "nfet_refused_width", "pfet", "length",
+                "nfet_min_width", "pfet_min_width", "nfet_bottom", "nfet_top", "pfet_bottom",
+                "pfet_top", "side_margin"],
 }
 
 # keys of the mixed tables that hold numbers
 NUMBERS = {"grid", "width", "height", "li1_width", "mcon_first", "mcon_pitch", "row", "length",
-           "nfet_narrow_below", "nfet_min_width", "pfet_min_width", "nfet_bottom", "nfet_top",
+           "nfet_narrow_below", "nfet_refused_width", "nfet_min_width", "pfet_min_width", "nfet_bottom", "nfet_top",
            "pfet_bottom", "pfet_top", "side_margin"}
 
 

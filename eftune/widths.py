@@ -92,8 +92,24 @@ def load(path, keys, template, band=None):
         if value_nm > most:
             raise InputError(f"{path}: widths.{key} = {value} um does not fit the diffusion band "
                              f"of {most / 1000} um")
+        if refused(key, value_nm, template):
+            raise InputError(f"{path}: widths.{key} = {value} um is refused: {refusal(template)}")
         result[key] = value_nm
     return result
+
+
+def refused(key, width_nm, template):
+    """True for an nfet at the width that Magic extracts as a model with no bin for it."""
+    return device_kind(key) == "nfet" and width_nm == template.nm("devices", "nfet_refused_width")
+
+
+def refusal(template):
+    """Why refused() refuses a width, for an error message."""
+    devices = template["devices"]
+    width = template.nm("devices", "nfet_refused_width")
+    return (f"Magic extracts a {width / 1000:g} um nfet as {devices['nfet']}, which has no model "
+            f"under {devices['nfet_narrow_below']:g} um; use {(width - GRID_NM) / 1000:g} or "
+            f"{(width + GRID_NM) / 1000:g}")
 
 
 def drawable(keys, template, band=None):

@@ -45,6 +45,7 @@ def test_show_prints_the_file(eftune):
     ("template_garbled.toml", ["line 11"]),
     ("template_short_row.toml", ["11 tracks of 0.34 um", "4.08 um"]),
     ("template_pitch_text.toml", ["tracks.pitch = '0.34' is not a number"]),
+    ("template_missing_refused_width.toml", ["devices.nfet_refused_width is missing"]),
 ])
 def test_refused(eftune, case, words):
     path = CASES / case

@@ -13,6 +13,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 # file, then the key, value and limit that stderr must name
 REFUSED = [
     ("widths_nfet_0355.toml", ["widths.MN", "0.355", "0.36 um"]),
+    ("widths_nfet_0415.toml", ["widths.MN = 0.415 um is refused", "as nfet_01v8",
+                               "no model under 0.42 um", "use 0.41 or 0.42"]),
     ("widths_pfet_0415.toml", ["widths.MP", "0.415", "0.42 um"]),
     ("widths_nfet_1275.toml", ["widths.MN", "1.275", "1.27 um"]),
     ("widths_pfet_1435.toml", ["widths.MP", "1.435", "1.43 um"]),
@@ -27,6 +29,8 @@ REFUSED = [
 # file, then the nfet and pfet W in nm
 ACCEPTED = [
     ("widths_nfet_0360.toml", 360, 840),
+    ("widths_nfet_0410.toml", 410, 840),
+    ("widths_nfet_0420.toml", 420, 840),
     ("widths_pfet_0420.toml", 520, 420),
     ("widths_nfet_1270.toml", 1270, 840),
     ("widths_pfet_1430.toml", 520, 1430),
@@ -51,6 +55,35 @@ def test_unknown_cell(eftune, tmp_path):
     assert code == 2, out + err
     assert "unknown cell NAND2" in err
     assert list(tmp_path.iterdir()) == []
+
+
+def test_refused_on_one_line(eftune, tmp_path):
+    path = CASES / "widths_nfet_0415.toml"
+    code, out, err = eftune("build", "INVX1", "--widths", path, "--out", tmp_path)
+    assert code == 2, out + err
+    assert any(str(path) in line and "widths.MN = 0.415 um" in line and "use 0.41 or 0.42" in line
+               for line in err.splitlines())
+
+
+def test_pfet_0415_meets_the_minimum_first(eftune, tmp_path):
+    from eftune import template
+
+    assert not widths_module.refused("MP", 415, template.load())
+    code, out, err = eftune("build", "INVX1", "--widths", CASES / "widths_pfet_0415.toml",
+                            "--out", tmp_path)
+    assert code == 2, out + err
+    assert "under the pfet minimum of 0.42 um" in err
+    assert "Magic" not in err
+
+
+@pytest.mark.parametrize("key, width, expected", [
+    ("MN", 415, True), ("MN_Q", 415, True), ("MN", 410, False), ("MN", 420, False),
+    ("MP", 415, False), ("MP_Q", 415, False),
+])
+def test_refused_helper(key, width, expected):
+    from eftune import template
+
+    assert widths_module.refused(key, width, template.load()) is expected
 
 
 @pytest.mark.parametrize("case, nfet, pfet", ACCEPTED, ids=[c for c, _, _ in ACCEPTED])

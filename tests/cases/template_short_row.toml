@@ -46,6 +46,7 @@ tap_nsdm_bottom = 3.08
 nfet = "nfet_01v8"
 nfet_narrow = "special_nfet_01v8"
 nfet_narrow_below = 0.42
+nfet_refused_width = 0.415
 pfet = "pfet_01v8_hvt"
 length = 0.15
 nfet_min_width = 0.36

@@ -1,0 +1,5 @@
+length = 0.15
+
+[widths]
+MN = 0.42
+MP = 0.84
