@@ -6,10 +6,10 @@
 * both clock phases without a race at the clock edge.
 .subckt DFFSRX1 CLK D RESET_B SET_B VGND VNB VPB VPWR Q
 * clock pair
-MN_CLKN clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MP_CLKN clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-MN_CLKP clkp clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MP_CLKP clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+MN_CLKN clkn CLK VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MP_CLKN clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.495 l=0.15
+MN_CLKP clkp clkn VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MP_CLKP clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.495 l=0.15
 * reset inverter
 MN_RST rst RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MP_RST rst RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -30,10 +30,10 @@ MP_MF mf mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MN_TG2 mf clkp m VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 MP_TG2 mf clkn m VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave: open while CLK is high, s = mb
-MN_TG3 mb clkp s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MP_TG3 mb clkn s VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-MN_S sb s VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MP_S sb s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.72 l=0.15
+MN_TG3 mb clkp s VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MP_TG3 mb clkn s VPB sky130_fd_pr__pfet_01v8_hvt w=0.605 l=0.15
+MN_S sb s VGND VNB sky130_fd_pr__nfet_01v8 w=0.47 l=0.15
+MP_S sb s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.83 l=0.15
 * slave feedback: sf = !(rst | (sb & SET_B)) back to s while CLK is low
 MN_SFA sf sb x2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 MN_SFB x2 SET_B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
@@ -44,6 +44,6 @@ MP_SFC sf rst y2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MN_TG4 sf clkn s VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 MP_TG4 sf clkp s VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * output: Q = !sb = s
-MN_Q Q sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-MP_Q Q sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+MN_Q Q sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.515 l=0.15
+MP_Q Q sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.60 l=0.15
 .ends DFFSRX1

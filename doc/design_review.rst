@@ -24,7 +24,7 @@ the section named beside it.
      - A tuned nfet that crosses 0.42 um is extracted as a different device (special_nfet_01v8 below, nfet_01v8 above) while the CDL keeps its old name. signoff's LVS takes both names as one kind and still passes, but ngspice cannot simulate an nfet_01v8 under 0.42 um.
      - medium
      - The CDL writer picks the nfet name from W whenever it writes a width (the architecture, sections Devices and Schematics).
-     - Partly covered. No CDL writer exists yet, because no command writes a width into a CDL before the tuner does. Today every schematic is a source file, and tests/test_cdl.py checks that every CDL width equals its value in the widths file and that the nfet model name follows W, at 0.415 and 0.42 um, for every cell (DFFRX1 included, with nfets at 0.36 and 0.42 um). Every ``eftune measure`` session simulates the extracted netlist, in which Magic names each nfet by its width, and the netlist guard refuses an nfet whose model does not fit its width, with cases just past each limit in tests/test_extract.py. Open: the CDL writer itself, which comes with the tuner.
+     - The CDL writer (``write_widths`` in eftune/netlist.py) writes W and the nfet name that goes with it and keeps every other word of the schematic. tests/test_cdl.py holds it to W and name at 0.41 and 0.42 um, to refusing 0.415 um, to the topology device by device and to a byte-for-byte round trip of every cell's own widths. tests/test_nfet_models.py draws and extracts INVX1 at 0.41 and 0.42 um and reads special_nfet_01v8 and nfet_01v8 from Magic's netlist. tests/test_tune.py evaluates a DFFRX1 candidate with MN_Q at 0.41 um, whose written CDL passes signoff's LVS inside ``signoff extract``. ``eftune tune --keep`` wrote the kept widths of both flip-flops into their CDL files, and signoff's lvs passes on them.
    * - R3
      - One ngspice session per cell and corner needs about 900 transients for DFFSRX1 (75 delay points, 72 constraint points at about 11 bisection steps, pulse widths and power). At 0.22 s (10 ps step) to 1.95 s (1 ps) each, that is 4.6 to 37 min per corner against the planned 3 CPU minutes, and up to 124 min for four flip-flops at two corners on 2 cores.
      - high
@@ -34,7 +34,7 @@ the section named beside it.
      - Two ``signoff extract`` runs of one cell without ``--out`` share a log folder. Of four started together, three exited 2 ("another run is using ..."), so CI's parallel tt and ss sessions of DFFRX1 would collide and tuner workers would lose 27 % (2 workers) to 89 % (8 workers) of their evaluations.
      - high
      - Every cell is extracted once by one ``signoff extract -j N`` before characterisation. Every other call gives its own ``--out`` and ``--to``, and an exit of 2 from signoff stops the run and is never a failed candidate (the architecture, section Extraction).
-     - Partly covered. ``make test`` runs ``eftune extract`` (one ``signoff extract -j N`` for every cell) before any ngspice session, and then the tt and ss sessions of DFFRX1 run in parallel on that one netlist. tests/test_extract.py runs ``signoff extract`` with its own ``--out`` and ``--to`` and holds signoff's exit 2 to a stop. Open: the tuner run with two workers, which comes with the tuner.
+     - ``make test`` runs ``eftune extract`` (one ``signoff extract -j N`` for every cell) before any ngspice session, and then the tt and ss sessions run in parallel on that one netlist. tests/test_extract.py runs ``signoff extract`` with its own ``--out`` and ``--to`` and holds signoff's exit 2 to a stop, and tests/test_tune.py holds an exit 2 inside an evaluation to a stop of the tuner with the finished rows kept. The runs ``eftune tune DFFRX1 --goal balance --budget 40 --workers 2`` and the same for DFFSRX1, started together on one machine, lost no extraction: 80 evaluations, none failed (runs/tune/DFFRX1.md and runs/tune/DFFSRX1.md).
    * - R5
      - ``eftune fmax`` timed from the block's CLK pin counts the clock buffer on the launch side only (about 150 to 210 ps with kit cells as stand-ins). The answer lands 34 to 50 % away from OpenSTA, so the 10 % comparison misses on every run and blocks every release.
      - medium
@@ -54,12 +54,12 @@ the section named beside it.
      - At ``--budget 1`` the tuner gives Sobol a share of 0, or 1 plus an uncounted starting design, which makes 2 evaluations against a budget of 1. A failing starting design leaves every normalised objective dividing by a missing value.
      - medium
      - Evaluation 0 is the starting design and counts in the budget, and the tuner exits 1 if it fails. A budget under 2 is refused with exit 2, and Sobol gets the largest power of two under a third of the budget (the architecture, section Tuner).
-     - Open. Tuner tests at budgets 1 and 2 and with a failing starting design will cover it.
+     - tests/test_tune.py: a budget of 1 exits 2, a budget of 2 spends the starting design and one COBYLA point, a budget of 40 spends 40 with 8 Sobol points, and a failing starting design exits 1 with its row in the log. The Sobol share is tested at budgets of 2, 3, 6, 24, 25 and 40.
    * - R9
      - With 40 evaluations and 6 to 10 knobs, Powell cannot finish one pass. Its bounded line search works to 1e-4 um, 50 times finer than the 0.005 um grid, and about half its points repeat snapped widths.
      - medium
      - COBYLA replaces Powell, with ``rhobeg`` at a quarter of each knob's range and a tolerance of one grid step. A snapped vector that was already evaluated is answered from the log at no cost (the architecture, section Tuner).
-     - Open. ``eftune tune DFFSRX1 --goal balance --budget 40`` will cover it.
+     - ``eftune tune DFFSRX1 --goal balance --budget 40`` and the same for DFFRX1 (runs/tune/): 40 evaluations each, no vector evaluated twice in either log, and 65 and 71 repeated vectors answered from the log at no cost. DFFSRX1's best point is at 0.20 % mismatch and DFFRX1's at 6.12 %, both under the specification's 10 % at tt. tests/test_tune.py holds a repeated vector to one evaluation.
 
 The planted fault in which the .mag writer drops its port records was expected to be caught by
 signoff lvs, but the run showed that signoff's lvs still passes, because it goes through Magic's
@@ -141,4 +141,46 @@ DFFSRX1 existed yet, so the reviewer worked on a stand-in and on the kit's dfbbp
      - The tuner would bound each knob by the template's diffusion band (1.27 um nfet, 1.43 um pfet), while the flip-flop compiler draws nfets up to 0.52 um and pfets up to 0.72 um (0.84 um for MP_S and MP_Q), so a 0.60 um MN_Q exits 2 and most of a tuning budget is refused.
      - medium
      - The compiler reports each key's widest drawable width, and each knob is bounded by the tightest of its keys.
-     - ``eftune widths CELL`` prints each key's drawable range and each knob's; tests/test_widths.py draws every knob of every ``[tune]`` table at both ends of its range (14 builds for DFFRX1, 14 for DFFSRX1 at b1066e3) and holds the knob range to its tightest key in both orders.
+     - ``eftune widths CELL`` prints each key's drawable range and each knob's; tests/test_widths.py draws every knob of every ``[tune]`` table at both ends of its range and holds the knob range to its tightest key in both orders. The tuner takes its knob ranges from the same function, and tests/test_tune.py snaps points below and above every knob of DFFRX1 to the ends of that range. Neither 40-evaluation run had a candidate that the compiler refused.
+
+Fourth round: the tuner
+-----------------------
+
+Held before the tuner work, with one reviewer who had no part in the plan. The reviewer built,
+extracted and simulated 20 DFFRX1 and INVX1 candidates at tt and ran a prototype of the planned
+loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R19
+     - Magic extracts a 0.415 um nfet as nfet_01v8, which ngspice cannot simulate ("could not find a valid modelname"), while signoff's LVS still passes. A 0.41 um nfet comes out as special_nfet_01v8. 0.415 um is a grid point of every nfet knob, and the prototype lost two evaluations on it.
+     - high
+     - The width reader refuses an nfet of 0.415 um with the key and the reason, and the tuner's snapping skips that grid point (the architecture, section Tuner).
+     - tests/test_nfet_models.py extracts INVX1 at 0.41 and 0.42 um, checks both model names and holds 0.415 um to a refusal. tests/test_widths.py refuses 0.415 um in a widths file on one line, and tests/test_tune.py shows that snapping never lands a knob on it (clock_n near -0.005 um goes to 0 or -0.01 um, slave_inverter has no +0.055 um).
+   * - R20
+     - With mismatch first and the normalised CLK load, energy and area under 10 %, the prototype took DFFRX1 from 3.37 % and 387.1 ps to 9.53 % and 398.1 ps for 5.6 % less CLK load, and COBYLA stopped at the 10 % edge beside a point that beat it on every term.
+     - high
+     - COBYLA minimises the normalised sum of CLK capacitance, energy and area, with a mismatch of at most 9 % and a worst clock-to-Q no slower than the start's; a start over 9 % first minimises the mismatch alone.
+     - The two 40-evaluation runs in runs/tune/: DFFRX1 from 0.97 % and 371.2 ps to 6.12 % and 370.5 ps with 8.8 % less CLK load, DFFSRX1 from 0.59 % and 410.4 ps to 0.20 % and 410.3 ps with 12.2 % less CLK load. tests/test_tune.py runs the search on a hand-made response surface, where the best point keeps both limits and beats the start, and a start over 9 % lowers the mismatch first.
+   * - R21
+     - The mismatch is symmetric in rise and fall, so a tuner patched to take min(rise, fall) for the worst delay changes no decision that the mismatch makes, and a test with unequal delays in both orders still passes.
+     - medium
+     - The worst-delay limit of R20 is computed in the tuner as max(rise, fall). With a start of 387 ps, candidates of (412, 382) and (382, 412) ps are both refused.
+     - tests/test_tune.py (``test_worst_delay_is_the_slower_edge``) and the planted fault tests/faults/tuner_min_of_delays.patch, which signoff's faults check applies to a copy, where that test then fails.
+   * - R22
+     - scipy's COBYLA refuses a ``rhobeg`` array and evaluates points past its bounds (from (1, 0.5, 0) in [0, 1]^3 its second call is (1.25, 0.5, 0)). MN_Q and MP_Q start at the top of their ranges, so the first steps leave them.
+     - medium
+     - Each knob is mapped to [0, 1], ``rhobeg`` is 0.25, the tolerance is one grid step over the widest knob range, and every point is clipped, then snapped.
+     - tests/test_tune.py snaps -0.3 and 1.25 to the ends of every knob of DFFRX1 and holds output_n, which starts at its upper end, to a snapped start of exactly zero.
+   * - R23
+     - The knob slave_inverter moves MN_S (0.36 um) and MP_S (0.42 um) together. One lower bound of 0.36 um makes MP_S illegal, one of 0.42 um puts the starting design outside the search.
+     - medium
+     - A knob is an offset added to its keys' starting widths, bounded per key by the device minimum and the widest drawable width, so evaluation 0 is every knob at 0.
+     - tests/test_widths.py draws every knob of each ``[tune]`` table at both ends of its offset range, and tests/test_tune.py holds the starting design to the snapped point of zero offsets.

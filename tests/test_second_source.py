@@ -266,13 +266,13 @@ def test_leakage_state(cell, figures):
 
 
 NEAR_MISS = pytest.mark.xfail(strict=True, reason=(
-    "at the push-out limit Q is 0.4 to 1.5 mV short of 50 %; in this bench the threshold "
-    "lies 0.1 to 0.5 ps past the Liberty value"))
+    "at the Liberty value Q misses the 50 % mark at the push-out limit; this bench's own "
+    "threshold lies past the Liberty value, and 2 ps short of it the run fails as it must"))
 
 
 @pytest.mark.parametrize("kind, edge", [("setup_rising", "rise"),
                                         pytest.param("setup_rising", "fall", marks=NEAR_MISS),
-                                        pytest.param("hold_rising", "rise", marks=NEAR_MISS)])
+                                        ("hold_rising", "rise")])
 def test_constraint_passes(figures, kind, edge):
     assert figures["results"][kind, edge]["at"], figures["constraints"][kind, edge]
 

@@ -38,8 +38,8 @@ def test_schematic_becomes_subcircuit_calls(tmp_path):
     assert len(netlist.elements) == 26
     first = netlist.elements[0]
     assert (first.name, first.nodes, first.model) == (
-        "XMN_CLKN", ["clkn", "CLK", "VGND", "VNB"], "sky130_fd_pr__nfet_01v8")
-    assert (first.params["w"], first.params["l"]) == ("0.42", "0.15")
+        "XMN_CLKN", ["clkn", "CLK", "VGND", "VNB"], "sky130_fd_pr__special_nfet_01v8")
+    assert (first.params["w"], first.params["l"]) == ("0.36", "0.15")
 
 
 @pytest.mark.parametrize("text, value", [("5f", 5e-15), ("11n", 11e-9), ("2.141e-17", 2.141e-17),

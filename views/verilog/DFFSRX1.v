@@ -54,20 +54,20 @@ module DFFSRX1 (
 
     specify
         // delays at input transition 0.06 ns, load 5 fF
-        (posedge CLK => (Q +: D)) = (0.4104, 0.4081);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.4565);  // one value, as in the kit's models: Q only falls here
-        (negedge SET_B => (Q -: SET_B)) = (0.6054);  // Q only rises here
+        (posedge CLK => (Q +: D)) = (0.4095, 0.4105);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.4482);  // one value, as in the kit's models: Q only falls here
+        (negedge SET_B => (Q -: SET_B)) = (0.6426);  // Q only rises here
 
         // checks at clock transition 0.01 ns, constrained pin transition 0.01 ns
-        $setuphold(posedge CLK, posedge D, 0.2621, -0.0363);
-        $setuphold(posedge CLK, negedge D, 0.2796, -0.1095);
-        $recrem(posedge RESET_B, posedge CLK, 0.2070, -0.0021);
-        $recrem(posedge SET_B, posedge CLK, -0.0208, 0.0566);
-        $setuphold(posedge SET_B, posedge RESET_B, 0.4307, -0.3410);
-        $width(posedge CLK, 0.2096);
-        $width(negedge CLK, 0.4240);
-        $width(negedge RESET_B, 0.2852);
-        $width(negedge SET_B, 0.3995);
+        $setuphold(posedge CLK, posedge D, 0.2676, -0.0386);
+        $setuphold(posedge CLK, negedge D, 0.2794, -0.0951);
+        $recrem(posedge RESET_B, posedge CLK, 0.2125, 0.0016);
+        $recrem(posedge SET_B, posedge CLK, -0.0189, 0.0574);
+        $setuphold(posedge SET_B, posedge RESET_B, 0.4453, -0.3491);
+        $width(posedge CLK, 0.1774);
+        $width(negedge CLK, 0.4479);
+        $width(negedge RESET_B, 0.2899);
+        $width(negedge SET_B, 0.4135);
     endspecify
 endmodule
 `endcelldefine

@@ -24,8 +24,8 @@ Input capacitance is given as rise / fall.
 
 | Pin | Direction | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|
-| CLK | input | 2.15 / 2.15 | 2.10 / 2.10 |
-| D | input | 5.15 / 5.14 | 5.20 / 5.20 |
+| CLK | input | 1.96 / 1.96 | 1.89 / 1.89 |
+| D | input | 5.15 / 5.15 | 5.20 / 5.20 |
 | RESET_B | input | 3.72 / 3.72 | 3.62 / 3.62 |
 | VGND | ground |  |  |
 | VNB | p-well |  |  |
@@ -48,23 +48,23 @@ The cell is 8.74 um wide and 4.08 um high (one row), with an area of 35.6592 um2
 
 | Figure | Table entry | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| Clock to Q, Q rising (ns) | CLK transition 0.06 ns, load 5 fF | 0.3676 | 0.6005 |
-| Clock to Q, Q falling (ns) | CLK transition 0.06 ns, load 5 fF | 0.3712 | 0.6276 |
-| Clear, RESET_B falling to Q falling (ns) | RESET_B transition 0.06 ns, load 5 fF | 0.4256 | 0.7251 |
-| Setup, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0136 | 0.0639 |
-| Setup, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0796 | 0.1421 |
-| Hold, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0436 | 0.0804 |
-| Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0031 | -0.0063 |
-| Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | -0.0411 | -0.0501 |
-| Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.0716 | 0.1244 |
-| Minimum pulse width, CLK high (ns) | CLK transition 0.01 ns | 0.2200 | 0.4519 |
-| Minimum pulse width, CLK low (ns) | CLK transition 0.01 ns | 0.2014 | 0.3190 |
-| Minimum pulse width, RESET_B low (ns) | RESET_B transition 0.01 ns | 0.2542 | 0.4507 |
-| Leakage (nW) | least to greatest over the states of the Liberty file | 0.066 to 0.086 | 0.064 to 0.075 |
-| Internal energy, CLK to Q rising (fJ) | CLK transition 0.06 ns, load 5 fF | 40.51 | 32.31 |
-| Internal energy, CLK to Q falling (fJ) | CLK transition 0.06 ns, load 5 fF | 37.86 | 30.27 |
-| Internal energy, CLK rising with Q steady (fJ) | CLK transition 0.06 ns | 17.71 | 14.16 |
-| Internal energy, CLK falling with Q steady (fJ) | CLK transition 0.06 ns | 25.86 | 20.53 |
+| Clock to Q, Q rising (ns) | CLK transition 0.06 ns, load 5 fF | 0.3705 | 0.6548 |
+| Clock to Q, Q falling (ns) | CLK transition 0.06 ns, load 5 fF | 0.3479 | 0.6534 |
+| Clear, RESET_B falling to Q falling (ns) | RESET_B transition 0.06 ns, load 5 fF | 0.4118 | 0.7619 |
+| Setup, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0114 | 0.0253 |
+| Setup, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.1153 | 0.1609 |
+| Hold, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.0516 | 0.1166 |
+| Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0057 | -0.0069 |
+| Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | -0.0425 | -0.0804 |
+| Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.0759 | 0.1522 |
+| Minimum pulse width, CLK high (ns) | CLK transition 0.01 ns | 0.1933 | 0.3888 |
+| Minimum pulse width, CLK low (ns) | CLK transition 0.01 ns | 0.2245 | 0.3791 |
+| Minimum pulse width, RESET_B low (ns) | RESET_B transition 0.01 ns | 0.2541 | 0.4431 |
+| Leakage (nW) | least to greatest over the states of the Liberty file | 0.067 to 0.087 | 0.064 to 0.074 |
+| Internal energy, CLK to Q rising (fJ) | CLK transition 0.06 ns, load 5 fF | 39.69 | 31.65 |
+| Internal energy, CLK to Q falling (fJ) | CLK transition 0.06 ns, load 5 fF | 36.79 | 29.36 |
+| Internal energy, CLK rising with Q steady (fJ) | CLK transition 0.06 ns | 17.26 | 13.83 |
+| Internal energy, CLK falling with Q steady (fJ) | CLK transition 0.06 ns | 24.60 | 19.42 |
 
 A positive setup or recovery means that D or RESET_B must settle before the rising edge of CLK. A positive hold or removal means that it must stay until after the edge, and a negative one that it may change before the edge.
 

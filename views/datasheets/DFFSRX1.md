@@ -28,10 +28,10 @@ Input capacitance is given as rise / fall.
 
 | Pin | Direction | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|
-| CLK | input | 1.98 / 1.98 | 1.93 / 1.93 |
-| D | input | 1.69 / 1.68 | 1.65 / 1.63 |
-| RESET_B | input | 2.02 / 2.02 | 1.97 / 1.97 |
-| SET_B | input | 4.18 / 4.20 | 4.07 / 4.12 |
+| CLK | input | 1.73 / 1.73 | 1.66 / 1.66 |
+| D | input | 1.68 / 1.66 | 1.63 / 1.61 |
+| RESET_B | input | 1.96 / 1.96 | 1.92 / 1.92 |
+| SET_B | input | 4.20 / 4.22 | 4.09 / 4.12 |
 | VGND | ground |  |  |
 | VNB | p-well |  |  |
 | VPB | n-well |  |  |
@@ -42,41 +42,41 @@ The capacitance of the inputs other than CLK depends on the state of CLK. The ta
 
 | Pin | tt_025C_1v80, CLK low (fF) | tt_025C_1v80, CLK high (fF) | ss_100C_1v60, CLK low (fF) | ss_100C_1v60, CLK high (fF) |
 |---|---|---|---|---|
-| D | 1.68 | 1.58 | 1.64 | 1.53 |
-| RESET_B | 2.02 | 2.02 | 1.97 | 1.97 |
-| SET_B | 4.19 | 4.18 | 4.10 | 4.08 |
+| D | 1.67 | 1.57 | 1.62 | 1.52 |
+| RESET_B | 1.96 | 1.96 | 1.92 | 1.92 |
+| SET_B | 4.21 | 4.19 | 4.11 | 4.10 |
 
 ## Size
 
-The cell is 11.04 um wide and 4.08 um high (one row), with an area of 45.0432 um2.
+The cell is 11.50 um wide and 4.08 um high (one row), with an area of 46.9200 um2.
 
 ## Timing and power
 
 | Figure | Table entry | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| Clock to Q, Q rising (ns) | CLK transition 0.06 ns, load 5 fF | 0.4104 | 0.7474 |
-| Clock to Q, Q falling (ns) | CLK transition 0.06 ns, load 5 fF | 0.4081 | 0.6654 |
-| Clear, RESET_B falling to Q falling (ns) | RESET_B transition 0.06 ns, load 5 fF | 0.4565 | 0.7491 |
-| Preset, SET_B falling to Q rising (ns) | SET_B transition 0.06 ns, load 5 fF | 0.6054 | 1.1515 |
-| Setup, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.2621 | 0.3952 |
-| Setup, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.2796 | 0.5227 |
-| Hold, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0363 | -0.0639 |
-| Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.1095 | -0.1684 |
-| Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.2070 | 0.2965 |
-| Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | -0.0021 | 0.0128 |
-| Recovery, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | -0.0208 | -0.0066 |
-| Removal, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | 0.0566 | 0.1021 |
-| Non-sequential setup, RESET_B rising before SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | 0.4307 | 0.8585 |
-| Non-sequential hold, RESET_B rising after SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | -0.3410 | -0.5849 |
-| Minimum pulse width, CLK high (ns) | CLK transition 0.01 ns | 0.2096 | 0.4157 |
-| Minimum pulse width, CLK low (ns) | CLK transition 0.01 ns | 0.4240 | 0.7162 |
-| Minimum pulse width, RESET_B low (ns) | RESET_B transition 0.01 ns | 0.2852 | 0.4968 |
-| Minimum pulse width, SET_B low (ns) | SET_B transition 0.01 ns | 0.3995 | 0.7780 |
-| Leakage (nW) | least to greatest over the states of the Liberty file | 0.069 to 0.089 | 0.066 to 0.088 |
-| Internal energy, CLK to Q rising (fJ) | CLK transition 0.06 ns, load 5 fF | 42.10 | 33.69 |
-| Internal energy, CLK to Q falling (fJ) | CLK transition 0.06 ns, load 5 fF | 43.04 | 34.24 |
-| Internal energy, CLK rising with Q steady (fJ) | CLK transition 0.06 ns | 18.37 | 14.73 |
-| Internal energy, CLK falling with Q steady (fJ) | CLK transition 0.06 ns | 27.58 | 21.80 |
+| Clock to Q, Q rising (ns) | CLK transition 0.06 ns, load 5 fF | 0.4095 | 0.6865 |
+| Clock to Q, Q falling (ns) | CLK transition 0.06 ns, load 5 fF | 0.4105 | 0.7220 |
+| Clear, RESET_B falling to Q falling (ns) | RESET_B transition 0.06 ns, load 5 fF | 0.4482 | 0.7491 |
+| Preset, SET_B falling to Q rising (ns) | SET_B transition 0.06 ns, load 5 fF | 0.6426 | 1.1407 |
+| Setup, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.2676 | 0.3948 |
+| Setup, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.2794 | 0.4925 |
+| Hold, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0386 | -0.0628 |
+| Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0951 | -0.1061 |
+| Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.2125 | 0.2952 |
+| Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.0016 | 0.0426 |
+| Recovery, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | -0.0189 | -0.0349 |
+| Removal, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | 0.0574 | 0.1258 |
+| Non-sequential setup, RESET_B rising before SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | 0.4453 | 0.8194 |
+| Non-sequential hold, RESET_B rising after SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | -0.3491 | -0.5995 |
+| Minimum pulse width, CLK high (ns) | CLK transition 0.01 ns | 0.1774 | 0.3202 |
+| Minimum pulse width, CLK low (ns) | CLK transition 0.01 ns | 0.4479 | 0.7839 |
+| Minimum pulse width, RESET_B low (ns) | RESET_B transition 0.01 ns | 0.2899 | 0.5089 |
+| Minimum pulse width, SET_B low (ns) | SET_B transition 0.01 ns | 0.4135 | 0.7422 |
+| Leakage (nW) | least to greatest over the states of the Liberty file | 0.069 to 0.089 | 0.067 to 0.088 |
+| Internal energy, CLK to Q rising (fJ) | CLK transition 0.06 ns, load 5 fF | 42.17 | 33.86 |
+| Internal energy, CLK to Q falling (fJ) | CLK transition 0.06 ns, load 5 fF | 43.29 | 34.48 |
+| Internal energy, CLK rising with Q steady (fJ) | CLK transition 0.06 ns | 17.78 | 14.24 |
+| Internal energy, CLK falling with Q steady (fJ) | CLK transition 0.06 ns | 26.38 | 20.73 |
 
 A positive setup or recovery means that D, RESET_B or SET_B must settle before the rising edge of CLK. A positive hold or removal means that it must stay until after the edge, and a negative one that it may change before the edge.
 
