@@ -136,7 +136,7 @@ DFFSRX1 existed yet, so the reviewer worked on a stand-in and on the kit's dfbbp
      - Releasing SET_B and RESET_B close together gives a result that depends on the clock phase, and signoff moves one pin at a time, so nothing sees it. The kit's dfbbp_1 bounds it with non_seq_setup_rising and non_seq_hold_rising of RESET_B against SET_B.
      - medium
      - DFFSRX1's Liberty gets both non-sequential constraints, its Verilog model a ``$setuphold`` between the two pins, and one point is checked against a direct run.
-     - tests/test_liberty.py holds both tables of DFFSRX1's Liberty to the figures they were written from, and tests/test_verilog.py the ``$setuphold(posedge SET_B, posedge RESET_B, ...)`` of its model to its Liberty entries. tests/test_dffsr.py searches the point at 0.01 ns on both pins again at tt and runs it directly at a 1 ps step in both clock phases: the hold works, and both fail 2 ps short. The setup with CLK low fails the direct run by under 0.1 ps (430.7 ps at tt), a listed miss kept as a strict expected failure.
+     - tests/test_liberty.py holds both tables of DFFSRX1's Liberty to the figures they were written from, and tests/test_verilog.py the ``$setuphold(posedge SET_B, posedge RESET_B, ...)`` of its model to its Liberty entries. tests/test_dffsr.py searches the point at 0.01 ns on both pins again at tt and runs it directly at a 1 ps step in both clock phases: the hold works, and both fail 2 ps short. The setup with CLK low fails the direct run by under 0.1 ps (430.7 ps at tt, at e288b69), a listed miss kept as a strict expected failure; with the tuned widths (445.3 ps at tt) it still fails.
    * - R18
      - The tuner would bound each knob by the template's diffusion band (1.27 um nfet, 1.43 um pfet), while the flip-flop compiler draws nfets up to 0.52 um and pfets up to 0.72 um (0.84 um for MP_S and MP_Q), so a 0.60 um MN_Q exits 2 and most of a tuning budget is refused.
      - medium

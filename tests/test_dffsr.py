@@ -452,8 +452,8 @@ KINDS = ["non_seq_setup_rising", "non_seq_hold_rising"]
 
 
 NEAR_MISS = pytest.mark.xfail(strict=True, reason=(
-    "with CLK low the threshold of this 1 ps run lies under 0.1 ps past the setup that the characterisation's "
-    "5 ps runs found (430.7 ps at tt), so Q is 5 mV short of 50 % at the push-out limit"))
+    "with CLK low, this 1 ps run at the setup that the characterisation's 5 ps runs found "
+    "leaves Q short of 50 % at the push-out limit, while 2 ps less fails as it must"))
 
 
 @pytest.mark.parametrize("kind", [pytest.param(KINDS[0], marks=NEAR_MISS), KINDS[1]])

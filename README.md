@@ -21,6 +21,9 @@ abutment in every flip, and no likeness to a kit cell.
 | `eftune report CELL` | `runs/measure/CELL.md` from the measured figures, beside the kit's flip-flop |
 | `eftune steps [CELL ...] [--corner C] [--steps 1,2,5]` | every bench at each simulator step, each figure beside its value at the finest step |
 | `eftune views [--corners C1,C2] [--out DIR]` | characterises every cell at each corner and writes the Liberty, Verilog and datasheets into `build/views/` (default corners tt_025C_1v80,ss_100C_1v60) |
+| `eftune widths CELL` | each device's W beside the range the compiler can draw, and each tuner knob's range |
+| `eftune tune CELL --goal balance --budget N [--seed S] [--workers W]` | searches the knobs of `cells/CELL.widths.toml` (see Tuner), with every evaluation in `build/tune/CELL/evals.csv` and the report in `runs/tune/CELL.md` |
+| `eftune tune CELL --keep K` | writes evaluation K's widths into `cells/CELL.widths.toml` and `cells/CELL.cdl` |
 | `eftune block johnson8 [-j N]` | maps the test block with Yosys, places and routes it with OpenROAD, streams its GDS and times it with OpenSTA at tt and ss, one line per stage, into `build/johnson8/` |
 | `eftune fmax johnson8` | extracts the routed block with Magic, simulates it in ngspice at tt, and prints the shortest clock period beside OpenSTA's into `runs/fmax/johnson8.md` |
 
@@ -33,8 +36,8 @@ matches every layout against its schematic `cells/CELL.cdl`, whose widths are th
 error names the schematic that it was matched against.
 
 Bad input stops a command with one line and exit 2. This covers an unknown cell or corner, a
-cell with no benches, an empty name in a corner list, a width under its device minimum, off the
-0.005 um grid, past the diffusion band, missing or unknown, a length other than 0.15 um, a
+cell with no benches, an empty name in a corner list, a width under its device minimum, an nfet
+of 0.415 um, off the 0.005 um grid, past the diffusion band, missing or unknown, a length other than 0.15 um, a
 garbled file, a `$PDK_ROOT` that holds no sky130A, and a layout that is missing or newer than
 its extracted netlist. Nothing is written then. An ngspice error, a failed measure or a netlist
 that the guard refuses stops `eftune measure` with exit 1, the run folder and the first error
@@ -91,7 +94,7 @@ Liberty is not committed, because CI does not rebuild it.
 | TAP | ties the nwell to VPWR and the substrate to VGND | VGND VPWR | 2 | 3.7536 |
 | FILL1 | one site of rails and wells | VGND VNB VPB VPWR | 1 | 1.8768 |
 | DFFRX1 | rising-edge flip-flop, RESET_B low clears Q | CLK D RESET_B VGND VNB VPB VPWR Q | 19 | 35.6592 |
-| DFFSRX1 | rising-edge flip-flop, RESET_B low clears Q, SET_B low presets Q, both low clear it | CLK D RESET_B SET_B VGND VNB VPB VPWR Q | 24 | 45.0432 |
+| DFFSRX1 | rising-edge flip-flop, RESET_B low clears Q, SET_B low presets Q, both low clear it | CLK D RESET_B SET_B VGND VNB VPB VPWR Q | 25 | 46.9200 |
 
 The areas are the `area_um2` figures of `signoff run signoff/eftune.toml` in the CI run named
 under CI and time below.
@@ -179,9 +182,10 @@ both pins low, rst wins and Q is 0. The schematic is `cells/DFFSRX1.cdl` (34 dev
 transient of it at tt took Q through clear, data, preset across a clock edge, both pins low and
 both releases as intended (a run by hand with the first widths, before b1066e3, not in CI).
 
-The cell is 24 sites (11.04 um, 45.04 um2) in four islands with three diffusion breaks, drawn by
+The cell is 25 sites (11.50 um, 46.92 um2) in four islands with three diffusion breaks, drawn by
 the same compiler as DFFRX1, and it passes signoff's drc, abutment, lvs, pex, lef and original
-checks. It was 25 sites before the straps stepped around pads. The rst and clkn inverter island
+checks. With its first widths it was 25 sites before the straps stepped around pads and 24
+after, and the tuned widths take it back to 25 (see Tuner). The rst and clkn inverter island
 is mirrored against the 25-site cell, which lets one more contact keep the narrow pitch. RESET_B
 is then met on its gate column under the clkn met1 row, where OpenROAD found no access point
 (DRT-0073), so its pad's li1 runs up to row R5, where an mcon and a short met1 stub, lengthened to
@@ -192,24 +196,25 @@ Its first extraction at tt gave a clock-to-Q mismatch of 15.5 % (fall 465.8 ps, 
 set by sb rising through MP_S into the output inverter. MP_S was widened by hand in three
 extracted runs of `eftune measure DFFSRX1` before b1066e3 was committed: 0.64 um gave 3.69 %, 0.84
 um 3.84 % and 0.72 um 0.33 %, which the widths file keeps. At 24 sites the same widths give
-0.59 % at tt and 11.00 % at ss; the specification bounds the balance at tt only. The tuner of the
-next issue takes the sizing further.
+0.59 % at tt and 11.00 % at ss; the specification bounds the balance at tt only. The tuner then
+took the sizing further (see Tuner).
 
 | figure at a 60 ps input transition and 5 fF | DFFSRX1 tt | dfbbp_1 tt | DFFSRX1 ss | dfbbp_1 ss |
 |---|---|---|---|---|
-| CLK to Q rise (ps) | 410.4 | 513.5 | 747.4 | 966.7 |
-| CLK to Q fall (ps) | 408.0 | 444.8 | 665.2 | 895.2 |
-| mismatch (%) | 0.59 | 13.37 | 11.00 | 7.39 |
-| RESET_B to Q, CLK low / high (ps) | 418.8 / 456.5 | 340.9 | 746.7 / 749.1 | 650.6 |
-| SET_B to Q, CLK low / high (ps) | 600.2 / 578.1 | 381.6 | 1141.9 / 1007.5 | 761.5 |
-| CLK capacitance (fF) | 1.98 | 1.79 | 1.93 | 1.66 |
-| area (um2) | 45.04 | 32.53 | 45.04 | 32.53 |
+| CLK to Q rise (ps) | 409.5 | 513.5 | 686.6 | 966.7 |
+| CLK to Q fall (ps) | 410.4 | 444.8 | 721.8 | 895.2 |
+| mismatch (%) | 0.20 | 13.37 | 4.88 | 7.39 |
+| RESET_B to Q, CLK low / high (ps) | 412.1 / 448.2 | 340.9 | 738.2 / 749.0 | 650.6 |
+| SET_B to Q, CLK low / high (ps) | 637.3 / 595.1 | 381.6 | 1131.0 / 956.2 | 761.5 |
+| CLK capacitance (fF) | 1.73 | 1.79 | 1.66 | 1.66 |
+| area (um2) | 46.92 | 32.53 | 46.92 | 32.53 |
 
 The figures are `runs/measure/DFFSRX1.md`, written by `eftune report DFFSRX1` from `eftune measure
-DFFSRX1` on the extracted netlist at e288b69, with dfbbp_1 read from the kit's Liberty. Clear and
+DFFSRX1` on the extracted netlist of the tuned widths at 220fdba, with dfbbp_1 read from the
+kit's Liberty. The tuning took the mismatch at ss from 11.00 % to 4.88 % as well. Clear and
 preset are slower than the kit's, because SET_B reaches Q through an AOI21 and the slave's two
 inverters, RESET_B through its own inverter first, and the AOI21s pull up through two pfets in
-series. In the extraction, clkn carries 4.06 fF, clkp 3.33 fF and rst 3.68 fF; rst runs on the
+series. In the extraction, clkn carries 4.03 fF, clkp 3.32 fF and rst 3.71 fF; rst runs on the
 met1 row between the two clock rows for most of the cell's width.
 
 The Liberty figures of both corners, from `eftune views`, stand beside the kit's dfbbp_1 below
@@ -218,30 +223,107 @@ run named under Budget, in the section Views).
 
 | figure | DFFSRX1 tt | dfbbp_1 tt | DFFSRX1 ss | dfbbp_1 ss |
 |---|---|---|---|---|
-| clock to Q, Q rising (ps) | 410.38 | 513.50 | 747.37 | 966.65 |
-| clock to Q, Q falling (ps) | 408.13 | 444.82 | 665.40 | 895.23 |
-| RESET_B to Q (ps) | 456.46 | 340.92 | 749.13 | 650.55 |
-| SET_B to Q (ps) | 605.42 | 381.57 | 1151.49 | 761.47 |
-| setup, D rising (ps) | 262.11 | 71.58 | 395.21 | 148.48 |
-| setup, D falling (ps) | 279.59 | 170.46 | 522.67 | 399.34 |
-| hold, D rising (ps) | -36.33 | -46.83 | -63.87 | -106.03 |
-| hold, D falling (ps) | -109.47 | -85.89 | -168.36 | -204.91 |
-| recovery, RESET_B (ps) | 207.03 | 64.26 | 296.48 | 108.20 |
-| removal, RESET_B (ps) | -2.05 | -38.28 | 12.79 | -49.27 |
-| recovery, SET_B (ps) | -20.80 | -39.50 | -6.64 | -78.57 |
-| removal, SET_B (ps) | 56.64 | 116.75 | 102.15 | 236.38 |
-| CLK capacitance (fF) | 1.98 | 1.79 | 1.93 | 1.66 |
-| D capacitance (fF) | 1.68 | 1.59 | 1.64 | 1.48 |
-| RESET_B capacitance (fF) | 2.02 | 1.60 | 1.97 | 1.53 |
-| SET_B capacitance (fF) | 4.19 | 3.44 | 4.10 | 3.19 |
-| area (um2) | 45.04 | 32.53 | 45.04 | 32.53 |
+| clock to Q, Q rising (ps) | 409.51 | 513.50 | 686.55 | 966.65 |
+| clock to Q, Q falling (ps) | 410.49 | 444.82 | 722.00 | 895.23 |
+| RESET_B to Q (ps) | 448.24 | 340.92 | 749.10 | 650.55 |
+| SET_B to Q (ps) | 642.62 | 381.57 | 1140.70 | 761.47 |
+| setup, D rising (ps) | 267.58 | 71.58 | 394.82 | 148.48 |
+| setup, D falling (ps) | 279.39 | 170.46 | 492.54 | 399.34 |
+| hold, D rising (ps) | -38.57 | -46.83 | -62.79 | -106.03 |
+| hold, D falling (ps) | -95.12 | -85.89 | -106.05 | -204.91 |
+| recovery, RESET_B (ps) | 212.50 | 64.26 | 295.21 | 108.20 |
+| removal, RESET_B (ps) | 1.56 | -38.28 | 42.58 | -49.27 |
+| recovery, SET_B (ps) | -18.95 | -39.50 | -34.86 | -78.57 |
+| removal, SET_B (ps) | 57.42 | 116.75 | 125.78 | 236.38 |
+| CLK capacitance (fF) | 1.73 | 1.79 | 1.66 | 1.66 |
+| D capacitance (fF) | 1.67 | 1.59 | 1.62 | 1.48 |
+| RESET_B capacitance (fF) | 1.96 | 1.60 | 1.92 | 1.53 |
+| SET_B capacitance (fF) | 4.21 | 3.44 | 4.11 | 3.19 |
+| area (um2) | 46.92 | 32.53 | 46.92 | 32.53 |
 
-D loads its driver with 1.68 fF with CLK low and 1.58 fF with CLK high at tt, under dfrtp_1's
+D loads its driver with 1.67 fF with CLK low and 1.57 fF with CLK high at tt, under dfrtp_1's
 1.98 fF and about dfbbp_1's 1.59 fF in the kit's Liberty, because the clocked inverter puts only
 two gates on it. The price is setup: D must
 settle about 260 to 280 ps before CLK at tt, against 72 to 170 ps for dfbbp_1, because the new
 value must pass the clocked inverter and the master's AOI21 before the master closes. SET_B loads
 its driver with 4.2 fF, because it drives a pfet and an nfet in each of the two AOI21s.
+
+## Tuner
+
+`eftune tune CELL --goal balance --budget N [--seed S] [--workers W]` searches the knobs of the
+`[tune]` table in `cells/CELL.widths.toml`. A knob is an offset added to the starting widths of
+the devices it names. Its range is the largest offset either way that keeps every one of them
+between the device minimum and the widest width that the compiler draws (`eftune widths CELL`
+prints both). Offsets step by 0.005 um and skip any offset that would draw an nfet of 0.415 um,
+because Magic extracts that width as nfet_01v8, which the kit models only from 0.42 um, while
+0.41 um comes out as special_nfet_01v8. The width reader refuses a 0.415 um nfet too.
+
+Each evaluation runs in its own folder `build/tune/CELL/NNNN/`. It writes the widths, draws the
+layout, writes the schematic from `cells/CELL.cdl` with the new W values and the nfet name that
+goes with each, extracts it with `signoff extract` into folders of its own, and runs the benches
+ckq_CELL, clockcap_CELL and energy_CELL in one ngspice session at tt. The area is the drawn
+cell's. Evaluation 0 is the starting design, and the tuner exits 1 if it fails, because every
+other figure is scaled by it. A scrambled Sobol sample follows (seed S, default 1), of the
+largest power of two under a third of the budget (8 at 40), evaluated W at a time. COBYLA then
+starts from the best point so far and asks for one point at a time. It works on knobs mapped to
+[0, 1], with a `rhobeg` of 0.25 and a tolerance of one grid step over the widest knob, and its
+points are clipped to the ranges before they are snapped, because it steps past its bounds.
+
+COBYLA minimises the sum of CLK capacitance, energy per cycle and area, each over the starting
+design's, with a mismatch of at most 9 % and a worst clock-to-Q, max(rise, fall), no slower than
+the start's. The 9 % is a margin under the specification's 10 %. A start over 9 % is first
+searched for the mismatch alone. The budget is a count of evaluations, and under 2 it is refused
+with exit 2.
+
+Every evaluation becomes a row of `build/tune/CELL/evals.csv` before the next one starts, with
+the seed, the knobs, the widths, every figure, a status and a message. A candidate that cannot
+be drawn, extracted or simulated is a row with status failed, and an exit 2 from signoff stops
+the run with exit 2. A vector that was already evaluated is answered from the log and costs
+nothing. Ctrl-C keeps every finished row, removes the folders of the running evaluations and
+exits 130. The run prints a line for each evaluation and ends with `runs/tune/CELL.md` (the
+start, the best point, the Pareto front over mismatch, CLK capacitance, energy and area, and
+the widths that changed) and a plot of mismatch against CLK capacitance,
+`build/tune/CELL/evals.png`. `eftune tune CELL --keep K` writes evaluation K's widths into
+`cells/CELL.widths.toml` and `cells/CELL.cdl`, after which the layouts, the LEF and the views
+are rebuilt (`make views-lef`, `make views` and `make views-update`).
+
+Both flip-flops were tuned with a budget of 40 and two workers each, the two runs started together
+on this machine (8 cores), from the widths of a0612c6. The runs were made on the working tree that
+became 56ba27d, which differs from it only in that evaluation 0's objective and limits now also
+reach its row of evals.csv. The reports are `runs/tune/DFFRX1.md` and `runs/tune/DFFSRX1.md`,
+written by those runs.
+
+| run | evaluations | failed | answered from the log | wall | CPU an evaluation | best mismatch |
+|---|---|---|---|---|---|---|
+| `eftune tune DFFRX1 --goal balance --budget 40 --workers 2` | 40 | 0 | 71 | 254 s | 7.7 s | 0.89 % (evaluation 9), 6.12 % at the best point |
+| `eftune tune DFFSRX1 --goal balance --budget 40 --workers 2` | 40 | 0 | 65 | 285 s | 8.6 s | 0.07 % (evaluation 36, 1.6 ps slower than the start), 0.20 % at the best point |
+
+The best point of each run was kept with `--keep` (DFFRX1 evaluation 37, DFFSRX1 evaluation
+31), and signoff's drc, abutment, lvs, pex, lef and original checks pass on both.
+
+| figure at tt | DFFRX1 start | DFFRX1 kept | DFFSRX1 start | DFFSRX1 kept |
+|---|---|---|---|---|
+| CLK to Q rise / fall (ps) | 367.6 / 371.2 | 370.5 / 347.9 | 410.4 / 408.0 | 409.5 / 410.3 |
+| mismatch (%) | 0.97 | 6.12 | 0.59 | 0.20 |
+| CLK capacitance (fF) | 2.148 | 1.958 (-8.8 %) | 1.976 | 1.734 (-12.2 %) |
+| energy per cycle (fJ) | 83.48 | 81.25 (-2.7 %) | 100.12 | 99.12 (-1.0 %) |
+| area (um2) | 35.66 | 35.66 | 45.04 | 46.92 (+4.2 %) |
+
+DFFRX1 trades balance for CLK load within the 9 %. Its clock nfets and MN_TG3 went to 0.36 um, the
+clock pfets to 0.51 um, MP_TG3 to 0.48 um and MN_Q to 0.385 um, which speeds the fall and leaves
+the rise where it was. DFFSRX1 narrows its clock pair the same way, widens the slave inverter (MN_S
+0.47 um, MP_S 0.83 um) and MP_TG3 (0.605 um), and narrows the output (MN_Q 0.515 um, MP_Q 0.6 um).
+The cell grows from 24 to 25 sites, and the narrower clock devices are the cause: the kept vector
+with only the four clock devices back at their starting widths draws 24 sites, while putting back
+the slave inverter, MP_TG3, MN_TG3 or the output leaves 25 (builds with `eftune.build.draw` outside
+CI). The tuner bounds the balance at tt only.
+
+One evaluation of DFFRX1's starting design took 7.3 s wall and 107 MB at most (`/usr/bin/time
+-v` on this machine, nothing else running). In the two runs above an evaluation took 5.2 to
+8.4 s wall (DFFRX1) and 6.3 to 9.5 s (DFFSRX1), with both runs sharing the machine. CI runs
+`tests/test_tune.py`, in which every search runs on a response surface written in the test,
+and one real evaluation of a DFFRX1 candidate (about 8 s); the 40-evaluation runs are not part
+of CI.
 
 ## Figures
 
@@ -261,25 +343,26 @@ over the window, so it is not the internal energy of a Liberty table.
 
 | figure | INVX1 tt | INVX1 ss | BUFX2 tt | BUFX2 ss | DFFRX1 tt | DFFRX1 ss |
 |---|---|---|---|---|---|---|
-| delay or clock-to-Q, rise (ps) | 89.51 | 117.86 | 108.90 | 161.18 | 367.56 | 600.47 |
-| delay or clock-to-Q, fall (ps) | 53.46 | 74.05 | 127.55 | 183.31 | 371.18 | 627.61 |
-| rise/fall mismatch (%) | | | | | 0.97 | 4.32 |
-| RESET_B to Q, CLK low / high (ps) | | | | | 348.63 / 425.52 | 606.59 / 724.99 |
-| clock-pin capacitance (fF) | | | | | 2.148 | 2.104 |
-| energy per cycle (fJ) | 21.83 | 17.61 | 41.06 | 33.03 | 83.48 | 66.54 |
+| delay or clock-to-Q, rise (ps) | 89.51 | 117.86 | 108.90 | 161.18 | 370.55 | 654.75 |
+| delay or clock-to-Q, fall (ps) | 53.46 | 74.05 | 127.55 | 183.31 | 347.85 | 653.37 |
+| rise/fall mismatch (%) | | | | | 6.12 | 0.21 |
+| RESET_B to Q, CLK low / high (ps) | | | | | 343.65 / 411.79 | 668.06 / 761.83 |
+| clock-pin capacitance (fF) | | | | | 1.958 | 1.887 |
+| energy per cycle (fJ) | 21.83 | 17.61 | 41.06 | 33.03 | 81.25 | 64.61 |
 
 These figures were printed by `eftune measure --all --corners tt_025C_1v80,ss_100C_1v60` on
-commit e288b69, with the 19-site DFFRX1. The inverter and buffer figures are the same as on
-commit b6df8de, and the 25-site DFFRX1 had given 374.05 / 387.09 ps and 3.37 % at tt. The
-specification bounds the DFFRX1 mismatch at tt to under 10 %, and signoff's own balance bench
-(`benches/ckq_DFFRX1.sp`, on its own extraction) read 0.973 % in `signoff run
-signoff/eftune.toml` on commit e288b69.
+the tree of commit 220fdba, with the tuned 19-site DFFRX1. The inverter and buffer figures are
+the same as on commit b6df8de. Before tuning, the 19-site DFFRX1 gave 367.56 / 371.18 ps and
+0.97 % at tt and 4.32 % at ss (e288b69), and the 25-site one 374.05 / 387.09 ps and 3.37 % at
+tt. The specification bounds the DFFRX1 mismatch at tt to under 10 %, and signoff's own balance
+bench (`benches/ckq_DFFRX1.sp`, on its own extraction) read 6.1243 % for DFFRX1 and 0.201568 %
+for DFFSRX1 in `signoff run signoff/eftune.toml` on the tree of commit 220fdba.
 
-The extracted DFFRX1 is much slower than its schematic, which gives 211 and 229 ps clock-to-Q
-at tt (`eftune measure DFFRX1 --corner tt_025C_1v80 --schematic`). The clock pair of 0.42 and
-0.64 um drives 3.45 fF of extracted capacitance on clkn and 3.01 fF on clkp (as `eftune
-extract` prints them), because the clock rows run the length of the cell. The widths have not
-been tuned yet. `runs/measure/DFFRX1.md`, written by `eftune report DFFRX1`, sets the
+The extracted DFFRX1 is much slower than its schematic, which gives 203.7 and 218.9 ps
+clock-to-Q at tt with the tuned widths (`eftune measure DFFRX1 --corner tt_025C_1v80
+--schematic` at 220fdba). The clock pair of 0.36 and 0.51 um drives 3.45 fF of extracted
+capacitance on clkn and 3.00 fF on clkp (as `eftune extract` prints them), because the clock
+rows run the length of the cell. `runs/measure/DFFRX1.md`, written by `eftune report DFFRX1`, sets the
 flip-flop beside the kit's dfrtp_1 read from the kit's Liberty at the same point.
 
 Each bench is a plain ngspice deck in `benches/` with a title line. The models come from the
@@ -341,7 +424,7 @@ The clear arc (RESET_B falling to Q falling) and the preset arc (SET_B falling t
 be those of the slowest side state. At the lightest load of each transition, every state of CLK
 and D is simulated and the slowest is kept for the rest of that row. For DFFSRX1's clear, SET_B
 low is a side state too, because the clear wins over the preset, so its clear arc is searched
-over eight states. DFFRX1's slowest state is CLK high (425.6 ps against 348.6 ps with CLK low at tt), because the clear
+over eight states. DFFRX1's slowest state is CLK high (411.9 ps against 343.7 ps with CLK low at tt), because the clear
 then reaches Q through the master's NAND and the open slave transmission gate rather than through
 the slave's own NAND.
 
@@ -355,7 +438,7 @@ A pin's capacitance is the charge that its source delivers over a full swing div
 rising and falling, with a 60 ps ramp. The Liberty holds each input with CLK low. For DFFRX1's D
 that is the larger figure, because the master's transmission gate is then open and D also
 charges the master node (5.15 fF at tt, against 1.16 fF with CLK high), so a timing tool never sees less than the pin can draw.
-DFFSRX1's D drives a clocked inverter and draws about the same in both states (1.68 fF with CLK low and 1.58 fF with CLK high at tt). The
+DFFSRX1's D drives a clocked inverter and draws about the same in both states (1.67 fF with CLK low and 1.57 fF with CLK high at tt). The
 datasheets give every input other than CLK in both clock states, from the same run.
 
 Leakage is the power from every source in each state of the cell, by an operating point. A
@@ -447,21 +530,21 @@ corners.
 ### Budget
 
 The sessions below were printed by `eftune views --corners tt_025C_1v80,ss_100C_1v60` on the
-tree of commit e288b69 (8 cores by `nproc`), with the 19-site DFFRX1 and the 24-site DFFSRX1.
-It took 39 min 19 s of wall time, set by DFFSRX1 at ss (2357 s). The ff rows are from `make ff`
+tree of commit 220fdba (8 cores by `nproc`), with the tuned 19-site DFFRX1 and 25-site DFFSRX1.
+It took 32 min 5 s of wall time, set by DFFSRX1 at ss (1928 s). The ff rows are from `make ff`
 on commit 5dba5b7, with the 25-site DFFRX1, and were not run again. Transients count every run,
 repeats included.
 
 | cell | corner | transients | repeated | CPU (s) | peak memory (MB) |
 |---|---|---|---|---|---|
-| INVX1 | tt_025C_1v80 | 27 | 0 | 3.5 | 38 |
+| INVX1 | tt_025C_1v80 | 27 | 0 | 3.0 | 38 |
 | INVX1 | ss_100C_1v60 | 31 | 4 | 4.8 | 38 |
-| BUFX2 | tt_025C_1v80 | 27 | 0 | 5.0 | 41 |
-| BUFX2 | ss_100C_1v60 | 30 | 3 | 7.0 | 41 |
-| DFFRX1 | tt_025C_1v80 | 638 | 0 | 823.3 | 96 |
-| DFFRX1 | ss_100C_1v60 | 684 | 2 | 997.5 | 95 |
-| DFFSRX1 | tt_025C_1v80 | 1204 | 0 | 1832.5 | 117 |
-| DFFSRX1 | ss_100C_1v60 | 1324 | 3 | 2350.4 | 118 |
+| BUFX2 | tt_025C_1v80 | 27 | 0 | 4.2 | 41 |
+| BUFX2 | ss_100C_1v60 | 30 | 3 | 6.8 | 41 |
+| DFFRX1 | tt_025C_1v80 | 641 | 0 | 626.9 | 81 |
+| DFFRX1 | ss_100C_1v60 | 688 | 2 | 805.1 | 84 |
+| DFFSRX1 | tt_025C_1v80 | 1200 | 0 | 1510.1 | 110 |
+| DFFSRX1 | ss_100C_1v60 | 1325 | 3 | 1924.3 | 110 |
 | INVX1 | ff_n40C_1v95 | 27 | 0 | 3.2 | 38 |
 | BUFX2 | ff_n40C_1v95 | 27 | 0 | 3.9 | 42 |
 | DFFRX1 | ff_n40C_1v95 | 619 | 0 | 720.9 | 96 |
@@ -469,16 +552,16 @@ repeats included.
 The repeats are the "timestep too small" stops above, read from each session's
 `build/views/char/CELL/CORNER.json` of the same runs.
 
-Of DFFRX1's transients at tt, 582 belong to the 42 searches (36 constraint points and 6 pulse
+Of DFFRX1's transients at tt, 585 belong to the 42 searches (36 constraint points and 6 pulse
 widths), at 12 to 17 runs each, 50 to the delay and power tables, and the other 6 to the
 reference clock-to-Q, the capacitances and the leakage states. DFFSRX1 has 81 searches at tt
-(72 constraint points, from eight constraint tables, and 9 pulse widths) with 1120 runs, and its
+(72 constraint points, from eight constraint tables, and 9 pulse widths) with 1116 runs, and its
 clear arc is searched over eight side states. The plan counted about 550 transients and 5 to 6
 CPU minutes for a DFFRX1 corner and about 1,160 transients for DFFSRX1. The counts hold, but a
 transient costs about 1.3 to 1.8 s against the planned 0.2 to 0.5 s, because every search run
 holds two slots with a clock pulse each to load Q and waits long enough for 1.5 ns ramps. All
 sessions run side by side, so the characterisation's wall time is that of DFFSRX1 at ss. On
-2 cores the four flip-flop sessions (about 100 CPU minutes) would take about 50 min, which is
+2 cores the four flip-flop sessions (about 81 CPU minutes) would take about 41 min, which is
 why the characterisation budget is the next piece of work before any further flip-flop.
 
 ### DFFRX1 beside dfrtp_1
@@ -486,27 +569,28 @@ why the characterisation budget is the next piece of work before any further fli
 `eftune views` prints DFFRX1's Liberty figures beside the kit's dfrtp_1, read from the kit's
 Liberty of the same corner, with delays at the balance point (a 0.06 ns transition into 5 fF)
 and constraints at 0.01 ns on both pins, where both libraries have a table entry. At tt, as
-the run named under Budget printed them for the 19-site DFFRX1:
+the run named under Budget printed them for the tuned 19-site DFFRX1:
 
 | figure | DFFRX1 | dfrtp_1 |
 |---|---|---|
-| clock to Q, Q rising (ps) | 367.56 | 335.50 |
-| clock to Q, Q falling (ps) | 371.18 | 371.28 |
-| RESET_B to Q (ps) | 425.58 | 214.48 |
-| setup, D rising (ps) | 13.57 | 56.93 |
-| setup, D falling (ps) | 79.59 | 106.98 |
-| hold, D rising (ps) | 43.55 | -32.18 |
-| hold, D falling (ps) | -3.12 | -39.50 |
-| recovery, RESET_B (ps) | -41.11 | -228.71 |
-| removal, RESET_B (ps) | 71.58 | 301.07 |
-| CLK capacitance (fF) | 2.15 | 1.79 |
+| clock to Q, Q rising (ps) | 370.54 | 335.50 |
+| clock to Q, Q falling (ps) | 347.85 | 371.28 |
+| RESET_B to Q (ps) | 411.85 | 214.48 |
+| setup, D rising (ps) | 11.43 | 56.93 |
+| setup, D falling (ps) | 115.33 | 106.98 |
+| hold, D rising (ps) | 51.56 | -32.18 |
+| hold, D falling (ps) | -5.66 | -39.50 |
+| recovery, RESET_B (ps) | -42.48 | -228.71 |
+| removal, RESET_B (ps) | 75.88 | 301.07 |
+| CLK capacitance (fF) | 1.96 | 1.79 |
 | D capacitance (fF) | 5.15 | 1.98 |
 | RESET_B capacitance (fF) | 3.72 | 3.60 |
 | area (um2) | 35.66 | 25.02 |
 
 DFFRX1 clears twice as slowly as dfrtp_1 and its D pin draws almost three times the charge,
 because D drives the master's transmission gate and node directly. Its hold of D rising is
-positive (44 ps), where dfrtp_1 may let D change 32 ps before the edge.
+positive (52 ps), where dfrtp_1 may let D change 32 ps before the edge. The tuned widths cost
+setup of D falling, which was 79.59 ps before them (e288b69).
 
 ### Second sources
 
@@ -520,19 +604,21 @@ only to a factor of 1.35, so the project checks them itself at one point.
 | DFFRX1 setup of D rising and falling and hold of D rising, at 0.01 ns | a direct run at the Liberty value (must pass) and at 2 ps less (must fail) | `tests/test_second_source.py` |
 | every Verilog delay and check | the Liberty entry that it names | `tests/test_verilog.py` |
 | the clear arc's side state and the pulse widths | unequal delays and widths in both orders | `tests/test_characterise.py` |
-| DFFRX1 D capacitance with CLK low and high in the datasheet | a run of D's charge over a 0.2 ns ramp in each clock state (5.146 and 1.164 fF at tt against 5.15 and 1.16 fF), each figure within 10 % and nearer its own state | `tests/test_second_source.py` |
+| DFFRX1 D capacitance with CLK low and high in the datasheet | a run of D's charge over a 0.2 ns ramp in each clock state (5.146 and 1.164 fF at tt against 5.15 and 1.16 fF, in a run at e288b69), each figure within 10 % and nearer its own state | `tests/test_second_source.py` |
 | DFFSRX1 Q with both pins low in the Liberty, datasheet and Verilog model | ngspice on the extracted cell at tt and ss, eight slots | `tests/test_dffsr.py` |
 | DFFSRX1 non-sequential setup and hold at 0.01 ns | a search at that point again and a direct run at a 1 ps step in both clock phases, at the value (must pass) and 2 ps less (must fail) | `tests/test_dffsr.py` |
 | the comparison with dfbbp_1, pin by pin | the kit's Liberty entries of RESET_B and SET_B, which differ in sign | `tests/test_kit.py`, `tests/test_characterise.py` |
 
-Two of the direct runs are misses, kept as expected failures in the test. With D at exactly the
-Liberty value, the setup of D falling (95.80 ps at tt) and the hold of D rising (47.66 ps) fail
-by 0.4 to 1.5 mV of Q against the 50 % mark at the push-out limit. In that bench, with a 1 ps
-step and its own reference clock-to-Q, the threshold lies 0.1 to 0.5 ps past the Liberty value.
-The runs 2 ps short fail as they must, and signoff's arcs check, which works the cell at each
-constraint, passes. DFFSRX1's non-sequential setup with CLK low is a miss of the same kind: the
-direct run's threshold lies under 0.1 ps past the characterised 430.7 ps at tt (Q 5 mV short of
-the 50 % mark there), and the test is kept as a strict expected failure.
+One of the direct runs is a miss, kept as an expected failure in the test. With D at exactly
+the Liberty value, the setup of D falling fails against the 50 % mark at the push-out limit,
+because in that bench, with a 1 ps step and its own reference clock-to-Q, the threshold lies
+past the Liberty value. Before the tuned widths it failed by 0.4 to 1.5 mV (95.80 ps at tt, at
+e288b69), and the hold of D rising failed the same way; with the tuned widths that hold passes
+its direct run, and its expected failure was removed. The runs 2 ps short fail as they must,
+and signoff's arcs check, which works the cell at each constraint, passes. DFFSRX1's
+non-sequential setup with CLK low is a miss of the same kind (445.3 ps at tt in the Liberty of
+220fdba, 430.7 ps before the tuned widths, where Q was 5 mV short of the 50 % mark), and the
+test is kept as a strict expected failure.
 
 ## Test block
 
@@ -603,36 +689,45 @@ check refuses. Turning off only the coupling capacitance leaves 80 capacitors to
 
 ### Block figures
 
-The block was built by `eftune block johnson8 -j 8` on the tree of commit e288b69, with the
-19-site DFFRX1, the 24-site DFFSRX1 and the Liberty files of that commit, and `eftune fmax
-johnson8` ran at tt and ss on the same build (`runs/fmax/johnson8.md` and
-`runs/fmax/johnson8_ss_100C_1v60.md`). The machine has 8 cores (`nproc`).
+The block was built by `eftune block johnson8 -j 8` on the tree of commit 220fdba, with the
+tuned 19-site DFFRX1, the tuned 25-site DFFSRX1 and the Liberty files of that commit, and
+`eftune fmax johnson8` ran at tt and ss on the same build, the two runs side by side
+(`runs/fmax/johnson8.md` and `runs/fmax/johnson8_ss_100C_1v60.md`). The machine has 8 cores
+(`nproc`).
 
 | figure | value |
 |---|---|
-| cells | 7 DFFRX1, 1 DFFSRX1, 3 BUFX2, 1 INVX1, 4 TAP, 165 FILL1 (181 instances in 6 rows) |
+| cells | 7 DFFRX1, 1 DFFSRX1, 3 BUFX2, 1 INVX1, 4 TAP, 164 FILL1 (180 instances in 6 rows) |
 | die and core | 31.1 x 31.1 um die, core of 6 rows of 58 sites, 653.1 um2 |
-| utilisation | 52.6 % (343.5 um2 of cells and taps in the core) |
-| wire length | 407 um, 0 detailed-route violations |
-| OpenSTA at tt, 2 ns clock | setup slack 828.9 ps, hold slack 225.1 ps |
-| OpenSTA at ss, 2 ns clock | setup slack 318.0 ps, hold slack 116.3 ps |
-| OpenSTA shortest period at tt | 781.4 ps (1279.7 MHz), set by the low pulse width of CLK at DFFSRX1; the setup paths need 766.1 ps |
-| OpenSTA shortest period at ss | 1325.8 ps (754.3 MHz), set by the same pulse width; the setup paths need 1307.3 ps |
-| `eftune fmax` at tt | 806.3 ps (1240.2 MHz), +5.2 % from OpenSTA's 766.1 ps |
-| `eftune fmax` at ss | 1391.0 ps (718.9 MHz), +6.4 % from OpenSTA's 1307.3 ps |
-| wall time of `eftune block johnson8` | 6.6 s (synthesis 0.3 s, place and route 5.8 s, GDS 0.3 s, OpenSTA 0.1 s a corner) |
-| wall time of `eftune fmax johnson8` | 50.2 s at tt and 61.4 s at ss, nearly all in ngspice on one thread |
+| utilisation | 52.9 % (345.3 um2 of cells and taps in the core) |
+| wire length | 412 um, 0 detailed-route violations |
+| OpenSTA at tt, 2 ns clock | setup slack 810.1 ps, hold slack 226.6 ps |
+| OpenSTA at ss, 2 ns clock | setup slack 333.5 ps, hold slack 81.2 ps |
+| OpenSTA shortest period at tt | 842.5 ps (1187.0 MHz), set by the low pulse width of CLK at DFFSRX1; the setup paths need 790.8 ps |
+| OpenSTA shortest period at ss | 1472.1 ps (679.3 MHz), set by the same pulse width; the setup paths need 1358.4 ps |
+| `eftune fmax` at tt | 833.9 ps (1199.1 MHz), +5.5 % from OpenSTA's 790.8 ps |
+| `eftune fmax` at ss | 1463.6 ps (683.2 MHz), +7.7 % from OpenSTA's 1358.4 ps |
+| wall time of `eftune block johnson8` | 6.3 s (synthesis 0.2 s, place and route 5.6 s, GDS 0.3 s, OpenSTA 0.1 s a corner) |
+| wall time of `eftune fmax johnson8` | 72.9 s at tt and 71.9 s at ss, side by side, nearly all in ngspice on one thread |
 
 `eftune fmax` and OpenSTA pick the same worst path, `_6_` through the feedback inverter to the
-DFFSRX1 `first_stage` with D falling, because DFFSRX1's setup (224.2 ps at tt on that path) is
+DFFSRX1 `first_stage` with D falling, because DFFSRX1's setup (238.7 ps at tt on that path) is
 far longer than DFFRX1's. The extraction has capacitance and no resistance, so every CLK pin of
 the clock net is one node and the skew line reads 0 by construction. The ngspice bench drives CLK
 and RESET_B with ideal 100 ps ramps and holds SET_B high, while the SDC puts a BUFX2 in front of
-every input. The CLK slew at the flip-flops comes out at 249.8 ps in ngspice and 192.4 ps in
-OpenSTA. Both runs of `eftune fmax` sum the setup path only, as the guide does. OpenSTA's
-shortest period at both corners is set by DFFSRX1's CLK low pulse width, which lies between its
-own setup period and the ngspice sum. With 22-site DFFRX1 cells and no DFFSRX1 the same block
-needed 649.1 ps at tt (setup) and 1194.2 ps at ss (pulse width) at commit 14be87d.
+every input. The CLK slew at the flip-flops comes out at 233.5 to 234.2 ps in ngspice at tt (it
+was 249.8 ps in ngspice and 192.4 ps in OpenSTA at e288b69; OpenSTA's was not read again). Both
+runs of `eftune fmax` sum the setup path only, as the guide does. OpenSTA's shortest period at
+both corners is set by DFFSRX1's CLK low pulse width, which is now longer than both its own
+setup period and the ngspice sum.
+
+The tuned widths made the block slower. Before them, at e288b69, OpenSTA's shortest period was
+781.4 ps at tt and 1325.8 ps at ss (the same pulse width), and `eftune fmax` gave 806.3 and
+1391.0 ps. DFFSRX1's CLK low pulse width grew from 424.0 to 447.9 ps at tt and from 716.2 to
+783.9 ps at ss (datasheet entries at a 0.01 ns CLK transition), and DFFRX1's clock-to-Q at ss
+from 627.6 to 654.8 ps. The tuner's goal holds the worst clock-to-Q at tt only and does not see
+pulse widths or setup times. With 22-site DFFRX1 cells and no DFFSRX1 the same block needed
+649.1 ps at tt (setup) and 1194.2 ps at ss (pulse width) at commit 14be87d.
 
 ## Template
 
@@ -674,8 +769,10 @@ It keeps the name `eftune`, so that the locked limits and the pending rows apply
 |---|---|---|
 | the .mag writer drops port records | `tests/faults/mag_writer_drops_ports.patch` | `rebuilt`: Magic's `lef write` then gives LEF with no PIN |
 | the block's extraction runs without parasitics | `tests/faults/extract_without_parasitics.patch` | `make fmax`: the netlist guard refuses the block's netlist, which then holds no capacitor |
+| DFFSRX1's schematic lists SET_B before RESET_B | `tests/faults/dffsr_set_reset_swapped.patch` | `lvs`: the port order differs from the .mag |
+| the tuner takes min instead of max of the rise and fall delays | `tests/faults/tuner_min_of_delays.patch` | `tests/test_tune.py -k worst_delay`: candidates of (412, 382) and (382, 412) ps against a start of 387 ps pass the worst-delay limit |
 
-The fault was expected to fail `lvs`, but signoff's LVS reads the GDS that Magic writes, where
+The .mag writer fault was expected to fail `lvs`, but signoff's LVS reads the GDS that Magic writes, where
 the pin labels survive, and it still passes.
 
 ## CI and time
@@ -708,5 +805,5 @@ its copies, 42 s; in the CI run on 0b8d92f the faults check took 52 s.
 
 ## Packages
 
-Python packages come from PyPI: gdstk, klayout, numpy, scipy, tomli-w and pytest. Every package
+Python packages come from PyPI: gdstk, klayout, matplotlib, numpy, scipy, tomli-w and pytest. Every package
 that the project names is served, so no stand-in is used.

@@ -4,38 +4,38 @@ johnson8 is the test block, an 8-bit Johnson counter on our cells. The routed jo
 
 ```
 HOW FAST CAN YOU CLOCK IT
-    launch CLK -> capture D         582.15 ps    (ngspice, extracted block, tt_025C_1v80)
+    launch CLK -> capture D         595.29 ps    (ngspice, extracted block, tt_025C_1v80)
     clock skew, capture - launch      0.00 ps    (same run)
-    D setup at the flop             224.18 ps    (views/lib/eftune__tt_025C_1v80.lib)
-    shortest legal period           806.33 ps
-    f_max                          1240.19 MHz
-    OpenSTA                        1305.27 MHz   (final.v and final.spef, same corner)
+    D setup at the flop             238.66 ps    (views/lib/eftune__tt_025C_1v80.lib)
+    shortest legal period           833.94 ps
+    f_max                          1199.12 MHz
+    OpenSTA                        1264.55 MHz   (final.v and final.spef, same corner)
     worst path: _6_ -> first_stage, D fall
 ```
 
-The shortest legal period is +5.2 % from OpenSTA's 766.12 ps, and a difference of more than 10 % is a miss.
+The shortest legal period is +5.5 % from OpenSTA's 790.79 ps, and a difference of more than 10 % is a miss.
 
-Both figures count the setup paths only. OpenSTA's clock pulse-width check needs a period of 781.44 ps at 50 % duty, longer than OpenSTA's setup paths and shorter than the ngspice sum, so at tt_025C_1v80 the pulse width sets OpenSTA's shortest period and the ngspice sum is longer still.
+Both figures count the setup paths only. OpenSTA's clock pulse-width check needs a period of 842.46 ps at 50 % duty, longer than either, so at tt_025C_1v80 the clock's pulse width sets the block's shortest period.
 
 | launch | capture | D edge | launch CLK -> D (ps) | skew (ps) | D slew (ps) | CLK slew (ps) | setup (ps) | shortest period (ps) |
 |---|---|---|---|---|---|---|---|---|
-| _6_ | first_stage | fall | 582.15 | 0.00 | 51.92 | 249.79 | 224.18 | 806.33 |
-| _6_ | first_stage | rise | 603.10 | 0.00 | 64.91 | 249.33 | 193.36 | 796.46 |
-| first_stage | _0_ | fall | 549.84 | 0.00 | 90.70 | 249.64 | 62.33 | 612.17 |
-| _0_ | _1_ | fall | 520.17 | 0.00 | 141.75 | 249.55 | 85.28 | 605.45 |
-| first_stage | _0_ | rise | 581.51 | 0.00 | 178.79 | 249.48 | 23.09 | 604.59 |
-| _2_ | _3_ | fall | 520.23 | 0.00 | 139.25 | 249.79 | 84.10 | 604.33 |
-| _3_ | _4_ | fall | 515.55 | 0.00 | 139.06 | 249.49 | 84.08 | 599.63 |
-| _4_ | _5_ | fall | 507.73 | 0.00 | 135.47 | 249.51 | 82.46 | 590.19 |
-| _5_ | _6_ | fall | 506.23 | 0.00 | 129.96 | 249.34 | 80.03 | 586.26 |
-| _1_ | _2_ | fall | 494.96 | 0.00 | 123.16 | 249.65 | 76.91 | 571.87 |
-| _2_ | _3_ | rise | 530.14 | 0.00 | 197.02 | 249.38 | 29.98 | 560.11 |
-| _0_ | _1_ | rise | 528.25 | 0.00 | 198.83 | 249.58 | 30.61 | 558.86 |
-| _3_ | _4_ | rise | 521.39 | 0.00 | 191.29 | 249.63 | 27.76 | 549.15 |
-| _5_ | _6_ | rise | 513.99 | 0.00 | 176.54 | 249.78 | 22.17 | 536.16 |
-| _4_ | _5_ | rise | 510.83 | 0.00 | 183.66 | 249.65 | 24.88 | 535.71 |
-| _1_ | _2_ | rise | 501.85 | 0.00 | 157.33 | 249.46 | 15.01 | 516.85 |
+| _6_ | first_stage | fall | 595.29 | 0.00 | 62.78 | 234.19 | 238.66 | 833.94 |
+| _6_ | first_stage | rise | 590.25 | 0.00 | 82.22 | 233.55 | 216.82 | 807.07 |
+| first_stage | _0_ | rise | 584.26 | 0.00 | 240.69 | 233.63 | 54.24 | 638.50 |
+| first_stage | _0_ | fall | 538.71 | 0.00 | 86.44 | 234.07 | 96.80 | 635.51 |
+| _2_ | _3_ | fall | 492.45 | 0.00 | 144.60 | 233.99 | 123.67 | 616.12 |
+| _0_ | _1_ | fall | 489.84 | 0.00 | 145.58 | 233.92 | 124.14 | 613.98 |
+| _3_ | _4_ | fall | 489.18 | 0.00 | 142.26 | 233.73 | 122.65 | 611.83 |
+| _4_ | _5_ | fall | 477.31 | 0.00 | 136.81 | 233.72 | 120.14 | 597.45 |
+| _5_ | _6_ | fall | 474.03 | 0.00 | 131.92 | 233.53 | 117.93 | 591.96 |
+| _1_ | _2_ | fall | 461.61 | 0.00 | 122.78 | 233.99 | 113.60 | 575.21 |
+| _2_ | _3_ | rise | 525.28 | 0.00 | 197.40 | 233.74 | 37.88 | 563.15 |
+| _0_ | _1_ | rise | 521.41 | 0.00 | 197.49 | 233.80 | 37.90 | 559.31 |
+| _3_ | _4_ | rise | 516.90 | 0.00 | 190.46 | 233.96 | 35.21 | 552.11 |
+| _5_ | _6_ | rise | 505.62 | 0.00 | 175.05 | 234.17 | 29.35 | 534.97 |
+| _4_ | _5_ | rise | 503.13 | 0.00 | 179.83 | 234.03 | 31.19 | 534.31 |
+| _1_ | _2_ | rise | 493.34 | 0.00 | 153.39 | 233.69 | 21.28 | 514.62 |
 
 Each row is the worst of that edge over the run's clock cycles. Slews are taken between the Liberty's own slew points. The extraction has no resistance, so every CLK pin of the clock net is one node and the skew is zero by construction.
 
-Run: `eftune fmax johnson8 --corner tt_025C_1v80` at commit e288b69 on 8 cores (nproc), 50.2 s in all: extraction 1.3 s, ngspice 48.2 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.
+Run: `eftune fmax johnson8 --corner tt_025C_1v80` at commit 220fdba on 8 cores (nproc), 72.9 s in all: extraction 1.3 s, ngspice 70.4 s (20 cycles of 3 ns at a 5 ps step), OpenSTA 0.1 s.
