@@ -1,11 +1,8 @@
 import csv
-import math
-import os
 import re
 import resource
 import shutil
 import signal
-import sys
 import threading
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor
