@@ -782,6 +782,7 @@ missing, builds the venv and runs `make test`.
 
 | run | commit | machine (`nproc`) | wall time |
 |---|---|---|---|
+| `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 834 passed and 2 expected failures in 105.7 s, the tuner's tests among them; DFFRX1 and DFFSRX1 at their tuned widths drawn and characterised at both corners, johnson8 built, `eftune fmax` at tt; signoff OPEN with 13 checks passed, faults 4 of 4 among them, and only spec open on its two pending rows) | 412c26d | 8 | 46 min 2 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 755 passed and 3 expected failures in 121.1 s; the 19-site DFFRX1 and the 24-site DFFSRX1 drawn and characterised at both corners, johnson8 built with DFFSRX1, `eftune fmax` at tt; signoff OPEN with 13 checks passed, routed, logic, liberty, arcs and faults among them, and only spec open on its two pending rows) | 0b8d92f | 8 | 46 min 26 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 666 passed and 2 expected failures in 51.1 s; the 22-site DFFRX1 and DFFSRX1 drawn, johnson8 built, `eftune fmax` at tt, the views of the five characterised cells at both corners; signoff OPEN with 9 checks passed and routed, logic, liberty, arcs and spec open on their pending rows, faults 3 of 3) | 2450153 | 8 | 19 min 10 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 619 passed and 2 expected failures in 38.6 s; johnson8 built, `eftune fmax` at tt, the views at both corners; signoff OPEN with 13 checks passed, routed and faults among them, and only spec open) | e7b3dd3 | 8 | 15 min 35 s |
@@ -794,14 +795,14 @@ missing, builds the venv and runs `make test`.
 | `signoff run signoff/eftune.toml`, the first four cells only | 47597dd | 8 | 19.8 s and 20.1 s |
 | `bash .ci/run` on a clean clone (four cells, no measurements) | 47597dd | 8 | 62 s |
 
-The longest session is now DFFSRX1's characterisation at ss, 2473 s on one core in the CI run
-on commit 0b8d92f, and it sets the time of CI on 8 cores. Its other sessions took 1956 s
-(DFFSRX1 at tt), 906 s (DFFRX1 at tt) and 1171 s (DFFRX1 at ss) beside it, about 108 CPU minutes
-in all, so on 2 cores the views alone would take about 55 min and CI would pass its 60 minutes.
-No run on 2 cores has been made. In the same run `eftune block johnson8` took 7.8 s, pytest
-121.1 s and `eftune fmax johnson8` 57.0 s. In the run on e7b3dd3, `eftune block johnson8` took
-3.7 s, `eftune fmax johnson8` 30.2 s, and signoff's faults check, which runs `make fmax` twice in
-its copies, 42 s; in the CI run on 0b8d92f the faults check took 52 s.
+The longest session is DFFSRX1's characterisation at ss, 2466 s on one core in the CI run on commit
+412c26d, and it sets the time of CI on 8 cores. Its other sessions took 1820 s (DFFSRX1 at tt), 799
+s (DFFRX1 at tt) and 1075 s (DFFRX1 at ss) beside it, about 102 CPU minutes in all, so on 2 cores
+the views alone would take about 54 min and CI would pass its 60 minutes. No run on 2 cores has
+been made. In the same run `eftune block johnson8` took 6.6 s, pytest 105.7 s, `eftune fmax
+johnson8` 42.5 s and signoff's faults check, which runs `make fmax` and the tuner's worst-delay
+test each in a clean copy and in one with the fault planted, 59 s. In the run on e7b3dd3, `eftune
+block johnson8` took 3.7 s and `eftune fmax johnson8` 30.2 s.
 
 ## Packages
 
