@@ -10,7 +10,7 @@ SIGNOFF := signoff/eftune.toml
 CORNERS := tt_025C_1v80,ss_100C_1v60
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup layouts views-lef extract measure views views-update block fmax steps test pytest signoff ff pending clean
+.PHONY: all setup layouts views-lef extract measure views views-update block fmax steps reference test pytest signoff ff pending clean
 
 all: setup measure views block
 
@@ -65,6 +65,13 @@ fmax:
 # every bench at 1, 2 and 5 ps at tt, to show that each bench's own step is fine enough
 steps: extract
 	$(EFTUNE) steps --corner tt_025C_1v80 --steps 1,2,5
+
+# DFFRX1's fixed points at a 1 ps step, and runs/reference/DFFRX1.md beside the Liberty of TODAY
+# and the committed one (not in CI: about an hour on two cores)
+TODAY ?= 2319949
+reference: extract
+	$(EFTUNE) reference DFFRX1 --corners $(CORNERS)
+	$(EFTUNE) reference DFFRX1 --corners $(CORNERS) --report --today $(TODAY)
 
 # copies the rebuilt LEF into the committed views
 views-lef: layouts

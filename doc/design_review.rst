@@ -184,3 +184,42 @@ loop.
      - medium
      - A knob is an offset added to its keys' starting widths, bounded per key by the device minimum and the widest drawable width, so evaluation 0 is every knob at 0.
      - tests/test_widths.py draws every knob of each ``[tune]`` table at both ends of its offset range, and tests/test_tune.py holds the starting design to the snapped point of zero offsets.
+
+A fifth round was held before the characterisation budget work, with one reviewer who had no part
+in the plan. It read the plan, the work's brief and a scratch study of the cost with its
+prototypes, and ran the prototypes on DFFRX1 at tt in its own folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R27
+     - On 2 cores the characterisation of four flip-flops at two corners alone takes about 58 to 78 min at 1.2 to 1.4 s a transient, so 60 min on 2 cores cannot hold. On 8 cores the slowest session (DFFSRX1 at ss, about 35 to 43 min) sets the wall time.
+     - medium
+     - The 60 min is stated for the 8-core machine, and the characterisation has CPU goals per flip-flop: DFFRX1 at most 300 s at tt, DFFSRX1 at most 1100 s at ss.
+     - The README's budget table, per cell and corner, from the sessions of the CI run.
+   * - R29
+     - A stop at the lesser of 1 ps and 10 % of the answer, with the passing end kept, moved 3 of 36 setup and hold edges at tt by 0.56 to 0.65 ps, past the goal of 0.5 ps or 1 %, and a synthetic margin gave up to 0.95 ps.
+     - medium
+     - A search stops when its bracket is narrower than the lesser of 0.5 ps and 1 % of the answer, never under 0.1 ps.
+     - tests/test_search.py holds the answer within that tolerance with the zero where 1 % of the answer lies just under and just over 0.5 ps (49.9 and 50.1 ps, both signs), under 0.1 ps (0.03 and 5 ps), with a smooth margin and with one flat on the passing side. runs/reference/DFFRX1.md sets the committed tables beside the 1 ps reference and the Liberty before this work.
+   * - R30
+     - A table step of 5 ps instead of 2 ps moves a constraint point's push-out reference by 0.09 ps (0.03 %) and its hold by 1.69 ps (CLK 0.01 ns, D 1.5 ns), so a step chosen on delays alone moves constraints.
+     - medium
+     - The clock-to-Q that each setup, hold and recovery slot is held to is read in the search transient itself, from clock edges at the start of the run, at the search's step; the table step only places the slots and bounds the search. Steps are judged on constraint points too.
+     - runs/reference/DFFRX1.md, whose points include a setup, hold, recovery and removal at the four corners of their tables, at tt and ss, each with its value at every step tried. tests/test_characterise.py holds a set recovery to the falling clock-to-Q of its own transient.
+   * - R31
+     - Pulse-width searches at 0.5 and 1.5 ns cost 119 CPU s at tt and 149 s at ss, and every answer at tt (0.31 to 1.26 ns) lies under the one-ramp floor, so the work is thrown away.
+     - medium
+     - Every min_pulse_width entry is at least one full ramp of its transition. One probe runs at that floor and a search follows only if an edge fails there.
+     - tests/test_characterise.py: a pulse that stores at the floor takes one run, one that needs more is searched with no edge under the floor (unequal edges in both orders), and every committed entry at both corners is at least a ramp. The budget table counts the pulse widths' runs.
+   * - R32
+     - A cache keyed on netlist, corner and characteriser source misses the model files that the corner's files include from elsewhere in the kit, the deck settings, the ngspice version and the table indices, so a kit update or a spiceinit change reuses stale tables.
+     - low
+     - The record of a run holds every model file followed through ``.include`` and ``.lib`` lines, the deck settings, the version lines of ``ngspice -v``, the indices, the widths and template, and every eftune module that characterisation imports.
+     - tests/test_inputs.py: a changed netlist, a model file reached only through an include of an include, a changed index and a changed characteriser module each change the record, an unchanged set keeps it, a missing included file and a missing ngspice fail, and ``eftune views`` reruns a stale job and keeps a fresh one unless forced.

@@ -91,7 +91,16 @@ def cmd_report(args):
 def cmd_views(args):
     from eftune import views
 
-    return views.command(args.corners, views.check_out(args.out) if args.out else None)
+    return views.command(args.corners, views.check_out(args.out) if args.out else None,
+                         force=args.force)
+
+
+def cmd_reference(args):
+    from eftune.characterise import reference
+
+    method = reference.method_from(args.table_step, args.search_step, args.stop, args.stop_share,
+                                   exact=args.name == "reference", options=args.options)
+    return reference.command(args.cell, args.corners, args.name, method, args.report, args.today)
 
 
 def cmd_widths(args):
@@ -187,7 +196,25 @@ def parser():
     views.add_argument("--corners", default="tt_025C_1v80,ss_100C_1v60")
     views.add_argument("--out", help="folder for lib/, verilog/ and datasheets/, "
                        "default build/views; views writes the committed ones")
+    views.add_argument("--force", action="store_true",
+                       help="simulate every cell and corner, also those whose inputs are unchanged")
     views.set_defaults(run=cmd_views)
+
+    reference = commands.add_parser("reference", help="fixed points of a flip-flop at a 1 ps step, "
+                                    "or by a named method against them")
+    reference.add_argument("cell")
+    reference.add_argument("--corners", default="tt_025C_1v80,ss_100C_1v60")
+    reference.add_argument("--name", default="reference",
+                           help="the run's name; reference is the 1 ps method, any other name today's "
+                                "method with the options below")
+    reference.add_argument("--table-step", type=float, help="largest step of the tables in ps")
+    reference.add_argument("--search-step", type=float, help="largest step of the searches in ps")
+    reference.add_argument("--stop", type=float, help="a search's stop in ps")
+    reference.add_argument("--stop-share", type=float, help="a search's stop as a share of its answer")
+    reference.add_argument("--options", help="more words for the deck's .options line, such as trtol=1")
+    reference.add_argument("--report", action="store_true", help="write runs/reference/CELL.md from the runs")
+    reference.add_argument("--today", help="with --report, the commit whose Liberty is today's")
+    reference.set_defaults(run=cmd_reference)
 
     widths = commands.add_parser("widths", help="each device's W and the range the compiler "
                                  "can draw, and each tuner knob's range")

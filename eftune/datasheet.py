@@ -245,6 +245,9 @@ def text(cell_name, figures_by_corner, liberty_names, command, clock_states=None
             lines += ["", f"A positive setup or recovery means that {pins_named} must settle before the rising edge "
                       "of CLK. A positive hold or removal means that it must stay until after the edge, and a "
                       "negative one that it may change before the edge.", "",
+                      "No minimum pulse width in the Liberty files is narrower than one full rail-to-rail ramp of "
+                      "its transition (the 20 to 80 % time divided by 0.6), because a narrower pulse with those "
+                      "edges never reaches the rails.", "",
                       "Internal energy is the energy drawn from the supplies on one edge, less leakage and less "
                       "the C VDD^2 that charges the load."]
     return "\n".join(lines) + "\n"

@@ -1,4 +1,3 @@
-import hashlib
 import json
 import os
 import shutil
@@ -12,6 +11,7 @@ from pathlib import Path
 
 from eftune import extract
 from eftune.errors import InputError, Interrupted, ToolError
+from eftune.files import check_fresh, sha256, shown
 from eftune.netlist import read_cdl
 from eftune.sim import corners as corners_module
 from eftune.sim import deck as deck_module
@@ -23,7 +23,6 @@ from eftune.template import ROOT
 OUT = ROOT / "build" / "measure"
 EXTRACTED = ROOT / "build" / "extracted"
 SCHEMATICS = ROOT / "cells"
-LAYOUTS = ROOT / "build" / "mag"
 
 
 @dataclass(frozen=True)
@@ -114,25 +113,6 @@ def corner_names(text):
     for name in names:
         corners_module.corner(name)
     return list(dict.fromkeys(names))
-
-
-def sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def check_fresh(cell_name, netlist):
-    """Refuses an extracted netlist whose layout is missing or newer."""
-    layout = LAYOUTS / f"{cell_name}.mag"
-    if not layout.is_file():
-        raise InputError(f"{shown(layout)} does not exist, so {shown(netlist)} cannot be "
-                         f"checked against it; run eftune build {cell_name} and eftune extract")
-    if layout.stat().st_mtime > netlist.stat().st_mtime:
-        raise InputError(f"{shown(netlist)} is older than {shown(layout)}; run eftune extract")
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 @dataclass

@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 from eftune import characterise, datasheet, kit, liberty, library, verilog
+from eftune.characterise import inputs
 from eftune.errors import InputError, ToolError
 from eftune.measure import KIT_FLOP, KIT_LOAD_PF, KIT_TRANSITION_NS, corner_names, run_all, shown
 from eftune.template import ROOT
@@ -16,8 +17,9 @@ def liberty_name(corner):
     return f"views/lib/{library.NAME}__{corner}.lib"
 
 
-def command(corner_text, out=None, char_out=None, cells=None):
-    """Characterises the cells (every cell of the library unless named) and writes their views."""
+def command(corner_text, out=None, char_out=None, cells=None, force=False):
+    """Characterises the cells (every cell of the library unless named) and writes their views;
+    a cell and corner whose inputs are unchanged keeps its figures unless forced."""
     corners = corner_names(corner_text)
     cells = list(cells or library.CELLS)
     for cell in cells:
@@ -27,11 +29,24 @@ def command(corner_text, out=None, char_out=None, cells=None):
     if cells != list(library.CELLS):
         words += f", for {', '.join(cells)} only"
     jobs = [characterise.plan(cell, corner, char_out) for corner in corners for cell in cells]
-    futures = run_all(jobs, runner=characterise.run)
+    stored = {}
+    if not force:
+        for job in jobs:
+            result = inputs.fresh(job)
+            if result is not None:
+                stored[id(job)] = result
+                print(f"{job.cell} at {job.corner.name}: inputs unchanged since "
+                      f"{job.json_path.name}, not simulated again (--force simulates)")
+    # run_all's pool needs at least one job
+    stale = [job for job in jobs if id(job) not in stored]
+    futures = run_all(stale, runner=characterise.run) if stale else {}
 
     status = 0
     results = {}
     for job in jobs:
+        if id(job) in stored:
+            results[(job.cell, job.corner.name)] = stored[id(job)]
+            continue
         try:
             result = futures[id(job)].result()
         except ToolError as error:
@@ -43,6 +58,7 @@ def command(corner_text, out=None, char_out=None, cells=None):
         session = result["session"]
         if session["transients"]:
             print(f"{job.cell} at {job.corner.name}: {session['transients']} transients, "
+                  f"{session.get('points') or 0} time points, "
                   f"{session['cpu_s']:.1f} s CPU, {session['wall_s']:.1f} s wall, "
                   f"{session['peak_mb']:.0f} MB at most; run {session['run']}")
     if status:

@@ -1,6 +1,7 @@
 import pytest
 
 from eftune import characterise, library
+from eftune.characterise import bench as bench_module, jobs, searches, slots as slots_module, static, tables
 from eftune.sim import corners
 
 TT = "tt_025C_1v80"
@@ -11,7 +12,7 @@ SS = "ss_100C_1v60"
     ([0.35, 0.44], 1), ([0.44, 0.35], 0), ([0.30, 0.44, 0.44, 0.20], 1), ([0.44, 0.44], 0),
 ])
 def test_slowest_side_state_is_the_largest_delay(delays, index):
-    assert characterise.slowest_of(delays) == index
+    assert tables.slowest_of(delays) == index
 
 
 @pytest.mark.parametrize("found, width", [
@@ -19,12 +20,12 @@ def test_slowest_side_state_is_the_largest_delay(delays, index):
     ({"high_rise": 150e-12, "high_fall": 162e-12}, 162e-12),
 ])
 def test_pulse_width_is_the_widest_run(found, width):
-    assert characterise.widest(found, ("high_rise", "high_fall")) == width
+    assert searches.widest(found, ("high_rise", "high_fall")) == width
 
 
 def test_pulse_width_needs_every_run():
     with pytest.raises(KeyError):
-        characterise.widest({"high_rise": 1e-10}, ("high_rise", "high_fall"))
+        searches.widest({"high_rise": 1e-10}, ("high_rise", "high_fall"))
 
 
 def test_flip_flops_at_ss_start_first():
@@ -38,12 +39,12 @@ def test_flip_flops_at_ss_start_first():
 
 def test_settle_grows_with_load_and_at_ss():
     tt, ss = corners.corner(TT), corners.corner(SS)
-    assert characterise.settle(0.175, tt) > characterise.settle(0.005, tt)
-    assert characterise.settle(0.005, ss) > characterise.settle(0.005, tt)
+    assert bench_module.settle(0.175, tt) > bench_module.settle(0.005, tt)
+    assert bench_module.settle(0.005, ss) > bench_module.settle(0.005, tt)
 
 
 def test_views_name_an_unknown_corner_before_any_session(eftune, tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise, "OUT", tmp_path)
+    monkeypatch.setattr(jobs, "OUT", tmp_path)
     code, out, err = eftune("views", "--corners", "xx_000C_0v00", "--out", tmp_path / "views")
     assert code == 2 and out == ""
     assert "unknown corner xx_000C_0v00" in err
@@ -97,7 +98,7 @@ def test_comparison_takes_each_pin_of_a_flip_flop_with_set_and_reset():
     assert rows["SET_B capacitance (fF)"][1] == pytest.approx(3.44, abs=0.005)
 
 
-class StandInBench(characterise.Bench):
+class StandInBench(bench_module.Bench):
     """The measures of one probe run given in advance, with no ngspice."""
 
     def __init__(self, values):
@@ -105,20 +106,24 @@ class StandInBench(characterise.Bench):
         self.vdd = 1.8
         self.values = values
         self.pipe = type("Pipe", (), {"clear": lambda self: None})()
+        self.corner = corners.corner(TT)
+        self.method = bench_module.METHOD
+        self.table_step = self.method.table_step
+        self.search_step = self.method.search_step
 
     def run(self, waves, load_pf, stop, step):
         pass
 
     def measure(self, specs, may_fail=False):
-        assert set(specs) == set(self.values)
-        return dict(self.values)
+        assert set(specs) <= set(self.values)
+        return {name: self.values[name] for name in specs}
 
 
-def slot_results(delay, level, most=400e-12, high=True):
-    slots = characterise.Slots(StandInBench({"rise_d": delay, "rise_v": level}), 0.005)
+def slot_results(delay, level, most=400e-12, high=True, q=1.0):
+    slots = slots_module.Slots(StandInBench({"rise_d": delay, "rise_v": level, "rise_q": q}), 0.005)
     slots.expect_delay("rise", 2e-9, 0.01e-9, True, most)
     slots.expect_level("rise", 5e-9, high)
-    return slots.results()["rise"]
+    return slots.results()["rise"][0]
 
 
 @pytest.mark.parametrize("delay, level, passed", [
@@ -143,22 +148,22 @@ def test_a_slot_whose_level_was_not_read_fails():
 
 @pytest.mark.parametrize("highest, passed", [(0.8999, True), (0.9, False)])
 def test_removal_needs_q_under_half_vdd_throughout(highest, passed):
-    slots = characterise.Slots(StandInBench({"rise_m": highest, "rise_v": 0.0}), 0.005)
+    slots = slots_module.Slots(StandInBench({"rise_m": highest, "rise_v": 0.0}), 0.005)
     slots.expect_low_throughout("rise", 1e-9, 5e-9)
     slots.expect_level("rise", 5e-9, False)
-    assert slots.results()["rise"] is passed
+    assert slots.results()["rise"][0] is passed
 
 
 # DFFSRX1
 
 def test_leakage_states_of_both_flip_flops():
-    states = characterise.leakage_states(library.CELLS["DFFRX1"])
+    states = static.leakage_states(library.CELLS["DFFRX1"])
     assert [tuple(state.values()) for state in states] == [
         (1, 1, 1, 1), (1, 1, 0, 1), (1, 0, 1, 1), (1, 0, 0, 1), (1, 1, 1, 0), (1, 1, 0, 0), (1, 0, 1, 0),
         (1, 0, 0, 0), (0, 1, 1, 0), (0, 1, 0, 0), (0, 0, 1, 0), (0, 0, 0, 0)]
     assert list(states[0]) == ["RESET_B", "CLK", "D", "Q"]
 
-    states = characterise.leakage_states(library.CELLS["DFFSRX1"])
+    states = static.leakage_states(library.CELLS["DFFSRX1"])
     assert len(states) == 20 and len({tuple(state.values()) for state in states}) == 20
     assert list(states[0]) == ["RESET_B", "SET_B", "CLK", "D", "Q"]
     # Q is forced wherever a pin is low, and the clear wins
@@ -172,18 +177,18 @@ def test_leakage_states_of_both_flip_flops():
 
 def test_side_states():
     flop, set_reset = library.CELLS["DFFRX1"], library.CELLS["DFFSRX1"]
-    assert characterise.side_states(flop, "clear") == characterise.CLEAR_STATES
-    clear = characterise.side_states(set_reset, "clear")
-    assert len(clear) == 8 and clear[:4] == tuple(state + (1,) for state in characterise.CLEAR_STATES)
-    assert characterise.side_states(set_reset, "preset") == characterise.CLEAR_STATES
-    assert characterise._state_name((1, 0, 0)) == "CLK&!D&!SET_B"
-    assert characterise._state_name((0, 1)) == "!CLK&D"
+    assert tables.side_states(flop, "clear") == tables.CLEAR_STATES
+    clear = tables.side_states(set_reset, "clear")
+    assert len(clear) == 8 and clear[:4] == tuple(state + (1,) for state in tables.CLEAR_STATES)
+    assert tables.side_states(set_reset, "preset") == tables.CLEAR_STATES
+    assert tables.state_name((1, 0, 0)) == "CLK&!D&!SET_B"
+    assert tables.state_name((0, 1)) == "!CLK&D"
 
 
 def test_constraints_of_each_flip_flop():
-    assert characterise.constraint_kinds(library.CELLS["DFFRX1"]) == [
+    assert slots_module.constraint_kinds(library.CELLS["DFFRX1"]) == [
         ("setup_rising", "D"), ("hold_rising", "D"), ("recovery_rising", "RESET_B"), ("removal_rising", "RESET_B")]
-    assert characterise.constraint_kinds(library.CELLS["DFFSRX1"]) == [
+    assert slots_module.constraint_kinds(library.CELLS["DFFSRX1"]) == [
         ("setup_rising", "D"), ("hold_rising", "D"), ("recovery_rising", "RESET_B"), ("removal_rising", "RESET_B"),
         ("recovery_rising", "SET_B"), ("removal_rising", "SET_B"), ("non_seq_setup_rising", "RESET_B"),
         ("non_seq_hold_rising", "RESET_B")]
@@ -192,7 +197,7 @@ def test_constraints_of_each_flip_flop():
 def test_plan_refuses_a_flip_flop_without_its_extraction(tmp_path, monkeypatch):
     from eftune.errors import InputError
 
-    monkeypatch.setattr(characterise, "EXTRACTED", tmp_path)
+    monkeypatch.setattr(jobs, "EXTRACTED", tmp_path)
     for cell in ("DFFRX1", "DFFSRX1"):
         with pytest.raises(InputError, match=f"{cell}.spice does not exist; run eftune extract"):
             characterise.plan(cell, TT, tmp_path)
@@ -206,36 +211,38 @@ class SetResetBench(StandInBench):
 
 @pytest.mark.parametrize("lowest, passed", [(0.9001, True), (0.9, False)])
 def test_set_removal_needs_q_over_half_vdd_throughout(lowest, passed):
-    slots = characterise.Slots(SetResetBench({"rise_m": lowest, "rise_v": 1.8}), 0.005)
+    slots = slots_module.Slots(SetResetBench({"rise_m": lowest, "rise_v": 1.8}), 0.005)
     times = 0.01e-9, 0.01e-9, {"rise": 3e-10, "fall": 3e-10}, 4e-10, 1e-9
-    characterise._release(slots, 1e-11, times, removal=True, pin="SET_B")
+    slots_module._release(slots, 1e-11, times, removal=True, pin="SET_B")
     assert slots.specs["rise_m"].startswith("MIN v(q)")
-    assert slots.results()["rise"] is passed
+    assert slots.results()["rise"][0] is passed
 
 
 @pytest.mark.parametrize("delay, level, passed", [(330e-12, 0.18, True), (330.1e-12, 0.18, False),
                                                   (300e-12, 0.1801, False)])
 def test_set_recovery_needs_q_to_take_d_low(delay, level, passed):
-    slots = characterise.Slots(SetResetBench({"rise_d": delay, "rise_v": level}), 0.005)
+    slots = slots_module.Slots(SetResetBench({"rise_d": delay, "rise_v": level, "rise_q": 0.5,
+                                                    "ref_rise": 2e-10, "ref_fall": 3e-10}), 0.005)
     times = 0.01e-9, 0.01e-9, {"rise": 2e-10, "fall": 3e-10}, 4e-10, 1e-9
-    characterise._release(slots, 1e-11, times, removal=False, pin="SET_B")
-    # Q falls, against the falling clock-to-Q
+    slots_module._recovery(slots, {"rise": 1e-11}, times, pin="SET_B")
+    # Q falls, against the falling clock-to-Q of this transient
     assert "TARG v(q)" in slots.specs["rise_d"] and "FALL=1" in slots.specs["rise_d"].split("TARG")[1]
-    assert slots.results()["rise"] is passed
+    assert slots.results()["rise"][0] is passed
 
 
 def test_release_of_both_pins_checks_each_clock_phase():
     times = 0.01e-9, 0.01e-9, {"clk_low": 3e-10, "clk_high": 2e-10}, 4e-10, 1e-9
-    setup = characterise.Slots(SetResetBench({"clk_low_d": 330e-12, "clk_low_v": 1.7,
-                                              "clk_high_d": 220.1e-12, "clk_high_v": 1.7}), 0.005)
-    characterise._non_seq_setup(setup, {"clk_low": 5e-11, "clk_high": 5e-11}, times)
+    setup = slots_module.Slots(SetResetBench({"clk_low_d": 330e-12, "clk_low_v": 1.7,
+                                              "clk_high_d": 220.1e-12, "clk_high_v": 1.7,
+                                              "clk_low_q": 1.0, "clk_high_q": 0.8}), 0.005)
+    slots_module._non_seq_setup(setup, {"clk_low": 5e-11, "clk_high": 5e-11}, times)
     assert setup.specs["clk_low_d"].startswith("TRIG v(reset_b)")
-    assert setup.results() == {"clk_low": True, "clk_high": False}
+    assert {edge: passed for edge, (passed, _) in setup.results().items()} == {"clk_low": True, "clk_high": False}
 
-    hold = characterise.Slots(SetResetBench({"clk_low_m": 0.8999, "clk_low_v": 0.0,
+    hold = slots_module.Slots(SetResetBench({"clk_low_m": 0.8999, "clk_low_v": 0.0,
                                              "clk_high_m": 0.9, "clk_high_v": 0.0}), 0.005)
-    characterise._non_seq_hold(hold, {"clk_low": -5e-11, "clk_high": 5e-11}, times)
-    assert hold.results() == {"clk_low": True, "clk_high": False}
+    slots_module._non_seq_hold(hold, {"clk_low": -5e-11, "clk_high": 5e-11}, times)
+    assert {edge: passed for edge, (passed, _) in hold.results().items()} == {"clk_low": True, "clk_high": False}
 
     # RESET_B rises the offset after SET_B in each slot, the first with CLK low and the second with CLK high
     def rises(pin):
@@ -288,3 +295,81 @@ def test_views_of_named_cells_only(tmp_path, monkeypatch):
 
     with pytest.raises(InputError, match="unknown cell DFFSRX9"):
         views.command(TT, tmp_path / "views", cells=["DFFSRX9"])
+
+
+class PulseBench:
+    """What a pulse search reads of its bench: the method and the progress line."""
+
+    def __init__(self):
+        self.method = bench_module.METHOD
+        self.progress = bench_module.Progress("DFFRX1 at tt", type("Pipe", (), {"transients": 0})())
+
+
+def pulse_probe(least):
+    """Stores when the pulse is at least the least width of its edge; margins grow with the width."""
+    calls = []
+
+    def probe(offsets):
+        calls.append(dict(offsets))
+        return {edge: (width >= least[edge], float((width - least[edge]) / 1e-10)) for edge, width in offsets.items()}
+
+    return probe, calls
+
+
+def test_a_pulse_that_stores_at_one_ramp_takes_one_run():
+    floor = searches.ramp_floor(0.5e-9)
+    assert floor == pytest.approx(0.5e-9 / 0.6)
+    probe, calls = pulse_probe({"high": 0.31e-9, "low": 0.55e-9})
+    found, runs = searches.pulse_search(PulseBench(), probe, {"high": 1.5e-10, "low": 1.5e-10}, 2e-9, floor, "CLK")
+    assert found == {"high": floor, "low": floor} and runs == 1 == len(calls)
+
+
+@pytest.mark.parametrize("least", [{"high": 0.9e-9, "low": 0.5e-9}, {"high": 0.5e-9, "low": 0.9e-9}])
+def test_a_pulse_wider_than_one_ramp_is_searched_and_no_edge_falls_under_the_floor(least):
+    floor = searches.ramp_floor(0.5e-9)
+    probe, calls = pulse_probe(least)
+    found, runs = searches.pulse_search(PulseBench(), probe, {"high": 1.5e-10, "low": 1.5e-10}, 3e-9, floor, "CLK")
+    wide = max(least, key=least.get)
+    narrow = min(least, key=least.get)
+    assert least[wide] <= found[wide] <= least[wide] + 0.5e-12
+    assert found[narrow] == floor
+    assert runs == len(calls) > 1
+
+
+def test_every_committed_pulse_width_is_at_least_one_ramp():
+    from eftune import liberty
+    from eftune.stimulus import FULL_RAMP
+    from eftune.template import ROOT
+
+    for corner in (TT, SS):
+        cells = liberty.read(ROOT / "views" / "lib" / f"eftune__{corner}.lib")["cells"]
+        for cell in ("DFFRX1", "DFFSRX1"):
+            for pulse in cells[cell]["pulse_widths"]:
+                for level in ("high_ns", "low_ns"):
+                    for transition, width in zip(library.CONSTRAINT_TRANSITIONS_NS, pulse.get(level) or ()):
+                        assert width >= transition * FULL_RAMP - 5e-4, (corner, cell, pulse["pin"], level, transition)
+
+
+def test_progress_prints_a_line_every_fifty_transients(capsys):
+    pipe = type("Pipe", (), {"transients": 0})()
+    progress = bench_module.Progress("DFFRX1 at tt_025C_1v80", pipe)
+    progress.plan(42)
+    for transient in range(1, 121):
+        pipe.transients = transient
+        if transient % 10 == 0:
+            progress.searched()
+        progress.tick()
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["DFFRX1 at tt_025C_1v80: 50 transients done, 37 searches left",
+                     "DFFRX1 at tt_025C_1v80: 100 transients done, 32 searches left"]
+
+
+def test_a_repeated_transient_that_jumps_past_fifty_still_prints_once(capsys):
+    pipe = type("Pipe", (), {"transients": 49})()
+    progress = bench_module.Progress("DFFRX1 at ss_100C_1v60", pipe)
+    progress.tick()
+    pipe.transients = 51
+    progress.tick()
+    pipe.transients = 52
+    progress.tick()
+    assert capsys.readouterr().out.splitlines() == ["DFFRX1 at ss_100C_1v60: 51 transients done, 0 searches left"]

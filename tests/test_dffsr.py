@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from eftune import characterise, datasheet, liberty, library, verilog
+from eftune.characterise import bench as bench_module, slots as slots_module
 from eftune.errors import InputError, ToolError
 from eftune.search import search
 from eftune.sim import corners
@@ -362,7 +363,7 @@ def test_verilog_both_low_reads_a_model_that_sets(tmp_path):
 # R17: one point of each non-sequential table against a direct run
 
 POINT = (0, 0)
-LOAD_PF = characterise.CONSTRAINT_LOAD_PF
+LOAD_PF = bench_module.CONSTRAINT_LOAD_PF
 PHASES = (("clk_low", 0), ("clk_high", 1))
 
 
@@ -371,16 +372,18 @@ def characterised(folder, corner):
     (folder / f"{CELL}.spice").write_text(netlist_text())
     pipe = Pipe(folder)
     try:
-        bench = characterise.Bench(pipe, CELL, corner, f"{CELL}.spice")
+        bench = bench_module.Bench(pipe, CELL, corner, f"{CELL}.spice")
         related_t, reset_t = (library.CONSTRAINT_TRANSITIONS_NS[k] * NS for k in POINT)
-        reference = characterise.release_reference(bench, reset_t, LOAD_PF)
+        reference = slots_module.release_reference(bench, reset_t, LOAD_PF)
         limit = max(related_t, reset_t) * FULL_RAMP + max(reference.values())
         answers = {}
         for kind in ("non_seq_setup_rising", "non_seq_hold_rising"):
-            probe = characterise.constraint_probe(kind, bench, related_t, reset_t, LOAD_PF, reference, limit,
+            probe = slots_module.constraint_probe(kind, bench, related_t, reset_t, LOAD_PF, reference, limit,
                                                   "RESET_B")
-            start = {phase: characterise.FIRST_GUESS[kind] for phase, _ in PHASES}
-            answers[kind], _ = search(probe, start, characterise.SEARCH_STEP, limit, point=kind)
+            start = {phase: bench_module.FIRST_GUESS[kind] for phase, _ in PHASES}
+            method = bench.method
+            answers[kind], _ = search(probe, start, bench_module.SEARCH_STEP, limit, method.resolution, kind,
+                                      method.stop_absolute, method.stop_relative)
         pipe.close()
     except BaseException:
         pipe.kill()
@@ -451,12 +454,7 @@ def release_point(tmp_path_factory):
 KINDS = ["non_seq_setup_rising", "non_seq_hold_rising"]
 
 
-NEAR_MISS = pytest.mark.xfail(strict=True, reason=(
-    "with CLK low, this 1 ps run at the setup that the characterisation's 5 ps runs found "
-    "leaves Q short of 50 % at the push-out limit, while 2 ps less fails as it must"))
-
-
-@pytest.mark.parametrize("kind", [pytest.param(KINDS[0], marks=NEAR_MISS), KINDS[1]])
+@pytest.mark.parametrize("kind", KINDS)
 def test_non_seq_point_holds_in_both_phases(release_point, kind):
     for phase, _ in PHASES:
         assert release_point["results"][f"{kind}_{phase}_at"], (kind, phase, release_point["answers"][kind])

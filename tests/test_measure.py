@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from eftune import measure
+from eftune import files, measure
 from eftune.errors import InputError
 from eftune.extract import node_capacitance, read_netlist
 from eftune.sim import corners, deck, session
@@ -326,7 +326,7 @@ def test_measure_removes_every_asked_figure_before_any_session(eftune, tmp_path,
 def test_measure_needs_the_layout(eftune, tmp_path, monkeypatch):
     good = (ROOT / "build" / "extracted" / "INVX1.spice").read_text()
     extracted(tmp_path, monkeypatch, good)
-    monkeypatch.setattr(measure, "LAYOUTS", tmp_path / "no_layouts")
+    monkeypatch.setattr(files, "LAYOUTS", tmp_path / "no_layouts")
     code, out, err = eftune("measure", "INVX1", "--corner", TT)
     assert code == 2 and out == ""
     assert "no_layouts/INVX1.mag does not exist" in err and "eftune build INVX1" in err
@@ -339,7 +339,7 @@ def test_netlist_older_than_its_layout(eftune, tmp_path, monkeypatch):
     layouts.mkdir()
     (layouts / "INVX1.mag").write_text("magic\n")
     os.utime(tmp_path / "extracted" / "INVX1.spice", (1, 1))
-    monkeypatch.setattr(measure, "LAYOUTS", layouts)
+    monkeypatch.setattr(files, "LAYOUTS", layouts)
     code, out, err = eftune("measure", "INVX1", "--corner", TT)
     assert code == 2 and out == ""
     assert "is older than" in err and "run eftune extract" in err

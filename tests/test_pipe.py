@@ -126,6 +126,8 @@ def test_close_reports_the_session(rc):
     assert rc.cpu_s >= 0
     assert rc.retries == 0
     assert len(rc.tran_s) == rc.transients == 1
+    # 10 ns at a largest step of 10 ps, and a few more points at the ramp's corners
+    assert 1001 <= rc.points <= 1030
 
 
 # stand-in ngspice
@@ -189,3 +191,18 @@ def test_missing_value_raises_even_when_it_may_fail(stand_in):
     pipe = stand_in()
     with pytest.raises(SimulationError, match="measure Quiet printed no value"):
         pipe.measure({"Quiet": ""}, may_fail=True)
+
+
+def test_a_session_without_a_count_of_time_points_fails_to_close(stand_in):
+    pipe = stand_in("nopoints")
+    pipe.tran(1e-12, 10 * NS, 2e-12)
+    with pytest.raises(SimulationError, match="no count of transient time points"):
+        pipe.close()
+
+
+def test_time_points_are_counted_over_the_session(stand_in):
+    pipe = stand_in()
+    pipe.tran(1e-12, 10 * NS, 2e-12)
+    pipe.tran(1e-12, 10 * NS, 2e-12)
+    pipe.close()
+    assert pipe.points == 200

@@ -103,6 +103,8 @@ def replies(*answers):
     ({"rise": False}, "fall"),
     ({"rise": False, "fall": False, "clock": True}, "fall"),
     ({"rise": False, "fall": 1}, "not a bool"),
+    ({"rise": False, "fall": (True, "0.1")}, "not a bool"),
+    ({"rise": False, "fall": (True, math.nan)}, "not a bool"),
     ({"rise": False, "fall": None}, "not a bool"),
     (None, "None"),
 ])
@@ -140,3 +142,71 @@ def test_answer_fails_later():
 def test_bad_arguments(start, step, limit, resolution):
     with pytest.raises(InputError):
         search(StandIn({"rise": 0.0}), start, step, limit, resolution, POINT)
+
+
+# the stop rule of the characteriser: the lesser of 0.5 ps and 1 % of the answer, never under 0.1 ps
+ABSOLUTE = 0.5 * PS
+RELATIVE = 0.01
+
+
+def tolerance(answer):
+    return max(RESOLUTION, min(ABSOLUTE, RELATIVE * abs(answer)))
+
+
+class Margin(StandIn):
+    """Passes at or above the threshold, with Q's distance from half VDD as a smooth margin, or
+    with a margin that is flat on the passing side, as removal's is."""
+
+    def __init__(self, thresholds, flat=False):
+        super().__init__(thresholds)
+        self.flat = flat
+
+    def __call__(self, offsets):
+        passed = super().__call__(offsets)
+        answers = {}
+        for edge, offset in offsets.items():
+            distance = (offset - self.thresholds[edge]) / (20 * PS)
+            margin = 0.9 if self.flat and distance >= 0 else 0.9 * math.tanh(distance)
+            answers[edge] = (passed[edge], margin)
+        return answers
+
+
+def margin_search(thresholds, start, flat=False):
+    probe = Margin(thresholds, flat)
+    found, calls = search(probe, start, STEP, LIMIT, RESOLUTION, POINT, ABSOLUTE, RELATIVE)
+    assert calls == len(probe.calls)
+    return found, calls
+
+
+# zeros where 1 % of the answer lies just under and just over 0.5 ps, and under 0.1 ps
+@pytest.mark.parametrize("threshold_ps", [49.9, 50.1, -49.9, -50.1, 5.0, -120.0, 0.03])
+@pytest.mark.parametrize("flat", [False, True])
+def test_margin_search_stops_inside_the_tolerance(threshold_ps, flat):
+    threshold = threshold_ps * PS
+    found, _ = margin_search({"rise": threshold}, {"rise": 0.0}, flat)
+    assert threshold <= found["rise"] <= threshold + tolerance(threshold)
+
+
+def test_secant_steps_take_fewer_runs_than_halving():
+    thresholds = {"rise": 37.3 * PS, "fall": -21.7 * PS}
+    _, secant = margin_search(thresholds, {"rise": 0.0, "fall": 0.0})
+    _, halving = search(StandIn(thresholds), {"rise": 0.0, "fall": 0.0}, STEP, LIMIT, RESOLUTION, POINT,
+                        ABSOLUTE, RELATIVE)
+    assert secant <= 8 and secant < halving
+
+
+def test_a_flat_margin_still_ends():
+    _, calls = margin_search({"rise": 37.3 * PS}, {"rise": 0.0}, flat=True)
+    assert calls <= 12
+
+
+def test_a_margin_whose_bracket_misses_the_zero_fails():
+    with pytest.raises(ToolError, match="past the limit of 200.0 ps"):
+        margin_search({"rise": 200.05 * PS}, {"rise": 0.0})
+
+
+@pytest.mark.parametrize("absolute, relative", [(0.0, RELATIVE), (ABSOLUTE, None), (ABSOLUTE, -0.01),
+                                                (math.nan, RELATIVE)])
+def test_a_bad_stop_rule(absolute, relative):
+    with pytest.raises(InputError, match="stop"):
+        search(StandIn({"rise": 0.0}), {"rise": 0.0}, STEP, LIMIT, RESOLUTION, POINT, absolute, relative)

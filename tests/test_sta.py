@@ -367,7 +367,10 @@ def test_run(corner):
     table = pulse[f"{check.width.sense}_ns"]
     at_rising = interpolated_line(axis, table, path.clock_slew_ps / 1000) * 1000
     if check.width.sense == "high":
-        assert abs(at_rising - check.width.required_ps) <= 0.05
+        # the report prints slews to 0.1 ps, so the slew lies within 0.05 ps of the printed one, and
+        # the one-ramp floor makes the table steep enough for that to show in the width
+        ends = [interpolated_line(axis, table, (path.clock_slew_ps + shift) / 1000) * 1000 for shift in (-0.05, 0.05)]
+        assert min(ends) - 0.005 <= check.width.required_ps <= max(ends) + 0.005
     else:
         assert table[0] * 1000 - 0.05 <= check.width.required_ps <= at_rising + 0.05
 

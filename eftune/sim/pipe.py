@@ -16,6 +16,7 @@ PROMPT = re.compile(r"^ngspice \d+ -> ")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 # a measure that found no crossing; any other measure error (a missing vector) is trouble
 FAILED_MEASURE = re.compile(r"^\s*meas\b.*\bfailed!\s*$|^Error: measure\s.*:\s*out of interval\s*$")
+TIME_POINTS = re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$")
 MEASURE_NAME = re.compile(r"measure\s+(\w+)|meas\s+\w+\s+(\w+)")
 
 # repeats of a transient that ngspice stopped at a PWL corner
@@ -38,6 +39,8 @@ class Pipe:
         self.retries = 0
         self.tran_s = []
         self.peak_mb = None
+        self.points = None
+        self._ended = False
         self.cpu_s = None
         self._count = 0
         self._log = open(self.folder / "session.log", "w")
@@ -64,6 +67,10 @@ class Pipe:
 
         Any line that reports trouble raises SimulationError, except a failed measure whose
         name is in failing."""
+        # a session whose output has ended takes no more commands, even while its pipe still accepts them
+        if self._ended:
+            self._stopped()
+            raise SimulationError("ngspice is no longer running")
         self._count += 1
         marker = f"eftune done {self._count}"
         text = "\n".join(commands) + f"\necho {marker}\n"
@@ -85,6 +92,7 @@ class Pipe:
                 raise SimulationError(f"ngspice gave no answer within {self.timeout_s:g} s to "
                                       f"{commands[0]!r} and was killed") from None
             if line is None:
+                self._ended = True
                 self._stopped()
                 raise SimulationError(f"ngspice ended during {commands[0]!r}")
             self._log.write(line + "\n")
@@ -180,6 +188,12 @@ class Pipe:
         if not sizes:
             raise SimulationError("ngspice printed no program size")
         self.peak_mb = max(sizes)
+        if self.transients:
+            # the time points of every transient of the session's circuit, repeats included
+            counts = [int(m.group(1)) for m in map(TIME_POINTS.match, self.send("rusage tranpoints")) if m]
+            if len(counts) != 1:
+                raise SimulationError("ngspice printed no count of transient time points")
+            self.points = counts[0]
         self.process.stdin.write("quit\n")
         self.process.stdin.close()
         usage, _ = session_module._wait(self.process, self.group, self.timeout_s)

@@ -30,7 +30,7 @@ module BUFX2 (
 
     specify
         // delays at input transition 0.06 ns, load 5 fF
-        (A +=> X) = (0.1089, 0.1275);
+        (A +=> X) = (0.1090, 0.1275);
     endspecify
 endmodule
 `endcelldefine

@@ -42,16 +42,16 @@ module DFFRX1 (
 
     specify
         // delays at input transition 0.06 ns, load 5 fF
-        (posedge CLK => (Q +: D)) = (0.3705, 0.3479);
+        (posedge CLK => (Q +: D)) = (0.3706, 0.3478);
         (negedge RESET_B => (Q +: RESET_B)) = (0.4118);  // one value, as in the kit's models: Q only falls here
 
         // checks at clock transition 0.01 ns, constrained pin transition 0.01 ns
-        $setuphold(posedge CLK, posedge D, 0.0114, 0.0516);
-        $setuphold(posedge CLK, negedge D, 0.1153, -0.0057);
-        $recrem(posedge RESET_B, posedge CLK, -0.0425, 0.0759);
-        $width(posedge CLK, 0.1933);
-        $width(negedge CLK, 0.2245);
-        $width(negedge RESET_B, 0.2541);
+        $setuphold(posedge CLK, posedge D, 0.0115, 0.0516);
+        $setuphold(posedge CLK, negedge D, 0.1156, -0.0056);
+        $recrem(posedge RESET_B, posedge CLK, -0.0423, 0.0760);
+        $width(posedge CLK, 0.1934);
+        $width(negedge CLK, 0.2246);
+        $width(negedge RESET_B, 0.2543);
     endspecify
 endmodule
 `endcelldefine

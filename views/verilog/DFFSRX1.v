@@ -59,15 +59,15 @@ module DFFSRX1 (
         (negedge SET_B => (Q -: SET_B)) = (0.6426);  // Q only rises here
 
         // checks at clock transition 0.01 ns, constrained pin transition 0.01 ns
-        $setuphold(posedge CLK, posedge D, 0.2676, -0.0386);
-        $setuphold(posedge CLK, negedge D, 0.2794, -0.0951);
-        $recrem(posedge RESET_B, posedge CLK, 0.2125, 0.0016);
-        $recrem(posedge SET_B, posedge CLK, -0.0189, 0.0574);
-        $setuphold(posedge SET_B, posedge RESET_B, 0.4453, -0.3491);
-        $width(posedge CLK, 0.1774);
-        $width(negedge CLK, 0.4479);
-        $width(negedge RESET_B, 0.2899);
-        $width(negedge SET_B, 0.4135);
+        $setuphold(posedge CLK, posedge D, 0.2673, -0.0384);
+        $setuphold(posedge CLK, negedge D, 0.2797, -0.0948);
+        $recrem(posedge RESET_B, posedge CLK, 0.2116, 0.0016);
+        $recrem(posedge SET_B, posedge CLK, -0.0189, 0.0575);
+        $setuphold(posedge SET_B, posedge RESET_B, 0.4454, -0.3490);
+        $width(posedge CLK, 0.1777);
+        $width(negedge CLK, 0.4480);
+        $width(negedge RESET_B, 0.2902);
+        $width(negedge SET_B, 0.4137);
     endspecify
 endmodule
 `endcelldefine

@@ -30,7 +30,7 @@ module INVX1 (
 
     specify
         // delays at input transition 0.06 ns, load 5 fF
-        (A -=> Y) = (0.0895, 0.0535);
+        (A -=> Y) = (0.0895, 0.0534);
     endspecify
 endmodule
 `endcelldefine

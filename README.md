@@ -20,7 +20,9 @@ abutment in every flip, and no likeness to a kit cell.
 | `eftune measure --all --corners C1,C2` | every measured cell at every corner, sessions in parallel |
 | `eftune report CELL` | `runs/measure/CELL.md` from the measured figures, beside the kit's flip-flop |
 | `eftune steps [CELL ...] [--corner C] [--steps 1,2,5]` | every bench at each simulator step, each figure beside its value at the finest step |
-| `eftune views [--corners C1,C2] [--out DIR]` | characterises every cell at each corner and writes the Liberty, Verilog and datasheets into `build/views/` (default corners tt_025C_1v80,ss_100C_1v60) |
+| `eftune views [--corners C1,C2] [--out DIR] [--force]` | characterises every cell at each corner and writes the Liberty, Verilog and datasheets into `build/views/` (default corners tt_025C_1v80,ss_100C_1v60); a cell and corner whose inputs are unchanged since its last run is not simulated again unless `--force` is given |
+| `eftune reference CELL [--corners C1,C2] [--name NAME --table-step PS --search-step PS]` | runs a flip-flop's fixed points (see Reference) at a 1 ps step, or under NAME with other steps, into `build/reference/CELL/` |
+| `eftune reference CELL --report --today REV` | `runs/reference/CELL.md` from those runs, beside the Liberty committed at REV and the one in `views/lib` |
 | `eftune widths CELL` | each device's W beside the range the compiler can draw, and each tuner knob's range |
 | `eftune tune CELL --goal balance --budget N [--seed S] [--workers W]` | searches the knobs of `cells/CELL.widths.toml` (see Tuner), with every evaluation in `build/tune/CELL/evals.csv` and the report in `runs/tune/CELL.md` |
 | `eftune tune CELL --keep K` | writes evaluation K's widths into `cells/CELL.widths.toml` and `cells/CELL.cdl` |
@@ -399,7 +401,16 @@ DFFRX1 first, on the netlist that `eftune extract` wrote with `signoff extract`.
 interactive: eftune loads one deck with the cell, its supplies, a PWL source on every input and
 a capacitor on the output, and then for every run it alters the sources and the load, runs a
 transient, reads the measures and frees the vectors with `destroy all`. The models come from
-the corner's own files, and every session runs with `set num_threads=1`.
+the corner's own files, and every session runs with `set num_threads=1`. A session prints a line
+every 50 transients with the searches still to run.
+
+Each `CORNER.json` under `build/views/char/CELL/` records the sha256 of every input of its run:
+the extracted netlist, every model file that the corner's files reach through their `.include`
+and `.lib` lines (53 files at each corner), the deck's switches and spiceinit, the version lines
+of `ngspice -v`, the table indices, the cell's widths and the template, and the source of every
+eftune module that characterisation imports. `eftune views` does not simulate a cell and corner
+again while that record is unchanged, and says so in one line. `--force` simulates every one. CI
+starts from a clean clone and so always simulates.
 
 | view | file | what it holds |
 |---|---|---|
@@ -437,7 +448,7 @@ D with CLK low, RESET_B with Q already clear, SET_B with Q already set), at 5 fF
 A pin's capacitance is the charge that its source delivers over a full swing divided by VDD,
 rising and falling, with a 60 ps ramp. The Liberty holds each input with CLK low. For DFFRX1's D
 that is the larger figure, because the master's transmission gate is then open and D also
-charges the master node (5.15 fF at tt, against 1.16 fF with CLK high), so a timing tool never sees less than the pin can draw.
+charges the master node (5.14 fF at tt in the views of this work, against 1.16 fF with CLK high), so a timing tool never sees less than the pin can draw.
 DFFSRX1's D drives a clocked inverter and draws about the same in both states (1.67 fF with CLK low and 1.57 fF with CLK high at tt). The
 datasheets give every input other than CLK in both clock states, from the same run.
 
@@ -479,22 +490,147 @@ The search (`eftune/search.py`) starts from the answer of the neighbouring table
 simulates both ends of a 100 ps bracket around it. While the near end passes or the far end
 fails, the failing end moves outward and the step doubles. A bracket that would go past the
 limit, which is the slower input's full ramp plus clock-to-Q at that CLK transition, stops the
-command with exit 1 and names the table point and both ends. The bracket is then bisected to
-0.1 ps, and the passing end is the answer. Rise and fall are searched together, with one slot
-each in one transient. signoff's arcs check works the cell at each constraint and disturbs it
-30 % short of it, so an answer must be tight as well as safe.
+command with exit 1 and names the table point and both ends. Inside the bracket, each run gives a
+margin as well as pass or fail: Q's distance from VDD/2 at the latest passing time (clock-to-Q
+plus 10 %) where the slot has a delay check, or Q's distance from VDD/2 at its extreme in the
+window for removal and the non-sequential hold. The next offset is the secant's zero of those
+margins, with the end that stayed twice weighted down by half (the Illinois rule) and moved a
+little past the zero towards the other end, so that a good guess closes the bracket with the next
+run. A bracket that has not halved in three runs, or a slot with no margin (a pulse, whose Q only
+ends right or wrong), is halved instead. The search stops when the bracket is narrower than the
+lesser of 0.5 ps and 1 % of the answer, and never goes below 0.1 ps, and the passing end is the
+answer. Rise and fall are searched together, with one slot each in one transient. signoff's arcs
+check works the cell at each constraint and disturbs it 30 % short of it, so an answer must be
+tight as well as safe.
+
+The clock-to-Q that a setup, hold or recovery slot is held to is read in the same transient, from
+clock edges at the start of the run with D settled long before, at the point's CLK transition and
+the same largest step. A constraint moves about 19 ps for every picosecond of that reference (a
+hold of DFFRX1 at CLK 0.01 ns and D 1.5 ns, read in the design review), so a reference from
+another run at another step would move the answer. Each slot ends at the latest passing delay
+after CLK's ramp plus the load's settling time, which never moves with the offset, so a slot
+after it never moves either.
+
+No min_pulse_width entry is narrower than one full rail-to-rail ramp of its transition (the 20 to
+80 % time divided by 0.6), as in the kit's Liberty, because a narrower pulse with those edges
+never reaches the rails. A pulse search therefore runs one probe at that floor first and searches
+only if an edge fails there, and every answer is at least the floor. At 0.5 and 1.5 ns every
+pulse of both flip-flops stores at the floor, so those entries are 0.8333 and 2.5 ns.
 
 ### Steps and repeats
 
-The largest simulator step is 2 ps for the delay and power tables and 5 ps for the pass-or-fail
-runs of the searches. In a convergence run of DFFRX1's clock-to-Q run at tt with the largest
-step from 0.5 to 20 ps, made while the characteriser was written and not repeated in CI, a
-45 ps transition moved 0.6 % at 5 ps and 0.07 % at 2 ps against 1 ps, and every delay moved
-less than 0.05 % at 5 ps.
+The largest simulator step is 5 ps for the delay and power tables and for the pass-or-fail runs
+of the searches. It was chosen against the 1 ps reference below, on all its points, constraints
+included, by `eftune reference DFFRX1 --name steps_T_S --table-step T --search-step S` at each
+pair tried, each at tt and ss, on the tree of this work before its views were committed:
+
+| table and search step (ps) | points that lost the accuracy of the Liberty before, of 46 at tt / ss | CPU of the point set at tt / ss (s) |
+|---|---|---|
+| 2 and 5 | 1 / 1 (0.003 and 0.02 ps past the looser bound) | 246.9 / 302.2 |
+| 5 and 5 | 0 / 1 (0.01 ps past the looser bound) | 220.5 / 267.8 |
+| 5 and 10 | 9 / 13 | 134.7 / 168.4 |
+| 5 and 10, `.options trtol=1` | 10 / 13 | 118.9 / 145.3 |
+| 5 and 20 | 13 / 6 | 93.9 / 104.1 |
+
+A longer search step moves the constraints by 1 to 3 ps, in both directions, because the sharp
+pass or fail of a slot is sampled more coarsely, and tighter truncation control does not bring
+them back. The table step moves the delays and transitions by at most 0.3 ps (0.4 % of a 40 ps
+transition), which keeps them within 0.5 ps of the reference, and it no longer moves a constraint,
+because the push-out reference is read in the search's own run. Other truncation options were
+not tried.
 
 ngspice now and then stops a transient with "timestep too small" at a corner of a PWL source
 (seen at ss with the 2 ps step). eftune then runs the same transient again with both steps 5 %
 longer, at most twice, and counts the repeats in the session's `repeated` figure.
+
+### Reference
+
+`make reference` runs a fixed set of DFFRX1's points at tt and ss with a 1 ps largest step for
+the tables and the searches, each search halved down to 0.1 ps: clock-to-Q and Q's transition at
+the four corners of the delay table, setup and hold of both D edges, recovery and removal of
+RESET_B at the four corners of their tables, and the CLK and RESET_B pulse widths at 0.01 and
+1.5 ns. It is not part of CI (1048.7 and 1317.6 CPU s at tt and ss), and
+`runs/reference/DFFRX1.md` is its report, which also holds each step pair that was tried. The
+method may only keep its accuracy: each point of the committed Liberty must be no further from
+the reference than the Liberty before this method (commit 2319949), or within 0.5 ps and 0.1 %
+of the reference, whichever is looser.
+
+The 16 clock-to-Q and transition points keep their accuracy at both corners: the committed
+Liberty lies at most 0.29 ps (tt) and 0.32 ps (ss) from the reference, the Liberty before at
+most 0.03 and 0.05 ps. The constraint and pulse-width points, from the views committed with this
+work:
+
+| point at tt_025C_1v80 (ps) | reference | before | after | accuracy kept |
+|---|---:|---:|---:|---|
+| Setup D rise, CLK 0.01 ns, D 0.01 ns | 11.36 | 11.43 | 11.48 | yes |
+| Setup D rise, CLK 0.01 ns, D 1.5 ns | 370.34 | 370.51 | 370.55 | yes |
+| Setup D rise, CLK 1.5 ns, D 0.01 ns | -135.44 | -135.64 | -135.61 | yes |
+| Setup D rise, CLK 1.5 ns, D 1.5 ns | 289.94 | 289.94 | 290.08 | yes |
+| Setup D fall, CLK 0.01 ns, D 0.01 ns | 115.69 | 115.33 | 115.58 | yes |
+| Setup D fall, CLK 0.01 ns, D 1.5 ns | 735.88 | 735.55 | 736.21 | yes |
+| Setup D fall, CLK 1.5 ns, D 0.01 ns | 11.35 | 11.13 | 11.17 | yes |
+| Setup D fall, CLK 1.5 ns, D 1.5 ns | 549.42 | 549.32 | 549.55 | yes |
+| Hold D rise, CLK 0.01 ns, D 0.01 ns | 51.55 | 51.56 | 51.62 | yes |
+| Hold D rise, CLK 0.01 ns, D 1.5 ns | 402.65 | 401.37 | 403.13 | yes |
+| Hold D rise, CLK 1.5 ns, D 0.01 ns | 205.30 | 205.66 | 205.82 | no, 0.52 ps from the reference |
+| Hold D rise, CLK 1.5 ns, D 1.5 ns | 103.26 | 103.32 | 103.41 | yes |
+| Hold D fall, CLK 0.01 ns, D 0.01 ns | -5.53 | -5.66 | -5.64 | yes |
+| Hold D fall, CLK 0.01 ns, D 1.5 ns | -234.40 | -235.16 | -234.93 | yes |
+| Hold D fall, CLK 1.5 ns, D 0.01 ns | 14.50 | 14.75 | 14.72 | yes |
+| Hold D fall, CLK 1.5 ns, D 1.5 ns | -369.41 | -369.34 | -369.19 | yes |
+| Recovery RESET_B rise, CLK 0.01 ns, RESET_B 0.01 ns | -42.41 | -42.48 | -42.31 | yes |
+| Recovery RESET_B rise, CLK 0.01 ns, RESET_B 1.5 ns | 193.60 | 193.55 | 193.93 | yes |
+| Recovery RESET_B rise, CLK 1.5 ns, RESET_B 0.01 ns | -234.61 | -234.86 | -234.70 | yes |
+| Recovery RESET_B rise, CLK 1.5 ns, RESET_B 1.5 ns | -25.31 | -25.29 | -25.33 | yes |
+| Removal RESET_B rise, CLK 0.01 ns, RESET_B 0.01 ns | 75.77 | 75.88 | 75.97 | yes |
+| Removal RESET_B rise, CLK 0.01 ns, RESET_B 1.5 ns | -77.96 | -78.03 | -78.02 | yes |
+| Removal RESET_B rise, CLK 1.5 ns, RESET_B 0.01 ns | 260.82 | 261.13 | 261.43 | no, 0.61 ps from the reference |
+| Removal RESET_B rise, CLK 1.5 ns, RESET_B 1.5 ns | 88.68 | 88.77 | 88.86 | yes |
+| Min_pulse_width CLK high, 0.01 ns | 193.07 | 193.26 | 193.36 | yes |
+| Min_pulse_width CLK high, 1.5 ns | 2500.00 | 292.09 | 2500.00 | yes, raised to a full ramp |
+| Min_pulse_width CLK low, 0.01 ns | 224.61 | 224.51 | 224.61 | yes |
+| Min_pulse_width CLK low, 1.5 ns | 2500.00 | 1034.38 | 2500.00 | yes, raised to a full ramp |
+| Min_pulse_width RESET_B low, 0.01 ns | 254.39 | 254.10 | 254.30 | yes |
+| Min_pulse_width RESET_B low, 1.5 ns | 2500.00 | 1236.91 | 2500.00 | yes, raised to a full ramp |
+
+| point at ss_100C_1v60 (ps) | reference | before | after | accuracy kept |
+|---|---:|---:|---:|---|
+| Setup D rise, CLK 0.01 ns, D 0.01 ns | 25.05 | 25.29 | 25.49 | yes |
+| Setup D rise, CLK 0.01 ns, D 1.5 ns | 687.77 | 687.89 | 688.20 | yes |
+| Setup D rise, CLK 1.5 ns, D 0.01 ns | -454.08 | -454.20 | -454.03 | yes |
+| Setup D rise, CLK 1.5 ns, D 1.5 ns | 163.57 | 163.57 | 163.76 | yes |
+| Setup D fall, CLK 0.01 ns, D 0.01 ns | 161.35 | 160.94 | 161.60 | yes |
+| Setup D fall, CLK 0.01 ns, D 1.5 ns | 908.13 | 907.71 | 908.63 | yes |
+| Setup D fall, CLK 1.5 ns, D 0.01 ns | -250.83 | -251.07 | -251.01 | yes |
+| Setup D fall, CLK 1.5 ns, D 1.5 ns | 415.21 | 415.14 | 415.42 | yes |
+| Hold D rise, CLK 0.01 ns, D 0.01 ns | 116.71 | 116.60 | 116.99 | yes |
+| Hold D rise, CLK 0.01 ns, D 1.5 ns | 543.77 | 541.21 | 543.66 | yes |
+| Hold D rise, CLK 1.5 ns, D 0.01 ns | 596.90 | 597.17 | 597.39 | yes |
+| Hold D rise, CLK 1.5 ns, D 1.5 ns | 467.28 | 466.60 | 467.06 | yes |
+| Hold D fall, CLK 0.01 ns, D 0.01 ns | -6.91 | -6.93 | -6.88 | yes |
+| Hold D fall, CLK 0.01 ns, D 1.5 ns | -369.67 | -370.70 | -370.28 | yes |
+| Hold D fall, CLK 1.5 ns, D 0.01 ns | 302.06 | 302.34 | 302.51 | yes |
+| Hold D fall, CLK 1.5 ns, D 1.5 ns | -249.56 | -249.51 | -249.34 | yes |
+| Recovery RESET_B rise, CLK 0.01 ns, RESET_B 0.01 ns | -80.27 | -80.37 | -79.98 | yes |
+| Recovery RESET_B rise, CLK 0.01 ns, RESET_B 1.5 ns | 303.80 | 303.71 | 304.32 | no, 0.52 ps from the reference |
+| Recovery RESET_B rise, CLK 1.5 ns, RESET_B 0.01 ns | -622.01 | -622.27 | -622.10 | yes |
+| Recovery RESET_B rise, CLK 1.5 ns, RESET_B 1.5 ns | -263.57 | -263.67 | -263.46 | yes |
+| Removal RESET_B rise, CLK 0.01 ns, RESET_B 0.01 ns | 152.27 | 152.25 | 152.52 | yes |
+| Removal RESET_B rise, CLK 0.01 ns, RESET_B 1.5 ns | -168.72 | -168.95 | -168.91 | yes |
+| Removal RESET_B rise, CLK 1.5 ns, RESET_B 0.01 ns | 678.74 | 679.00 | 679.20 | yes |
+| Removal RESET_B rise, CLK 1.5 ns, RESET_B 1.5 ns | 344.84 | 344.92 | 345.14 | yes |
+| Min_pulse_width CLK high, 0.01 ns | 388.77 | 388.77 | 389.06 | yes |
+| Min_pulse_width CLK high, 1.5 ns | 2500.00 | 1003.91 | 2500.00 | yes, raised to a full ramp |
+| Min_pulse_width CLK low, 0.01 ns | 379.10 | 379.10 | 379.30 | yes |
+| Min_pulse_width CLK low, 1.5 ns | 2500.00 | 1333.89 | 2500.00 | yes, raised to a full ramp |
+| Min_pulse_width RESET_B low, 0.01 ns | 443.55 | 443.07 | 443.36 | yes |
+| Min_pulse_width RESET_B low, 1.5 ns | 2500.00 | 1687.60 | 2500.00 | yes, raised to a full ramp |
+
+Three points lose the accuracy by 0.02 to 0.11 ps, each on the safe side: the hold of D rising
+at CLK 1.5 ns and D 0.01 ns and the removal at CLK 1.5 ns and RESET_B 0.01 ns at tt, and the
+recovery at CLK 0.01 ns and RESET_B 1.5 ns at ss. A search keeps its passing end up to 0.5 ps
+past the threshold, and the 5 ps step adds a few tenths of a picosecond, so a point can land just
+past the 0.5 ps bound. They are listed misses in `signoff/pending`.
 
 ### Verilog and datasheets
 
@@ -529,62 +665,53 @@ corners.
 
 ### Budget
 
-The sessions below were printed by `eftune views --corners tt_025C_1v80,ss_100C_1v60` on the
-tree of commit 220fdba (8 cores by `nproc`), with the tuned 19-site DFFRX1 and 25-site DFFSRX1.
-It took 32 min 5 s of wall time, set by DFFSRX1 at ss (1928 s). The ff rows are from `make ff`
-on commit 5dba5b7, with the 25-site DFFRX1, and were not run again. Transients count every run,
-repeats included.
+The flip-flops' sessions below are from two runs of `eftune views --corners
+tt_025C_1v80,ss_100C_1v60` made side by side on the 8-core machine, with other runs sharing the
+cores: the characteriser of this work (the tree of the commit that brought the views in), and
+the characteriser before it (commit 2319949) in a scratch copy with the one addition of a count of
+time points. Time points are ngspice's accepted points summed over every transient of the
+session, repeats included, and a search's runs include its probe at the pulse floor.
 
-| cell | corner | transients | repeated | CPU (s) | peak memory (MB) |
-|---|---|---|---|---|---|
-| INVX1 | tt_025C_1v80 | 27 | 0 | 3.0 | 38 |
-| INVX1 | ss_100C_1v60 | 31 | 4 | 4.8 | 38 |
-| BUFX2 | tt_025C_1v80 | 27 | 0 | 4.2 | 41 |
-| BUFX2 | ss_100C_1v60 | 30 | 3 | 6.8 | 41 |
-| DFFRX1 | tt_025C_1v80 | 641 | 0 | 626.9 | 81 |
-| DFFRX1 | ss_100C_1v60 | 688 | 2 | 805.1 | 84 |
-| DFFSRX1 | tt_025C_1v80 | 1200 | 0 | 1510.1 | 110 |
-| DFFSRX1 | ss_100C_1v60 | 1325 | 3 | 1924.3 | 110 |
-| INVX1 | ff_n40C_1v95 | 27 | 0 | 3.2 | 38 |
-| BUFX2 | ff_n40C_1v95 | 27 | 0 | 3.9 | 42 |
-| DFFRX1 | ff_n40C_1v95 | 619 | 0 | 720.9 | 96 |
+| cell | corner | transients before / after | runs a search before / after | time points before / after (M) | CPU before / after (s) | wall before / after (s) |
+|---|---|---|---|---|---|---|
+| DFFRX1 | tt_025C_1v80 | 641 / 462 | 13.93 / 9.67 | 3.31 / 1.83 | 711.5 / 388.3 | 716.6 / 392.6 |
+| DFFRX1 | ss_100C_1v60 | 688 / 494 | 15.00 / 10.43 | 4.29 / 2.51 | 878.2 / 520.2 | 891.9 / 523.7 |
+| DFFSRX1 | tt_025C_1v80 | 1200 / 891 | 13.78 / 9.94 | 5.69 / 3.59 | 1576.9 / 1023.0 | 1594.1 / 1027.3 |
+| DFFSRX1 | ss_100C_1v60 | 1325 / 1003 | 15.28 / 11.35 | 7.52 / 5.07 | 2123.7 / 1489.8 | 2142.7 / 1495.0 |
 
-The repeats are the "timestep too small" stops above, read from each session's
-`build/views/char/CELL/CORNER.json` of the same runs.
-
-Of DFFRX1's transients at tt, 585 belong to the 42 searches (36 constraint points and 6 pulse
-widths), at 12 to 17 runs each, 50 to the delay and power tables, and the other 6 to the
-reference clock-to-Q, the capacitances and the leakage states. DFFSRX1 has 81 searches at tt
-(72 constraint points, from eight constraint tables, and 9 pulse widths) with 1116 runs, and its
-clear arc is searched over eight side states. The plan counted about 550 transients and 5 to 6
-CPU minutes for a DFFRX1 corner and about 1,160 transients for DFFSRX1. The counts hold, but a
-transient costs about 1.3 to 1.8 s against the planned 0.2 to 0.5 s, because every search run
-holds two slots with a clock pulse each to load Q and waits long enough for 1.5 ns ramps. All
-sessions run side by side, so the characterisation's wall time is that of DFFSRX1 at ss. On
-2 cores the four flip-flop sessions (about 81 CPU minutes) would take about 41 min, which is
-why the characterisation budget is the next piece of work before any further flip-flop.
+INVX1 and BUFX2 take 27 transients and under 2.5 s each at either corner. The goals of this work
+were at most 300 CPU s for DFFRX1 at tt and 1100 s for DFFSRX1 at ss, and both are missed
+(388.3 and 1489.8 s here) and listed in `signoff/pending`. A search step of 10 ps met both (259.6
+and 923.8 s in the same kind of run) but moved constraints by 1 to 3 ps and lost the accuracy
+of 9 reference points at tt and 13 at ss (Steps and repeats). Of DFFRX1's simulated time at tt,
+the 56 table, capacitance and leakage runs take 1.24 us, the 18 setup and hold searches 4.56 us,
+the 18 recovery and removal searches 2.63 us and the 6 pulse widths 0.57 us. Each setup and hold
+run holds two clock edges with D settled long before, which give the push-out reference in the
+same run, and removal, whose margin is flat on the passing side, takes 13.1 runs a search
+against 8.3 to 10.9 for the others. All sessions run side by side, so the characterisation's
+wall time is that of DFFSRX1 at ss.
 
 ### DFFRX1 beside dfrtp_1
 
 `eftune views` prints DFFRX1's Liberty figures beside the kit's dfrtp_1, read from the kit's
 Liberty of the same corner, with delays at the balance point (a 0.06 ns transition into 5 fF)
 and constraints at 0.01 ns on both pins, where both libraries have a table entry. At tt, as
-the run named under Budget printed them for the tuned 19-site DFFRX1:
+the run of this work named under Budget printed them for the tuned 19-site DFFRX1:
 
 | figure | DFFRX1 | dfrtp_1 |
 |---|---|---|
-| clock to Q, Q rising (ps) | 370.54 | 335.50 |
-| clock to Q, Q falling (ps) | 347.85 | 371.28 |
-| RESET_B to Q (ps) | 411.85 | 214.48 |
-| setup, D rising (ps) | 11.43 | 56.93 |
-| setup, D falling (ps) | 115.33 | 106.98 |
-| hold, D rising (ps) | 51.56 | -32.18 |
-| hold, D falling (ps) | -5.66 | -39.50 |
-| recovery, RESET_B (ps) | -42.48 | -228.71 |
-| removal, RESET_B (ps) | 75.88 | 301.07 |
-| CLK capacitance (fF) | 1.96 | 1.79 |
-| D capacitance (fF) | 5.15 | 1.98 |
-| RESET_B capacitance (fF) | 3.72 | 3.60 |
+| clock to Q, Q rising (ps) | 370.56 | 335.50 |
+| clock to Q, Q falling (ps) | 347.83 | 371.28 |
+| RESET_B to Q (ps) | 411.79 | 214.48 |
+| setup, D rising (ps) | 11.48 | 56.93 |
+| setup, D falling (ps) | 115.58 | 106.98 |
+| hold, D rising (ps) | 51.62 | -32.18 |
+| hold, D falling (ps) | -5.64 | -39.50 |
+| recovery, RESET_B (ps) | -42.31 | -228.71 |
+| removal, RESET_B (ps) | 75.97 | 301.07 |
+| CLK capacitance (fF) | 1.95 | 1.79 |
+| D capacitance (fF) | 5.14 | 1.98 |
+| RESET_B capacitance (fF) | 3.71 | 3.60 |
 | area (um2) | 35.66 | 25.02 |
 
 DFFRX1 clears twice as slowly as dfrtp_1 and its D pin draws almost three times the charge,
@@ -615,10 +742,12 @@ because in that bench, with a 1 ps step and its own reference clock-to-Q, the th
 past the Liberty value. Before the tuned widths it failed by 0.4 to 1.5 mV (95.80 ps at tt, at
 e288b69), and the hold of D rising failed the same way; with the tuned widths that hold passes
 its direct run, and its expected failure was removed. The runs 2 ps short fail as they must,
-and signoff's arcs check, which works the cell at each constraint, passes. DFFSRX1's
-non-sequential setup with CLK low is a miss of the same kind (445.3 ps at tt in the Liberty of
-220fdba, 430.7 ps before the tuned widths, where Q was 5 mV short of the 50 % mark), and the
-test is kept as a strict expected failure.
+and signoff's arcs check, which works the cell at each constraint, passes. With the views of
+this work the setup of D falling is 115.58 ps at tt and still fails its direct run. DFFSRX1's
+non-sequential setup with CLK low was a miss of the same kind (445.3 ps at tt in the Liberty of
+220fdba, where Q was 5 mV short of the 50 % mark). The search that the test repeats now stops
+with the characteriser's own rule and keeps its passing end (445.41 ps in that search), and the
+direct run passes, so its expected failure was removed.
 
 ## Test block
 
@@ -720,6 +849,16 @@ was 249.8 ps in ngspice and 192.4 ps in OpenSTA at e288b69; OpenSTA's was not re
 runs of `eftune fmax` sum the setup path only, as the guide does. OpenSTA's shortest period at
 both corners is set by DFFSRX1's CLK low pulse width, which is now longer than both its own
 setup period and the ngspice sum.
+
+With the views of the characterisation budget work, every min_pulse_width entry at 0.5 and 1.5 ns
+is one full ramp (0.8333 and 2.5 ns), and OpenSTA interpolates between 0.01 and 0.5 ns. At the
+CLK slew of about 0.2 ns that the flip-flops see at tt, DFFRX1's CLK high entry reads 418.6 ps
+(about 223 ps before), so OpenSTA's shortest period at tt is 933.1 ps, set by the CLK
+high pulse width of `_5_`, against 791.0 ps for the setup paths and 834.1 ps from `eftune
+fmax`. At ss it is 1472.3 ps, still set by DFFSRX1's CLK low pulse width. These figures are from
+`eftune block johnson8` and `eftune fmax johnson8` on the working tree of that work before its
+commit. The kit's dfrtp_1 has the same one-ramp entries at 0.5 and 1.5 ns, as the design review
+read them, so the same interpolation applies to it.
 
 The tuned widths made the block slower. Before them, at e288b69, OpenSTA's shortest period was
 781.4 ps at tt and 1325.8 ps at ss (the same pulse width), and `eftune fmax` gave 806.3 and

@@ -37,7 +37,7 @@ The cell is 2.30 um wide and 4.08 um high (one row), with an area of 9.3840 um2.
 
 | Figure | Table entry | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| Delay A to X, X rising (ns) | A transition 0.06 ns, load 5 fF | 0.1089 | 0.1612 |
+| Delay A to X, X rising (ns) | A transition 0.06 ns, load 5 fF | 0.1090 | 0.1612 |
 | Delay A to X, X falling (ns) | A transition 0.06 ns, load 5 fF | 0.1275 | 0.1833 |
-| Transition of X rising (ns) | A transition 0.06 ns, load 5 fF | 0.0545 | 0.0766 |
-| Transition of X falling (ns) | A transition 0.06 ns, load 5 fF | 0.0315 | 0.0468 |
+| Transition of X rising (ns) | A transition 0.06 ns, load 5 fF | 0.0546 | 0.0766 |
+| Transition of X falling (ns) | A transition 0.06 ns, load 5 fF | 0.0317 | 0.0470 |

@@ -30,8 +30,8 @@ Input capacitance is given as rise / fall.
 |---|---|---|---|
 | CLK | input | 1.73 / 1.73 | 1.66 / 1.66 |
 | D | input | 1.68 / 1.66 | 1.63 / 1.61 |
-| RESET_B | input | 1.96 / 1.96 | 1.92 / 1.92 |
-| SET_B | input | 4.20 / 4.22 | 4.09 / 4.12 |
+| RESET_B | input | 1.96 / 1.96 | 1.91 / 1.91 |
+| SET_B | input | 4.20 / 4.22 | 4.08 / 4.12 |
 | VGND | ground |  |  |
 | VNB | p-well |  |  |
 | VPB | n-well |  |  |
@@ -42,9 +42,9 @@ The capacitance of the inputs other than CLK depends on the state of CLK. The ta
 
 | Pin | tt_025C_1v80, CLK low (fF) | tt_025C_1v80, CLK high (fF) | ss_100C_1v60, CLK low (fF) | ss_100C_1v60, CLK high (fF) |
 |---|---|---|---|---|
-| D | 1.67 | 1.57 | 1.62 | 1.52 |
-| RESET_B | 1.96 | 1.96 | 1.92 | 1.92 |
-| SET_B | 4.21 | 4.19 | 4.11 | 4.10 |
+| D | 1.67 | 1.56 | 1.62 | 1.52 |
+| RESET_B | 1.96 | 1.96 | 1.91 | 1.92 |
+| SET_B | 4.21 | 4.19 | 4.10 | 4.10 |
 
 ## Size
 
@@ -58,26 +58,28 @@ The cell is 11.50 um wide and 4.08 um high (one row), with an area of 46.9200 um
 | Clock to Q, Q falling (ns) | CLK transition 0.06 ns, load 5 fF | 0.4105 | 0.7220 |
 | Clear, RESET_B falling to Q falling (ns) | RESET_B transition 0.06 ns, load 5 fF | 0.4482 | 0.7491 |
 | Preset, SET_B falling to Q rising (ns) | SET_B transition 0.06 ns, load 5 fF | 0.6426 | 1.1407 |
-| Setup, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.2676 | 0.3948 |
-| Setup, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.2794 | 0.4925 |
-| Hold, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0386 | -0.0628 |
-| Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0951 | -0.1061 |
-| Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.2125 | 0.2952 |
-| Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.0016 | 0.0426 |
-| Recovery, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | -0.0189 | -0.0349 |
-| Removal, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | 0.0574 | 0.1258 |
-| Non-sequential setup, RESET_B rising before SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | 0.4453 | 0.8194 |
-| Non-sequential hold, RESET_B rising after SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | -0.3491 | -0.5995 |
-| Minimum pulse width, CLK high (ns) | CLK transition 0.01 ns | 0.1774 | 0.3202 |
-| Minimum pulse width, CLK low (ns) | CLK transition 0.01 ns | 0.4479 | 0.7839 |
-| Minimum pulse width, RESET_B low (ns) | RESET_B transition 0.01 ns | 0.2899 | 0.5089 |
-| Minimum pulse width, SET_B low (ns) | SET_B transition 0.01 ns | 0.4135 | 0.7422 |
+| Setup, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.2673 | 0.3937 |
+| Setup, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | 0.2797 | 0.4928 |
+| Hold, D rising (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0384 | -0.0625 |
+| Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0948 | -0.1056 |
+| Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.2116 | 0.2911 |
+| Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.0016 | 0.0428 |
+| Recovery, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | -0.0189 | -0.0346 |
+| Removal, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | 0.0575 | 0.1259 |
+| Non-sequential setup, RESET_B rising before SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | 0.4454 | 0.8196 |
+| Non-sequential hold, RESET_B rising after SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | -0.3490 | -0.5994 |
+| Minimum pulse width, CLK high (ns) | CLK transition 0.01 ns | 0.1777 | 0.3203 |
+| Minimum pulse width, CLK low (ns) | CLK transition 0.01 ns | 0.4480 | 0.7840 |
+| Minimum pulse width, RESET_B low (ns) | RESET_B transition 0.01 ns | 0.2902 | 0.5090 |
+| Minimum pulse width, SET_B low (ns) | SET_B transition 0.01 ns | 0.4137 | 0.7422 |
 | Leakage (nW) | least to greatest over the states of the Liberty file | 0.069 to 0.089 | 0.067 to 0.088 |
 | Internal energy, CLK to Q rising (fJ) | CLK transition 0.06 ns, load 5 fF | 42.17 | 33.86 |
 | Internal energy, CLK to Q falling (fJ) | CLK transition 0.06 ns, load 5 fF | 43.29 | 34.48 |
 | Internal energy, CLK rising with Q steady (fJ) | CLK transition 0.06 ns | 17.78 | 14.24 |
-| Internal energy, CLK falling with Q steady (fJ) | CLK transition 0.06 ns | 26.38 | 20.73 |
+| Internal energy, CLK falling with Q steady (fJ) | CLK transition 0.06 ns | 26.38 | 20.72 |
 
 A positive setup or recovery means that D, RESET_B or SET_B must settle before the rising edge of CLK. A positive hold or removal means that it must stay until after the edge, and a negative one that it may change before the edge.
+
+No minimum pulse width in the Liberty files is narrower than one full rail-to-rail ramp of its transition (the 20 to 80 % time divided by 0.6), because a narrower pulse with those edges never reaches the rails.
 
 Internal energy is the energy drawn from the supplies on one edge, less leakage and less the C VDD^2 that charges the load.

@@ -37,7 +37,7 @@ The cell is 1.38 um wide and 4.08 um high (one row), with an area of 5.6304 um2.
 
 | Figure | Table entry | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| Delay A to Y, Y rising (ns) | A transition 0.06 ns, load 5 fF | 0.0895 | 0.1179 |
-| Delay A to Y, Y falling (ns) | A transition 0.06 ns, load 5 fF | 0.0535 | 0.0740 |
-| Transition of Y rising (ns) | A transition 0.06 ns, load 5 fF | 0.0787 | 0.1101 |
-| Transition of Y falling (ns) | A transition 0.06 ns, load 5 fF | 0.0375 | 0.0550 |
+| Delay A to Y, Y rising (ns) | A transition 0.06 ns, load 5 fF | 0.0895 | 0.1178 |
+| Delay A to Y, Y falling (ns) | A transition 0.06 ns, load 5 fF | 0.0534 | 0.0740 |
+| Transition of Y rising (ns) | A transition 0.06 ns, load 5 fF | 0.0788 | 0.1102 |
+| Transition of Y falling (ns) | A transition 0.06 ns, load 5 fF | 0.0377 | 0.0551 |
