@@ -632,6 +632,23 @@ recovery at CLK 0.01 ns and RESET_B 1.5 ns at ss. A search keeps its passing end
 past the threshold, and the 5 ps step adds a few tenths of a picosecond, so a point can land just
 past the 0.5 ps bound. They are listed misses in `signoff/pending`.
 
+The same point set of DFFSRX1, with SET_B's recovery, removal and pulse width added, was run
+once at the 1 ps reference as well (`eftune reference DFFSRX1`, 2097.8 and 2771.9 CPU s at tt and
+ss), and `runs/reference/DFFSRX1.md` is its report. Five of its 80 constraint and pulse-width
+points lose the accuracy by 0.02 to 0.21 ps, each on the safe side (three holds of D falling, the
+removal of RESET_B at CLK 1.5 ns and RESET_B 0.01 ns at tt, and the recovery of SET_B at CLK
+0.01 ns and SET_B 1.5 ns at ss), and they are listed in `signoff/pending`.
+
+Against the Liberty before this work, every table point of INVX1, BUFX2 and DFFRX1 at both
+corners lies within 0.5 ps or 1 %, except the pulse widths raised to the ramp floor. DFFSRX1 has
+16 constraint points past both, setups of D rising and recoveries of RESET_B, all lower than
+before by 0.9 to 6.7 ps. Eight of them are corner points of the reference, and at each the
+reference is nearer to the new value than to the old one: the recovery at CLK 1.5 ns and RESET_B
+0.01 ns at tt is -10.69 ps at the reference, -10.89 ps now and -6.84 ps before. The Liberty before
+read each search against a clock-to-Q from another run at another step, which is the error that
+the reference read in the search's own run removes. The other eight lie inside the tables, where
+no reference run judges them, and they stay in `signoff/pending`.
+
 ### Verilog and datasheets
 
 The `specify` block of each model takes its values from `views/lib/eftune__tt_025C_1v80.lib`.
@@ -665,31 +682,34 @@ corners.
 
 ### Budget
 
-The flip-flops' sessions below are from two runs of `eftune views --corners
-tt_025C_1v80,ss_100C_1v60` made side by side on the 8-core machine, with other runs sharing the
-cores: the characteriser of this work (the tree of the commit that brought the views in), and
-the characteriser before it (commit 2319949) in a scratch copy with the one addition of a count of
-time points. Time points are ngspice's accepted points summed over every transient of the
-session, repeats included, and a search's runs include its probe at the pulse floor.
+The sessions after this work are those of the CI run on commit 73e2b6e (8 cores by `nproc`,
+nothing else running). The sessions before it are those of the CI run on commit 412c26d, as
+this README gave them then, and its time points and runs a search come from a run of the
+characteriser of commit 2319949, which has the same cells and tables, in a scratch copy with the
+one addition of a count of time points (its transients equal those of the CI run). Time points
+are ngspice's accepted points summed over every transient of the session, repeats included, and
+a search's runs include its probe at the pulse floor.
 
-| cell | corner | transients before / after | runs a search before / after | time points before / after (M) | CPU before / after (s) | wall before / after (s) |
+| cell | corner | transients before / after | runs a search before / after | time points before / after (M) | CPU before / after (s) | wall after (s) |
 |---|---|---|---|---|---|---|
-| DFFRX1 | tt_025C_1v80 | 641 / 462 | 13.93 / 9.67 | 3.31 / 1.83 | 711.5 / 388.3 | 716.6 / 392.6 |
-| DFFRX1 | ss_100C_1v60 | 688 / 494 | 15.00 / 10.43 | 4.29 / 2.51 | 878.2 / 520.2 | 891.9 / 523.7 |
-| DFFSRX1 | tt_025C_1v80 | 1200 / 891 | 13.78 / 9.94 | 5.69 / 3.59 | 1576.9 / 1023.0 | 1594.1 / 1027.3 |
-| DFFSRX1 | ss_100C_1v60 | 1325 / 1003 | 15.28 / 11.35 | 7.52 / 5.07 | 2123.7 / 1489.8 | 2142.7 / 1495.0 |
+| DFFRX1 | tt_025C_1v80 | 641 / 462 | 13.93 / 9.67 | 3.31 / 1.83 | 799 / 365.9 | 367.2 |
+| DFFRX1 | ss_100C_1v60 | 688 / 494 | 15.00 / 10.43 | 4.29 / 2.51 | 1075 / 490.8 | 492.3 |
+| DFFSRX1 | tt_025C_1v80 | 1200 / 891 | 13.78 / 9.94 | 5.69 / 3.59 | 1820 / 951.9 | 954.0 |
+| DFFSRX1 | ss_100C_1v60 | 1325 / 1003 | 15.28 / 11.35 | 7.52 / 5.07 | 2466 / 1339.8 | 1342.2 |
 
-INVX1 and BUFX2 take 27 transients and under 2.5 s each at either corner. The goals of this work
-were at most 300 CPU s for DFFRX1 at tt and 1100 s for DFFSRX1 at ss, and both are missed
-(388.3 and 1489.8 s here) and listed in `signoff/pending`. A search step of 10 ps met both (259.6
-and 923.8 s in the same kind of run) but moved constraints by 1 to 3 ps and lost the accuracy
-of 9 reference points at tt and 13 at ss (Steps and repeats). Of DFFRX1's simulated time at tt,
-the 56 table, capacitance and leakage runs take 1.24 us, the 18 setup and hold searches 4.56 us,
-the 18 recovery and removal searches 2.63 us and the 6 pulse widths 0.57 us. Each setup and hold
-run holds two clock edges with D settled long before, which give the push-out reference in the
-same run, and removal, whose margin is flat on the passing side, takes 13.1 runs a search
-against 8.3 to 10.9 for the others. All sessions run side by side, so the characterisation's
-wall time is that of DFFSRX1 at ss.
+INVX1 and BUFX2 take 27 transients and under 3.5 s each at either corner. The flip-flops' four
+sessions take 52.5 CPU minutes against about 102 before, and DFFSRX1 at ss, the longest, sets
+the characterisation's wall time (22.4 min). The goals of this work were at most 300 CPU s for
+DFFRX1 at tt and 1100 s for DFFSRX1 at ss, and both are missed (365.9 and 1339.8 s) and listed
+in `signoff/pending`. A search step of 10 ps met both (259.6 and 923.8 s in a run of `eftune
+views` with other runs sharing the cores) but moved constraints by 1 to 3 ps and lost the
+accuracy of 9 reference points at tt and 13 at ss (Steps and repeats).
+
+Of DFFRX1's simulated time at tt, the 56 table, capacitance and leakage runs take 1.24 us, the
+18 setup and hold searches 4.56 us, the 18 recovery and removal searches 2.63 us and the 6 pulse
+widths 0.57 us. Each setup and hold run holds two clock edges with D settled long before, which
+give the push-out reference in the same run, and removal, whose margin is flat on the passing
+side, takes 13.1 runs a search against 8.3 to 10.9 for the others.
 
 ### DFFRX1 beside dfrtp_1
 
@@ -856,8 +876,7 @@ CLK slew of about 0.2 ns that the flip-flops see at tt, DFFRX1's CLK high entry 
 (about 223 ps before), so OpenSTA's shortest period at tt is 933.1 ps, set by the CLK
 high pulse width of `_5_`, against 791.0 ps for the setup paths and 834.1 ps from `eftune
 fmax`. At ss it is 1472.3 ps, still set by DFFSRX1's CLK low pulse width. These figures are from
-`eftune block johnson8` and `eftune fmax johnson8` on the working tree of that work before its
-commit. The kit's dfrtp_1 has the same one-ramp entries at 0.5 and 1.5 ns, as the design review
+`eftune block johnson8` and `eftune fmax johnson8` (tt) in the CI run on commit 73e2b6e. The kit's dfrtp_1 has the same one-ramp entries at 0.5 and 1.5 ns, as the design review
 read them, so the same interpolation applies to it.
 
 The tuned widths made the block slower. Before them, at e288b69, OpenSTA's shortest period was
@@ -921,6 +940,7 @@ missing, builds the venv and runs `make test`.
 
 | run | commit | machine (`nproc`) | wall time |
 |---|---|---|---|
+| `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 897 passed and 1 expected failure in 100.4 s; the characterisation of this work at 5 ps steps, 52.5 CPU minutes for the four flip-flop sessions; johnson8 built, `eftune fmax` at tt; signoff OPEN with 13 checks passed, rebuilt, arcs and faults 4 of 4 among them, and only spec open on its two pending rows) | 73e2b6e | 8 | 26 min 54 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 834 passed and 2 expected failures in 105.7 s, the tuner's tests among them; DFFRX1 and DFFSRX1 at their tuned widths drawn and characterised at both corners, johnson8 built, `eftune fmax` at tt; signoff OPEN with 13 checks passed, faults 4 of 4 among them, and only spec open on its two pending rows) | 412c26d | 8 | 46 min 2 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 755 passed and 3 expected failures in 121.1 s; the 19-site DFFRX1 and the 24-site DFFSRX1 drawn and characterised at both corners, johnson8 built with DFFSRX1, `eftune fmax` at tt; signoff OPEN with 13 checks passed, routed, logic, liberty, arcs and faults among them, and only spec open on its two pending rows) | 0b8d92f | 8 | 46 min 26 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 666 passed and 2 expected failures in 51.1 s; the 22-site DFFRX1 and DFFSRX1 drawn, johnson8 built, `eftune fmax` at tt, the views of the five characterised cells at both corners; signoff OPEN with 9 checks passed and routed, logic, liberty, arcs and spec open on their pending rows, faults 3 of 3) | 2450153 | 8 | 19 min 10 s |
@@ -934,11 +954,13 @@ missing, builds the venv and runs `make test`.
 | `signoff run signoff/eftune.toml`, the first four cells only | 47597dd | 8 | 19.8 s and 20.1 s |
 | `bash .ci/run` on a clean clone (four cells, no measurements) | 47597dd | 8 | 62 s |
 
-The longest session is DFFSRX1's characterisation at ss, 2466 s on one core in the CI run on commit
-412c26d, and it sets the time of CI on 8 cores. Its other sessions took 1820 s (DFFSRX1 at tt), 799
-s (DFFRX1 at tt) and 1075 s (DFFRX1 at ss) beside it, about 102 CPU minutes in all, so on 2 cores
-the views alone would take about 54 min and CI would pass its 60 minutes. No run on 2 cores has
-been made. In the same run `eftune block johnson8` took 6.6 s, pytest 105.7 s, `eftune fmax
+The longest session is DFFSRX1's characterisation at ss, 1342.2 s of wall time on one core in
+the CI run on commit 73e2b6e (2466 s in the run on 412c26d), and it sets the time of CI on 8
+cores. The four flip-flop sessions take 52.5 CPU minutes in all. On 2 cores, with the longest
+session first, one core would take DFFSRX1 at ss and the other the three others (30.1 min), so
+the views alone would take about 30 min and CI about 40 min. No run on 2 cores has been made.
+In the run on 73e2b6e, `eftune block johnson8` took 7.0 s, pytest 100.4 s, `eftune fmax johnson8`
+40.5 s and signoff's faults check 40 s. In the run on 412c26d, `eftune block johnson8` took 6.6 s, pytest 105.7 s, `eftune fmax
 johnson8` 42.5 s and signoff's faults check, which runs `make fmax` and the tuner's worst-delay
 test each in a clean copy and in one with the fault planted, 59 s. In the run on e7b3dd3, `eftune
 block johnson8` took 3.7 s and `eftune fmax johnson8` 30.2 s.
