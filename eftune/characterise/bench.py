@@ -28,8 +28,8 @@ FIRST_GUESS = {"setup_rising": 50 * PS, "hold_rising": 0.0, "recovery_rising": 5
                "pulse": 150 * PS}
 
 # the simulator's largest step, chosen against the 1 ps reference of runs/reference/DFFRX1.md: 5 ps
-# for the tables and the searches, whose push-out reference is read at the same step (10 ps left
-# 9 of 46 points at tt and 13 at ss further from it than the Liberty before); leakage runs hold still
+# for the tables and the searches, whose push-out reference is read at the same step (at 10 ps, 9 of
+# 46 points at tt and 13 at ss lost the accuracy of the Liberty before); leakage runs hold still
 TABLE_STEP = 5 * PS
 SEARCH_MAX_STEP = 5 * PS
 LEAKAGE_STEP = 10 * PS
@@ -63,7 +63,6 @@ def settle(load_pf, corner):
     """Time for an output to settle after its input's 50 % point, in s."""
     slow = 1.8 / corner.vdd * (1.5 if corner.process == "ss" else 1.0)
     return (0.8 * NS + load_pf * 1e-12 * 20e3) * slow
-
 
 
 class Progress:

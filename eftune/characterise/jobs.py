@@ -46,7 +46,6 @@ class Job:
         return base * (1.5 if self.corner.process == "ss" else 1.0)
 
 
-
 def characterise_flop(bench):
     bench.progress.plan(len(search_points(bench.cell)))
     leakage_states = leakage_flop(bench)

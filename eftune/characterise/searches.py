@@ -9,6 +9,7 @@ from eftune.characterise.tables import clock_point
 from eftune.search import search
 from eftune.stimulus import FULL_RAMP
 
+
 def _search(bench, probe, start, limit, point):
     method = bench.method
     found, calls = search(probe, start, SEARCH_STEP, limit, method.resolution, point,

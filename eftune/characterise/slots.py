@@ -5,6 +5,7 @@ from eftune.characterise.bench import ASYNCHRONOUS, FAST, NS, PUSH_OUT, RAIL_SHA
 from eftune.sim.parse import SimulationError
 from eftune.stimulus import FULL_RAMP
 
+
 def release_reference(bench, reset_t, load_pf):
     """RESET_B rising to Q rising while SET_B stays low, with CLK low and with CLK high."""
     wait = settle(load_pf, bench.corner) + reset_t * FULL_RAMP

@@ -3,10 +3,11 @@
 import re
 
 from eftune import extract, registry
-from eftune.characterise.bench import FAST, LEAKAGE_STATES_A_DECK, LEAKAGE_STEP, NS, Sequence, settle
-from eftune.characterise.bench import ASYNCHRONOUS, asynchronous_kinds
+from eftune.characterise.bench import (ASYNCHRONOUS, FAST, LEAKAGE_STATES_A_DECK, LEAKAGE_STEP, NS, Sequence,
+                                       asynchronous_kinds, settle)
 from eftune.sim.parse import SimulationError
 from eftune.stimulus import FULL_RAMP, Wave
+
 
 def capacitance_gate(bench):
     transition = registry.TRANSITIONS_NS[1] * NS
