@@ -550,8 +550,9 @@ the tables and the searches, each search halved down to 0.1 ps: clock-to-Q and Q
 the four corners of the delay table, setup and hold of both D edges, recovery and removal of
 RESET_B at the four corners of their tables, and the CLK and RESET_B pulse widths at 0.01 and
 1.5 ns. It is not part of CI (1048.7 and 1317.6 CPU s at tt and ss), and
-`runs/reference/DFFRX1.md` is its report, which also holds each step pair that was tried. The
-method may only keep its accuracy: each point of the committed Liberty must be no further from
+`runs/reference/DFFRX1.md` is its report, which also holds each step pair that was tried. Its
+runs were made on the working tree that became commit 73e2b6e, with the characteriser of that
+commit. The method may only keep its accuracy: each point of the committed Liberty must be no further from
 the reference than the Liberty before this method (commit 2319949), or within 0.5 ps and 0.1 %
 of the reference, whichever is looser.
 
