@@ -683,7 +683,7 @@ corners.
 
 ### Budget
 
-The sessions after this work are those of the CI run on commit 73e2b6e (8 cores by `nproc`,
+The sessions after this work are those of the CI run on commit 01c9542 (8 cores by `nproc`,
 nothing else running). The sessions before it are those of the CI run on commit 412c26d, as
 this README gave them then, and its time points and runs a search come from a run of the
 characteriser of commit 2319949, which has the same cells and tables, in a scratch copy with the
@@ -693,16 +693,17 @@ a search's runs include its probe at the pulse floor.
 
 | cell | corner | transients before / after | runs a search before / after | time points before / after (M) | CPU before / after (s) | wall after (s) |
 |---|---|---|---|---|---|---|
-| DFFRX1 | tt_025C_1v80 | 641 / 462 | 13.93 / 9.67 | 3.31 / 1.83 | 799 / 365.9 | 367.2 |
-| DFFRX1 | ss_100C_1v60 | 688 / 494 | 15.00 / 10.43 | 4.29 / 2.51 | 1075 / 490.8 | 492.3 |
-| DFFSRX1 | tt_025C_1v80 | 1200 / 891 | 13.78 / 9.94 | 5.69 / 3.59 | 1820 / 951.9 | 954.0 |
-| DFFSRX1 | ss_100C_1v60 | 1325 / 1003 | 15.28 / 11.35 | 7.52 / 5.07 | 2466 / 1339.8 | 1342.2 |
+| DFFRX1 | tt_025C_1v80 | 641 / 462 | 13.93 / 9.67 | 3.31 / 1.83 | 799 / 316.5 | 317.4 |
+| DFFRX1 | ss_100C_1v60 | 688 / 494 | 15.00 / 10.43 | 4.29 / 2.51 | 1075 / 447.7 | 448.7 |
+| DFFSRX1 | tt_025C_1v80 | 1200 / 891 | 13.78 / 9.94 | 5.69 / 3.59 | 1820 / 933.5 | 935.4 |
+| DFFSRX1 | ss_100C_1v60 | 1325 / 1003 | 15.28 / 11.35 | 7.52 / 5.07 | 2466 / 1359.6 | 1361.9 |
 
 INVX1 and BUFX2 take 27 transients and under 3.5 s each at either corner. The flip-flops' four
-sessions take 52.5 CPU minutes against about 102 before, and DFFSRX1 at ss, the longest, sets
-the characterisation's wall time (22.4 min). The goals of this work were at most 300 CPU s for
-DFFRX1 at tt and 1100 s for DFFSRX1 at ss, and both are missed (365.9 and 1339.8 s) and listed
-in `signoff/pending`. A search step of 10 ps met both (259.6 and 923.8 s in a run of `eftune
+sessions take 51.0 CPU minutes against about 102 before, and DFFSRX1 at ss, the longest, sets
+the characterisation's wall time (22.7 min). The goals of this work were at most 300 CPU s for
+DFFRX1 at tt and 1100 s for DFFSRX1 at ss, and both are missed (316.5 and 1359.6 s) and listed
+in `signoff/pending`. In the CI run on 73e2b6e, which shared the cores with a reference run for
+its first 12 minutes, the same sessions took 365.9, 490.8, 951.9 and 1339.8 s. A search step of 10 ps met both (259.6 and 923.8 s in a run of `eftune
 views` with other runs sharing the cores) but moved constraints by 1 to 3 ps and lost the
 accuracy of 9 reference points at tt and 13 at ss (Steps and repeats).
 
@@ -941,7 +942,8 @@ missing, builds the venv and runs `make test`.
 
 | run | commit | machine (`nproc`) | wall time |
 |---|---|---|---|
-| `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 897 passed and 1 expected failure in 100.4 s; the characterisation of this work at 5 ps steps, 52.5 CPU minutes for the four flip-flop sessions; johnson8 built, `eftune fmax` at tt; signoff OPEN with 13 checks passed, rebuilt, arcs and faults 4 of 4 among them, and only spec open on its two pending rows) | 73e2b6e | 8 | 26 min 54 s |
+| `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 897 passed and 1 expected failure in 82.7 s; the characterisation of this work at 5 ps steps, 51.0 CPU minutes for the four flip-flop sessions; johnson8 built, `eftune fmax` at tt; signoff OPEN with 13 checks passed, rebuilt, arcs and faults 4 of 4 among them, and only spec open on its two pending rows) | 01c9542 | 8 | 26 min 41 s |
+| the same on 73e2b6e, with a 1 ps reference run of DFFSRX1 on two of the cores for the first 12 minutes (pytest 897 passed and 1 expected failure in 100.4 s, 52.5 CPU minutes for the flip-flops, signoff OPEN with the same 13 checks passed) | 73e2b6e | 8 | 26 min 54 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 834 passed and 2 expected failures in 105.7 s, the tuner's tests among them; DFFRX1 and DFFSRX1 at their tuned widths drawn and characterised at both corners, johnson8 built, `eftune fmax` at tt; signoff OPEN with 13 checks passed, faults 4 of 4 among them, and only spec open on its two pending rows) | 412c26d | 8 | 46 min 2 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 755 passed and 3 expected failures in 121.1 s; the 19-site DFFRX1 and the 24-site DFFSRX1 drawn and characterised at both corners, johnson8 built with DFFSRX1, `eftune fmax` at tt; signoff OPEN with 13 checks passed, routed, logic, liberty, arcs and faults among them, and only spec open on its two pending rows) | 0b8d92f | 8 | 46 min 26 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 666 passed and 2 expected failures in 51.1 s; the 22-site DFFRX1 and DFFSRX1 drawn, johnson8 built, `eftune fmax` at tt, the views of the five characterised cells at both corners; signoff OPEN with 9 checks passed and routed, logic, liberty, arcs and spec open on their pending rows, faults 3 of 3) | 2450153 | 8 | 19 min 10 s |
@@ -955,13 +957,13 @@ missing, builds the venv and runs `make test`.
 | `signoff run signoff/eftune.toml`, the first four cells only | 47597dd | 8 | 19.8 s and 20.1 s |
 | `bash .ci/run` on a clean clone (four cells, no measurements) | 47597dd | 8 | 62 s |
 
-The longest session is DFFSRX1's characterisation at ss, 1342.2 s of wall time on one core in
-the CI run on commit 73e2b6e (2466 s in the run on 412c26d), and it sets the time of CI on 8
-cores. The four flip-flop sessions take 52.5 CPU minutes in all. On 2 cores, with the longest
-session first, one core would take DFFSRX1 at ss and the other the three others (30.1 min), so
-the views alone would take about 30 min and CI about 40 min. No run on 2 cores has been made.
-In the run on 73e2b6e, `eftune block johnson8` took 7.0 s, pytest 100.4 s, `eftune fmax johnson8`
-40.5 s and signoff's faults check 40 s. In the run on 412c26d, `eftune block johnson8` took 6.6 s, pytest 105.7 s, `eftune fmax
+The longest session is DFFSRX1's characterisation at ss, 1361.9 s of wall time on one core in
+the CI run on commit 01c9542 (2466 s in the run on 412c26d), and it sets the time of CI on 8
+cores. The four flip-flop sessions take 51.0 CPU minutes in all. On 2 cores, with the longest
+session first, one core would take DFFSRX1 at ss and the other the three others (28.3 min), so
+the views alone would take about 29 min and CI about 40 min. No run on 2 cores has been made.
+In the run on 01c9542, `eftune block johnson8` took 5.1 s, pytest 82.7 s, `eftune fmax johnson8`
+32.3 s and signoff's faults check 47 s. In the run on 412c26d, `eftune block johnson8` took 6.6 s, pytest 105.7 s, `eftune fmax
 johnson8` 42.5 s and signoff's faults check, which runs `make fmax` and the tuner's worst-delay
 test each in a clean copy and in one with the fault planted, 59 s. In the run on e7b3dd3, `eftune
 block johnson8` took 3.7 s and `eftune fmax johnson8` 30.2 s.
