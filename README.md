@@ -514,8 +514,10 @@ after it never moves either.
 No min_pulse_width entry is narrower than one full rail-to-rail ramp of its transition (the 20 to
 80 % time divided by 0.6), as in the kit's Liberty, because a narrower pulse with those edges
 never reaches the rails. A pulse search therefore runs one probe at that floor first and searches
-only if an edge fails there, and every answer is at least the floor. At 0.5 and 1.5 ns every
-pulse of both flip-flops stores at the floor, so those entries are 0.8333 and 2.5 ns.
+only if an edge fails there, and every answer is at least the floor. At tt every pulse of both
+flip-flops at 0.5 and 1.5 ns stores at the floor, so those entries are 0.8333 and 2.5 ns. At ss
+every 1.5 ns entry is 2.5 ns, and three at 0.5 ns need more than the floor: DFFRX1's RESET_B low
+pulse (0.864 ns) and DFFSRX1's CLK low (0.842 ns) and SET_B low (1.013 ns) pulses.
 
 ### Steps and repeats
 
