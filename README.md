@@ -507,9 +507,10 @@ The clock-to-Q that a setup, hold or recovery slot is held to is read in the sam
 clock edges at the start of the run with D settled long before, at the point's CLK transition and
 the same largest step. A constraint moves about 19 ps for every picosecond of that reference (a
 hold of DFFRX1 at CLK 0.01 ns and D 1.5 ns, read in the design review), so a reference from
-another run at another step would move the answer. Each slot ends at the latest passing delay
-after CLK's ramp plus the load's settling time, which never moves with the offset, so a slot
-after it never moves either.
+another run at another step would move the answer. A setup or hold slot ends at the latest
+passing delay after CLK's ramp plus the load's settling time, and a release or pulse slot past
+the search's limit, so neither end moves with the offset and the slots after them do not move
+either. The non-sequential slots end after the later of the two releases, as before.
 
 No min_pulse_width entry is narrower than one full rail-to-rail ramp of its transition (the 20 to
 80 % time divided by 0.6), as in the kit's Liberty, because a narrower pulse with those edges
@@ -536,7 +537,7 @@ pair tried, each at tt and ss, on the tree of this work before its views were co
 
 A longer search step moves the constraints by 1 to 3 ps, in both directions, because the sharp
 pass or fail of a slot is sampled more coarsely, and tighter truncation control does not bring
-them back. The table step moves the delays and transitions by at most 0.3 ps (0.4 % of a 40 ps
+them back. The table step moves the delays and transitions by at most 0.3 ps (0.7 % of a 40 ps
 transition), which keeps them within 0.5 ps of the reference, and it no longer moves a constraint,
 because the push-out reference is read in the search's own run. Other truncation options were
 not tried.
