@@ -136,3 +136,13 @@ def test_views_keeps_fresh_figures_unless_forced(tmp_path, monkeypatch, capsys):
     assert views.command(TT, tmp_path / "views", cells=["INVX1", "BUFX2"], force=True) == 0
     assert sorted(ran) == ["BUFX2", "INVX1"]
     assert "inputs unchanged" not in capsys.readouterr().out
+
+
+def test_a_run_that_cannot_record_its_inputs_keeps_the_last_figures(job, tmp_path, monkeypatch):
+    stored(job)
+    before = job.json_path.read_text()
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(ToolError, match="ngspice is not on PATH"):
+        jobs.run(job)
+    assert job.json_path.read_text() == before

@@ -145,6 +145,8 @@ def run(job, group=None):
     from eftune import build as build_module
 
     cell = registry.CELLS[job.cell]
+    # the record comes first, so that a missing tool or file leaves the last figures in place
+    record = inputs.record(job)
     job.json_path.unlink(missing_ok=True)
     shutil.rmtree(job.folder, ignore_errors=True)
     job.folder.mkdir(parents=True)
@@ -153,7 +155,7 @@ def run(job, group=None):
               "corner": {"name": job.corner.name, "process": job.corner.process,
                          "vdd": job.corner.vdd, "temp": job.corner.temp},
               "area_um2": round(drawn.width * drawn.height / 1e6, 6),
-              "inputs": inputs.record(job)}
+              "inputs": record}
 
     if cell.has_logic:
         source = EXTRACTED / f"{job.cell}.spice"

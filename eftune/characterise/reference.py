@@ -8,7 +8,7 @@ from pathlib import Path
 
 from eftune import liberty, library, registry
 from eftune.characterise.bench import CONSTRAINT_LOAD_PF, NS, PS, REFERENCE, Bench, Method
-from eftune.characterise.jobs import guarded_copy
+from eftune.characterise.jobs import EXTRACTED, guarded_copy
 from eftune.characterise.searches import constraints_flop, search_points
 from eftune.characterise.tables import asynchronous_point, clock_point, side_states
 from eftune.errors import InputError, ToolError
@@ -18,7 +18,6 @@ from eftune.sim.pipe import Pipe
 from eftune.template import ROOT
 
 OUT = ROOT / "build" / "reference"
-EXTRACTED = ROOT / "build" / "extracted"
 REPORTS = ROOT / "runs" / "reference"
 
 # the corners of the delay table, and of the constraint and pulse-width tables
