@@ -276,3 +276,8 @@ and OpenROAD showed on the committed views of main at 8000502 (V1 to V7), each w
      - medium
      - The flip-flop models carry a notifier that turns the state to X, ``&&&`` conditions that turn D's checks off while an asynchronous pin is active, and delayed-signal arguments on ``$setuphold`` and ``$recrem``.
      - tests/test_verilog.py toggles the notifier of each flip-flop model in Icarus Verilog and sees Q go to X, releases RESET_B and SET_B while D moves and sees no X, and compiles every model with and without ``-gspecify``, ``FUNCTIONAL`` and ``USE_POWER_PINS``. Icarus never fires a timing check (it prints "Timing checks are not supported"), so no test fires one. Verilator leaves the delayed nets of ``$recrem`` undriven, an expected failure in the same file. signoff's logic and liberty checks pass on the new models.
+   * - V8
+     - DFFSRX1 entries measured from unsettled states: 175 fF CLK-to-Q fall 5.8 % fast (tt), SET_B recovery 2.65 ps optimistic (ss).
+     - high
+     - Waits follow the output's settling; unsettled starts are errors; SET_B recovery starts from a held preset.
+     - tests/test_settled.py.

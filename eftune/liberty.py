@@ -555,7 +555,7 @@ def _ff(group, path):
     return {key: value for key, (value, _) in ff.simple.items()} if ff else None
 
 
-def _read_cell(group, corner, templates, index, path):
+def _read_cell(group, corner, templates, index, path, earlier=False):
     name = group.args[0] if group.args else ""
     if name not in library.CELLS:
         raise ToolError(f"{path}:{group.line}: cell {name!r} is not a cell of the library")
@@ -563,8 +563,8 @@ def _read_cell(group, corner, templates, index, path):
     if written != library.CELLS[name].ff:
         raise ToolError(f"{path}:{group.line}: the ff group of {name} is {written}, "
                         f"not the library's {library.CELLS[name].ff}")
-    footprint = group.word("cell_footprint", path)
-    if footprint != library.CELLS[name].footprint:
+    footprint = group.word("cell_footprint", path, None if earlier else ...)
+    if not earlier and footprint != library.CELLS[name].footprint:
         raise ToolError(f"{path}:{group.line}: the cell_footprint of {name} is {footprint}, "
                         f"not the library's {library.CELLS[name].footprint}")
     figures = {"cell": name, "corner": dict(corner), "area_um2": group.number("area", path)}
@@ -621,7 +621,7 @@ def _read_cell(group, corner, templates, index, path):
                    constraints=constraints, pulse_widths=pulses, leakage=leakage)
 
     # the written limit must be the one that the transition tables give
-    for pin_name, (written, line) in limits.items():
+    for pin_name, (written, line) in limits.items() if not earlier else ():
         wanted = max_capacitance(figures, pin_name, f"{path}:{line}: {name}")
         if (written is None) != (wanted is None) or written is not None and abs(written - wanted) > 1e-9:
             raise ToolError(f"{path}:{line}: max_capacitance of {name} {pin_name} is {written}, but its "
@@ -629,9 +629,10 @@ def _read_cell(group, corner, templates, index, path):
     return figures
 
 
-def read(path):
+def read(path, earlier=False):
     """Library name, corner, the figures of each cell and each cell's ff group (None for a gate) from a
-    Liberty file that text() wrote."""
+    Liberty file that text() wrote. Earlier reads one that an earlier revision wrote, for its tables:
+    the cell_footprint and the checks of what today's writer adds are not asked for."""
     path = Path(path)
     try:
         source = path.read_text()
@@ -655,11 +656,12 @@ def read(path):
     templates, index = _axes(top, path)
     cells, ffs = {}, {}
     for group in top.all("cell"):
-        figures = _read_cell(group, vars(corner), templates, index, path)
+        figures = _read_cell(group, vars(corner), templates, index, path, earlier)
         if figures["cell"] in cells:
             raise ToolError(f"{path}:{group.line}: cell {figures['cell']} is given twice")
         try:
-            _check(figures["cell"], figures, corner)
+            if not earlier:
+                _check(figures["cell"], figures, corner)
         except ToolError as error:
             raise ToolError(f"{path}:{group.line}: {error}") from None
         cells[figures["cell"]] = figures

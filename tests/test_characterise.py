@@ -135,6 +135,18 @@ class StandInBench(bench_module.Bench):
         assert set(specs) <= set(self.values)
         return {name: self.values[name] for name in specs}
 
+    # the output's start is read only where a test gives it (settled_values)
+    def start_level(self, specs, name, after):
+        if f"{name}_start" in self.values:
+            super().start_level(specs, name, after)
+
+    def settled(self, values, name, rises, where):
+        if f"{name}_start" in self.values:
+            super().settled(values, name, rises, where)
+
+    def settle(self, load_pf):
+        return bench_module.settle(load_pf, self.corner)
+
 
 def slot_results(delay, level, most=400e-12, high=True, q=1.0):
     slots = slots_module.Slots(StandInBench({"rise_d": delay, "rise_v": level, "rise_q": q}), 0.005)
@@ -390,3 +402,103 @@ def test_a_repeated_transient_that_jumps_past_fifty_still_prints_once(capsys):
     pipe.transients = 52
     progress.tick()
     assert capsys.readouterr().out.splitlines() == ["DFFRX1 at ss_100C_1v60: 51 transients done, 0 searches left"]
+
+
+# settling: the wait after an output edge, and the settled output at each measured edge
+
+SETTLING = {"aim": 0.005, "loads_pf": [0.0005, 0.175], "rise_ns": [0.41, 9.22], "fall_ns": [0.40, 2.95],
+            "slower_ns": [0.41, 9.22]}
+
+
+def test_settling_time_is_linear_between_the_settling_loads():
+    assert bench_module.settling_time(SETTLING, 0.0005) == pytest.approx(0.41e-9)
+    assert bench_module.settling_time(SETTLING, 0.175) == pytest.approx(9.22e-9)
+    # halfway along the load, halfway along the time
+    assert bench_module.settling_time(SETTLING, (0.0005 + 0.175) / 2) == pytest.approx((0.41 + 9.22) / 2 * 1e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [((0.41e-9, 9.22e-9), (0.40e-9, 2.95e-9)),
+                                        ((0.40e-9, 2.95e-9), (0.41e-9, 9.22e-9))],
+                         ids=["rise slower", "fall slower"])
+def test_settling_takes_the_slower_edge_at_each_load(rise, fall):
+    values = {(0, "rise"): rise[0], (1, "rise"): rise[1], (0, "fall"): fall[0], (1, "fall"): fall[1]}
+    record = bench_module.settling_ends(values, (0.0005, 0.175))
+    assert record["slower_ns"] == pytest.approx([0.41, 9.22])
+    assert record["rise_ns"] == pytest.approx([value * 1e9 for value in rise])
+
+
+@pytest.mark.parametrize("value", [None, 0.0, -1e-12], ids=["never settled", "zero", "negative"])
+def test_settling_that_was_not_read_is_an_error(value):
+    from eftune.sim.parse import SimulationError
+
+    values = {(0, "rise"): 0.41e-9, (1, "rise"): value, (0, "fall"): 0.40e-9, (1, "fall"): 2.95e-9}
+    with pytest.raises(SimulationError, match="rise into 175 fF did not come within 0.5 %"):
+        bench_module.settling_ends(values, (0.0005, 0.175))
+
+
+class SettlingBench(StandInBench):
+    def __init__(self, values, settling):
+        super().__init__(values)
+        self.settling = settling
+
+    settle = bench_module.Bench.settle
+
+
+def test_the_wait_is_the_rule_or_the_cells_own_settling_whichever_is_longer():
+    bench = SettlingBench({}, SETTLING)
+    corner = corners.corner(TT)
+    # light loads keep the rule's wait, the largest load waits for the cell's own settling
+    assert bench.settle(0.005) == bench_module.settle(0.005, corner)
+    assert bench.settle(0.175) == pytest.approx(9.22e-9)
+    assert bench.settle(0.175) > bench_module.settle(0.175, corner)
+
+
+@pytest.mark.parametrize("level, rises, fine", [
+    (0.018, True, True), (0.0181, True, False), (1.7821, False, True), (1.7819, False, False),
+    (-0.018, True, True), (1.8179, False, True), (1.8, True, False), (0.0, False, False)],
+    ids=["rise from 1 %", "rise past 1 %", "fall from 1 %", "fall past 1 %", "rise under the rail",
+         "fall over the rail", "rise from the wrong rail", "fall from the wrong rail"])
+def test_a_measured_edge_starts_within_one_percent_of_its_rail(level, rises, fine):
+    from eftune.sim.parse import SimulationError
+
+    bench = StandInBench({})
+    if fine:
+        bench_module.Bench.settled(bench, {"d_start": level}, "d", rises, "here")
+    else:
+        with pytest.raises(SimulationError, match="here: the output read .* not within 1 %"):
+            bench_module.Bench.settled(bench, {"d_start": level}, "d", rises, "here")
+
+
+def test_a_measured_edge_whose_start_was_not_read_is_an_error():
+    from eftune.sim.parse import SimulationError
+
+    with pytest.raises(SimulationError, match="read no value"):
+        bench_module.Bench.settled(StandInBench({}), {}, "d", True, "here")
+
+
+def test_an_unsettled_reference_stops_a_probe():
+    from eftune.sim.parse import SimulationError
+
+    slots = slots_module.Slots(StandInBench({"ref_rise": 3e-10, "ref_rise_start": 0.1}), 0.005)
+    slots.reference("rise", 2e-9, 0.01e-9, True)
+    with pytest.raises(SimulationError, match="ref_rise: the output read 0.1 V"):
+        slots.results()
+
+
+def test_set_recovery_starts_from_a_preset_held_since_the_operating_point():
+    levels = slots_module.held_levels(library.CELLS["DFFSRX1"], "SET_B")
+    assert levels == {"RESET_B": 1, "SET_B": 0, "CLK": 0, "D": 0}
+    assert slots_module.FROM_HOLD == {("recovery_rising", "SET_B")}
+    slots = slots_module.Slots(SetResetBench({"rise_d": 3.2e-10, "rise_v": 0.1, "rise_q": 0.5,
+                                              "ref_rise": 2e-10, "ref_fall": 3e-10}), 0.005, levels)
+    times = 0.01e-9, 0.01e-9, {"rise": 2e-10, "fall": 3e-10}, 4e-10, 1e-9
+    slots_module._recovery(slots, {"rise": 1e-11}, times, pin="SET_B", from_hold=True)
+    waves = slots.run.waves
+    # SET_B is low from time 0 until its release, which comes before any reference's CLK edge
+    assert waves["SET_B"].points[0] == (0.0, 0) and waves["RESET_B"].points == [(0.0, 1)]
+    release = waves["SET_B"].points[-1][0]
+    clock_rises = [start for (start, low), (_, high) in zip(waves["CLK"].points, waves["CLK"].points[1:])
+                   if low < high]
+    # the release slot, the CLK pulse that loads Q low, then the two references
+    assert len(clock_rises) == 4 and clock_rises[0] < release < clock_rises[1]
+    assert slots.results()["rise"][0] is True

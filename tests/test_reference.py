@@ -72,3 +72,32 @@ def test_a_garbled_run_is_refused(tmp_path):
 def test_a_report_needs_the_revision_of_today():
     with pytest.raises(InputError, match="--today"):
         reference.command("DFFRX1", "tt_025C_1v80", "reference", REFERENCE, report_only=True)
+
+
+def test_a_liberty_of_an_earlier_revision_is_read_for_its_tables(tmp_path):
+    """A Liberty without today's cell_footprint, as the one of 2319949: today's reader refuses it and the
+    report's reader takes its tables."""
+    from eftune import liberty
+    from eftune.errors import ToolError
+    from eftune.template import ROOT
+
+    text = (ROOT / "views" / "lib" / "eftune__tt_025C_1v80.lib").read_text()
+    earlier = tmp_path / "eftune__tt_025C_1v80.lib"
+    earlier.write_text("\n".join(line for line in text.splitlines() if "cell_footprint" not in line) + "\n")
+    with pytest.raises(ToolError, match="has no cell_footprint"):
+        liberty.read(earlier)
+    found = reference.figures(liberty.read(earlier, earlier=True)["cells"]["DFFRX1"])
+    assert found == reference.figures(liberty.read(ROOT / "views" / "lib" / "eftune__tt_025C_1v80.lib")["cells"]["DFFRX1"])
+
+
+def test_the_committed_liberty_is_read_through_git(tmp_path, monkeypatch):
+    monkeypatch.setattr(reference, "OUT", tmp_path)
+    assert "DFFRX1" in reference.committed_liberty("HEAD", "tt_025C_1v80")
+
+
+def test_a_revision_that_is_not_there_is_refused(tmp_path, monkeypatch):
+    from eftune.errors import ToolError
+
+    monkeypatch.setattr(reference, "OUT", tmp_path)
+    with pytest.raises(ToolError, match="git show 0000000:views/lib"):
+        reference.committed_liberty("0000000", "tt_025C_1v80")

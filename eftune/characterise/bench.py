@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from eftune import registry
 from eftune.sim import deck as deck_module
+from eftune.sim.parse import SimulationError
 from eftune.stimulus import FULL_RAMP, Wave
 
 NS = 1e-9
@@ -20,6 +21,14 @@ CONSTRAINT_LOAD_PF = registry.LOADS_PF[1]
 # separation; Q right means within 10 % of its rail at the end of the slot
 PUSH_OUT = 1.10
 RAIL_SHARE = 0.10
+
+# every measured delay and transition starts from an output within 1 % of its rail, else the run is an
+# error; the wait after an edge that moves the output aims at 0.5 %, read off the cell's own output
+SETTLED_SHARE = 0.01
+SETTLING_AIM = 0.005
+# the settling runs wait this many times the rule's settling at the largest load for the output to
+# come within the aim, and fail if it does not
+SETTLING_RUN = 8
 
 # the first bracket of every search, and where the first table point starts
 SEARCH_STEP = 50 * PS
@@ -60,9 +69,34 @@ REFERENCE = Method(table_step=1 * PS, search_step=1 * PS, stop_absolute=None, st
 
 
 def settle(load_pf, corner):
-    """Time for an output to settle after its input's 50 % point, in s."""
+    """The rule's time for an output to settle after its input's 50 % point, in s: the least wait."""
     slow = 1.8 / corner.vdd * (1.5 if corner.process == "ss" else 1.0)
     return (0.8 * NS + load_pf * 1e-12 * 20e3) * slow
+
+
+def settling_time(settling, load_pf):
+    """The time after the input's 50 % point for the output to come within the aim of its rail at a
+    load, in s: linear between the lightest and the heaviest load of the settling runs, whose slower
+    edge gives each end."""
+    (light, heavy), (first, last) = settling["loads_pf"], settling["slower_ns"]
+    return (first + (last - first) * (load_pf - light) / (heavy - light)) * NS
+
+
+def settling_ends(values, loads_pf):
+    """The settling record from the settling runs' measures {(load index, edge): time in s}; a missing
+    or non-positive time is an error."""
+    slower = []
+    record = {"aim": SETTLING_AIM, "loads_pf": list(loads_pf), "rise_ns": [], "fall_ns": []}
+    for k, load_pf in enumerate(loads_pf):
+        for edge in ("rise", "fall"):
+            value = values.get((k, edge))
+            if value is None or not value > 0:
+                raise SimulationError(f"the output's {edge} into {load_pf * 1000:g} fF did not come within "
+                                      f"{SETTLING_AIM * 100:g} % of its rail in its settling run")
+            record[f"{edge}_ns"].append(value / NS)
+        slower.append(max(record["rise_ns"][k], record["fall_ns"][k]))
+    record["slower_ns"] = slower
+    return record
 
 
 class Progress:
@@ -100,6 +134,7 @@ class Bench:
         self.corner = corner
         self.vdd = corner.vdd
         self.windows = {}
+        self.settling = None
         self.progress = Progress(f"{cell} at {corner.name}", pipe)
         nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
         self.head = [f"* models for {corner.name}", *deck_module.model_lines(corner),
@@ -127,6 +162,71 @@ class Bench:
     def measure(self, specs, may_fail=False):
         values = self.pipe.measure(specs, may_fail)
         return values
+
+    # settling
+
+    def settle(self, load_pf):
+        """The wait after an edge that moves the output into load_pf: the rule's settling, or longer
+        where the cell's own output takes longer to come within the aim of its rail. The settling
+        runs come first, once a session."""
+        if self.settling is None:
+            self.settling = self.settling_runs()
+        return max(settle(load_pf, self.corner), settling_time(self.settling, load_pf))
+
+    def settling_runs(self):
+        """The output's rise and its fall into the lightest and the heaviest load, each followed for
+        SETTLING_RUN times the rule's settling: the time from the input's 50 % point until the output
+        is within the aim of its rail."""
+        loads = (registry.LOADS_PF[0], registry.LOADS_PF[-1])
+        wait = SETTLING_RUN * settle(loads[-1], self.corner)
+        output, = self.cell.outputs
+        values = {}
+        for k, load_pf in enumerate(loads):
+            if self.cell.ff:
+                quiet = settle(registry.LOADS_PF[0], self.corner)
+                run = Sequence(self)
+                run.edge("D", 1, wait=quiet)
+                edges = {"rise": ("CLK", True, run.edge("CLK", 1, wait=wait))}
+                run.edge("CLK", 0)
+                run.edge("D", 0, wait=quiet)
+                edges["fall"] = ("CLK", True, run.edge("CLK", 1, wait=wait))
+                run.run(load_pf)
+            else:
+                inverting = self.cell.outputs[output].startswith("(!")
+                a = Wave("A", 0)
+                first = 0.2 * NS
+                a.edge(first, 1, FAST)
+                a.edge(first + wait, 0, FAST)
+                edges = {("fall" if inverting else "rise"): ("A", True, first),
+                         ("rise" if inverting else "fall"): ("A", False, first + wait)}
+                self.run([a], load_pf, first + 2 * wait, self.table_step)
+            specs = {}
+            for edge, (trigger, trigger_rises, middle) in edges.items():
+                level = (1 - SETTLING_AIM if edge == "rise" else SETTLING_AIM) * self.vdd
+                after = middle - FAST * FULL_RAMP
+                specs[edge] = (f"TRIG v({trigger.lower()}) VAL={self.vdd / 2:.6g} "
+                               f"{'RISE' if trigger_rises else 'FALL'}=1 TD={after:.6e} "
+                               f"TARG v({output.lower()}) VAL={level:.6g} "
+                               f"{'RISE' if edge == 'rise' else 'FALL'}=1 TD={after:.6e}")
+            found = self.measure(specs, may_fail=True)
+            self.pipe.clear()
+            values.update({(k, edge): value for edge, value in found.items()})
+        return settling_ends(values, loads)
+
+    def start_level(self, specs, name, after):
+        """A measure of the output where a measured edge starts, for settled()."""
+        output, = self.cell.outputs
+        specs[f"{name}_start"] = self.at(output, after)
+
+    def settled(self, values, name, rises, where):
+        """The output was within SETTLED_SHARE of the rail it leaves when the measured edge started;
+        else the run is an error, not a figure."""
+        level = values.get(f"{name}_start")
+        rail = 0.0 if rises else self.vdd
+        if level is None or not abs(level - rail) <= SETTLED_SHARE * self.vdd:
+            shown = "no value" if level is None else f"{level:.4g} V"
+            raise SimulationError(f"{where}: the output read {shown} where the measured edge starts, not "
+                                  f"within {SETTLED_SHARE * 100:g} % of {rail:g} V")
 
     # measure texts
     def delay(self, trigger, trigger_rises, target, target_rises, after):
@@ -192,11 +292,13 @@ def empty_table(rows, columns):
 class Sequence:
     """Waves of every input of a flip-flop, with a time cursor that moves event by event."""
 
-    def __init__(self, bench, reset_first=True):
+    def __init__(self, bench, reset_first=True, levels=None):
+        """With levels, each input starts at its level (0 where not given) and the transient starts
+        from the operating point of that state; without them, Q starts cleared."""
         self.bench = bench
-        self.waves = {pin: Wave(pin, 0) for pin in bench.cell.inputs}
+        self.waves = {pin: Wave(pin, (levels or {}).get(pin, 0)) for pin in bench.cell.inputs}
         self.time = 0.2 * NS
-        if reset_first:
+        if reset_first and levels is None:
             # Q starts cleared; SET_B is released first, so that the preset never acts alone
             for pin in ("SET_B", "RESET_B"):
                 if pin in self.waves:

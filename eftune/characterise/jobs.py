@@ -177,6 +177,7 @@ def run(job, group=None):
             else:
                 (output, function), = cell.outputs.items()
                 result.update(characterise_gate(bench, output, function.startswith("(!")))
+            result["settling"] = bench.settling
             pipe.close()
         except BaseException:
             pipe.kill()

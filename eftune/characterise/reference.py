@@ -180,7 +180,7 @@ def committed_liberty(revision, corner):
     scratch = OUT / f"{revision}__{corner}.lib"
     scratch.parent.mkdir(parents=True, exist_ok=True)
     scratch.write_text(text)
-    return liberty.read(scratch)["cells"]
+    return liberty.read(scratch, earlier=True)["cells"]
 
 
 def accuracy_kept(reference, today, after):

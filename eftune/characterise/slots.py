@@ -8,7 +8,7 @@ from eftune.stimulus import FULL_RAMP
 
 def release_reference(bench, reset_t, load_pf):
     """RESET_B rising to Q rising while SET_B stays low, with CLK low and with CLK high."""
-    wait = settle(load_pf, bench.corner) + reset_t * FULL_RAMP
+    wait = bench.settle(load_pf) + reset_t * FULL_RAMP
     run = Sequence(bench)
     starts = {}
     for edge, clock_level in (("clk_low", 0), ("clk_high", 1)):
@@ -20,10 +20,14 @@ def release_reference(bench, reset_t, load_pf):
         run.edge("SET_B", 1)
         run.edge("CLK", 0)
     run.run(load_pf, bench.search_step)
-    values = bench.measure({edge: bench.delay("RESET_B", True, "Q", True, start)
-                            for edge, start in starts.items()})
+    specs = {edge: bench.delay("RESET_B", True, "Q", True, start) for edge, start in starts.items()}
+    for edge, start in starts.items():
+        bench.start_level(specs, edge, start)
+    values = bench.measure(specs)
     bench.pipe.clear()
-    return values
+    for edge in starts:
+        bench.settled(values, edge, True, f"{bench.cell.name} {bench.corner.name} RESET_B release, {edge}")
+    return {edge: values[edge] for edge in starts}
 
 
 class Slots:
@@ -34,14 +38,16 @@ class Slots:
     at the end of a slot is right or wrong and gives no margin. An edge passes when all its checks
     pass; its margin is that of its delay check if it has one, else the least of the others."""
 
-    def __init__(self, bench, load_pf):
+    def __init__(self, bench, load_pf, levels=None):
         self.bench = bench
-        self.run = Sequence(bench)
+        self.run = Sequence(bench, levels=levels)
         self.load_pf = load_pf
         self.checks = {}
         self.specs = {}
         self.late = {}
         self.steering = {}
+        # (name, rises) of each measured edge, whose start must find Q settled at its rail
+        self.starts = []
 
     def place(self, pin, middle, level, transition):
         wave = self.run.waves[pin]
@@ -57,6 +63,8 @@ class Slots:
         """Clock-to-Q of an edge with D settled long before, read in this transient."""
         after = clock_middle - clock_transition * FULL_RAMP / 2
         self.specs[f"ref_{name}"] = self.bench.delay("CLK", True, "Q", rises, after)
+        self.bench.start_level(self.specs, f"ref_{name}", after)
+        self.starts.append((f"ref_{name}", rises))
 
     def expect_delay(self, edge, clock_middle, clock_transition, rises, most, trigger="CLK"):
         """Q moves to its new value no later than most after the trigger's rising edge (CLK unless
@@ -68,6 +76,8 @@ class Slots:
             return PUSH_OUT * values[f"ref_{most}"] if isinstance(most, str) else most
 
         self.specs[f"{edge}_d"] = self.bench.delay(trigger, True, "Q", rises, after)
+        self.bench.start_level(self.specs, f"{edge}_d", after)
+        self.starts.append((f"{edge}_d", rises))
         self.steering[edge] = len(self.checks.get(edge, ()))
         self.late[f"{edge}_q"] = lambda values: self.bench.at("Q", clock_middle + latest(values))
         self.checks.setdefault(edge, []).append(
@@ -105,6 +115,8 @@ class Slots:
                 values.update(self.bench.measure({name: spec(values) for name, spec in self.late.items()}))
         finally:
             self.bench.pipe.clear()
+        for name, rises in self.starts:
+            self.bench.settled(values, name, rises, f"{self.bench.cell.name} {self.bench.corner.name} {name}")
         # near its threshold an edge with a delay check fails by its delay first
         results = {}
         for edge, checks in self.checks.items():
@@ -206,10 +218,35 @@ def _hold(slots, offsets, times):
     _capture(slots, "rise", 0, offsets["rise"], times, hold=True)
 
 
-def _recovery(slots, offsets, times, pin="RESET_B"):
+def _recovery(slots, offsets, times, pin="RESET_B", from_hold=False):
+    """From a hold, the slot comes first, from the operating point of held_levels, and the references
+    follow it; else the references come first."""
     held = ASYNCHRONOUS["preset" if pin == "SET_B" else "clear"][1]
-    _references(slots, times, (1, 0) if held else (1,))
+    values = (1, 0) if held else (1,)
+    if from_hold:
+        _release(slots, offsets["rise"], times, removal=False, pin=pin)
+        slots.run.edge("CLK", 0)
+        # whatever the release left in Q, a CLK pulse loads the value before the first reference's
+        slots.run.load(1 - values[0], times[4])
+        _references(slots, times, values)
+        return
+    _references(slots, times, values)
     _release(slots, offsets["rise"], times, removal=False, pin=pin)
+
+
+# The recovery of SET_B starts from the state of a long preset: DFFSRX1's master holds a stacked node that
+# charges slowly while SET_B is low and must discharge before the master takes D, so a preset held for
+# nanoseconds passes releases that one held for many cycles fails.
+FROM_HOLD = {("recovery_rising", "SET_B")}
+
+
+def held_levels(cell, pin):
+    """The inputs from time 0 of a slot released from a long hold: the pin low, the other asynchronous
+    pin high, CLK low and D at the value that Q must take."""
+    held = ASYNCHRONOUS["preset" if pin == "SET_B" else "clear"][1]
+    levels = {name: 1 for name in ("RESET_B", "SET_B") if name in cell.inputs}
+    levels.update({pin: 0, "CLK": 0, "D": 1 - held})
+    return levels
 
 
 def _removal(slots, offsets, times, pin="RESET_B"):
@@ -266,12 +303,15 @@ def constraint_kinds(cell):
 def constraint_probe(kind, bench, clock_t, data_t, load_pf, reference, limit, pin="D"):
     """The probe of one table point: offsets in, passed or failed for each edge out. clock_t is the
     related pin's transition and data_t the constrained pin's."""
-    times = clock_t, data_t, reference, limit, settle(load_pf, bench.corner)
+    times = clock_t, data_t, reference, limit, bench.settle(load_pf)
     _, _, place = CONSTRAINTS[kind, pin]
+    from_hold = (kind, pin) in FROM_HOLD
 
     def probe(offsets):
-        slots = Slots(bench, load_pf)
-        if place in (_recovery, _removal):
+        slots = Slots(bench, load_pf, held_levels(bench.cell, pin) if from_hold else None)
+        if from_hold:
+            place(slots, offsets, times, pin, from_hold=True)
+        elif place in (_recovery, _removal):
             place(slots, offsets, times, pin)
         else:
             place(slots, offsets, times)
@@ -295,7 +335,7 @@ CLOCK_PULSES = (("high_rise", 1, 1), ("high_fall", 1, 0), ("low_rise", 0, 1), ("
 
 
 def clock_pulse_probe(bench, clock_t, load_pf, limit, pin="CLK"):
-    wait = settle(load_pf, bench.corner)
+    wait = bench.settle(load_pf)
 
     def probe(offsets):
         slots = Slots(bench, load_pf)
@@ -316,7 +356,7 @@ def clock_pulse_probe(bench, clock_t, load_pf, limit, pin="CLK"):
 def asynchronous_pulse_probe(bench, pin_t, load_pf, limit, pin="RESET_B"):
     """A low pulse of RESET_B (SET_B) must clear (set) Q, with CLK low and with CLK high."""
     held = ASYNCHRONOUS["preset" if pin == "SET_B" else "clear"][1]
-    wait = settle(load_pf, bench.corner)
+    wait = bench.settle(load_pf)
 
     def probe(offsets):
         slots = Slots(bench, load_pf)

@@ -19,7 +19,7 @@ def characterise_gate(bench, output, inverting):
     for i, transition_ns in enumerate(transitions):
         transition = transition_ns * NS
         for j, load_pf in enumerate(loads):
-            wait = settle(load_pf, corner) + transition * FULL_RAMP
+            wait = bench.settle(load_pf) + transition * FULL_RAMP
             a = Wave("A", 0)
             first = 0.2 * NS + transition * FULL_RAMP
             second = first + wait
@@ -35,10 +35,15 @@ def characterise_gate(bench, output, inverting):
                 "t1": bench.transition(output, not inverting, start_one),
                 "t2": bench.transition(output, inverting, start_two),
             }
+            bench.start_level(specs, "d1", start_one)
+            bench.start_level(specs, "d2", start_two)
             bench.window(specs, "e1", start_one, start_two)
             bench.window(specs, "e2", start_two, stop)
             values = bench.measure(specs)
             bench.pipe.clear()
+            where = f"{bench.cell.name} {corner.name} A at {transition_ns} ns into {load_pf * 1000:g} fF"
+            bench.settled(values, "d1", not inverting, where)
+            bench.settled(values, "d2", inverting, where)
             # the A rise makes the output fall on an inverter and rise on a buffer
             rise, fall = ("d2", "d1") if inverting else ("d1", "d2")
             rise_t, fall_t = ("t2", "t1") if inverting else ("t1", "t2")
@@ -63,7 +68,7 @@ def characterise_gate(bench, output, inverting):
 def clock_point(bench, transition, load_pf, leak_w):
     """CLK to Q both ways, and the energy of CLK and D edges that move no output."""
     corner = bench.corner
-    wait = settle(load_pf, corner) + transition * FULL_RAMP
+    wait = bench.settle(load_pf) + transition * FULL_RAMP
     quiet = settle(registry.LOADS_PF[0], corner) + transition * FULL_RAMP
     run = Sequence(bench)
     run.edge("D", 1, wait=quiet)
@@ -96,10 +101,15 @@ def clock_point(bench, transition, load_pf, leak_w):
         "d_fall": bench.delay("CLK", True, "Q", False, fall_start),
         "t_fall": bench.transition("Q", False, fall_start),
     }
+    bench.start_level(specs, "d_rise", rise_start)
+    bench.start_level(specs, "d_fall", fall_start)
     for name, (start, end) in windows.items():
         bench.window(specs, name, start, end)
     values = bench.measure(specs)
     bench.pipe.clear()
+    where = f"{bench.cell.name} {corner.name} CLK at {transition / NS:g} ns into {load_pf * 1000:g} fF"
+    bench.settled(values, "d_rise", True, where)
+    bench.settled(values, "d_fall", False, where)
 
     def energy(name):
         return bench.window_energy(values, name, load_pf, leak_w)
@@ -149,7 +159,7 @@ def asynchronous_point(bench, kind, transition, load_pf, leak_w, states):
     quiet = settle(registry.LOADS_PF[0], corner)
     # the pin stays low for longer than after a CLK edge, because DFFSRX1's preset into a light load
     # took 1.2 ns at ss against 1.35 ns of settling
-    wait = settle(load_pf, corner) + transition * FULL_RAMP + quiet
+    wait = bench.settle(load_pf) + transition * FULL_RAMP + quiet
     run = Sequence(bench)
     starts = []
     for state in states:
@@ -183,11 +193,15 @@ def asynchronous_point(bench, kind, transition, load_pf, leak_w, states):
     for k, (start, end) in enumerate(starts):
         specs[f"d{k}"] = bench.delay(pin, False, "Q", bool(held), start)
         specs[f"t{k}"] = bench.transition("Q", bool(held), start)
+        bench.start_level(specs, f"d{k}", start)
         bench.window(specs, f"e{k}", start, end)
     for name, (start, end) in pin_windows.items():
         bench.window(specs, f"p_{name}", start, end)
     values = bench.measure(specs)
     bench.pipe.clear()
+    for k, state in enumerate(states):
+        bench.settled(values, f"d{k}", bool(held), f"{bench.cell.name} {corner.name} {pin} at "
+                      f"{transition / NS:g} ns into {load_pf * 1000:g} fF, {state_name(state)}")
 
     result = {"state_delays_ns": {state_name(state): values[f"d{k}"] / NS for k, state in enumerate(states)},
               "slowest": {}}

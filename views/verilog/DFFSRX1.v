@@ -89,7 +89,7 @@ module DFFSRX1 (
         $setuphold(posedge CLK &&& cond_clock, posedge D &&& cond_clock, 0.2673, -0.0384, notifier, , , CLK_delayed, D_delayed);
         $setuphold(posedge CLK &&& cond_clock, negedge D &&& cond_clock, 0.2797, -0.0948, notifier, , , CLK_delayed, D_delayed);
         $recrem(posedge RESET_B &&& cond_reset_b, posedge CLK &&& cond_reset_b, 0.2116, 0.0016, notifier, , , RESET_B_delayed, CLK_delayed);
-        $recrem(posedge SET_B &&& cond_set_b, posedge CLK &&& cond_set_b, -0.0189, 0.0575, notifier, , , SET_B_delayed, CLK_delayed);
+        $recrem(posedge SET_B &&& cond_set_b, posedge CLK &&& cond_set_b, -0.0177, 0.0575, notifier, , , SET_B_delayed, CLK_delayed);
         $setuphold(posedge SET_B, posedge RESET_B, 0.4454, -0.3490, notifier, , , SET_B_delayed, RESET_B_delayed);
         $width(posedge CLK &&& cond_clock, 0.1777, 0, notifier);
         $width(negedge CLK &&& cond_clock, 0.4480, 0, notifier);

@@ -181,28 +181,29 @@ RESET_B through its own inverter first, and the AOI21s pull up through two pfets
 extraction, clkn carries 4.03 fF, clkp 3.32 fF and rst 3.71 fF; rst runs on the met1 row between the
 two clock rows for most of the cell's width.
 
-The Liberty figures of both corners, from `eftune views`, stand beside the kit's dfbbp_1 below
-(delays at a 0.06 ns transition and 5 fF, constraints at 0.01 ns on both pins, as printed by the run
-named under [Budget](characterisation.md#budget)).
+The Liberty figures of both corners stand beside the kit's dfbbp_1 below (delays at a 0.06 ns
+transition and 5 fF, with the clear and preset arcs at their slower clock state, constraints at 0.01
+ns on both pins), as printed by `eftune views --corners tt_025C_1v80,ss_100C_1v60` on the tree of the
+settled starts (row V8 of the design review), whose Liberty is the committed one.
 
 | figure | DFFSRX1 tt | dfbbp_1 tt | DFFSRX1 ss | dfbbp_1 ss |
 |---|---|---|---|---|
-| clock to Q, Q rising (ps) | 409.51 | 513.50 | 686.55 | 966.65 |
-| clock to Q, Q falling (ps) | 410.49 | 444.82 | 722.00 | 895.23 |
-| RESET_B to Q (ps) | 448.24 | 340.92 | 749.10 | 650.55 |
-| SET_B to Q (ps) | 642.62 | 381.57 | 1140.70 | 761.47 |
-| setup, D rising (ps) | 267.58 | 71.58 | 394.82 | 148.48 |
-| setup, D falling (ps) | 279.39 | 170.46 | 492.54 | 399.34 |
-| hold, D rising (ps) | -38.57 | -46.83 | -62.79 | -106.03 |
-| hold, D falling (ps) | -95.12 | -85.89 | -106.05 | -204.91 |
-| recovery, RESET_B (ps) | 212.50 | 64.26 | 295.21 | 108.20 |
-| removal, RESET_B (ps) | 1.56 | -38.28 | 42.58 | -49.27 |
-| recovery, SET_B (ps) | -18.95 | -39.50 | -34.86 | -78.57 |
-| removal, SET_B (ps) | 57.42 | 116.75 | 125.78 | 236.38 |
+| clock to Q, Q rising (ps) | 409.53 | 513.50 | 686.53 | 966.65 |
+| clock to Q, Q falling (ps) | 410.51 | 444.82 | 721.98 | 895.23 |
+| RESET_B to Q, slower clock state (ps) | 448.25 | 340.92 | 749.06 | 650.55 |
+| SET_B to Q, slower clock state (ps) | 642.12 | 381.57 | 1139.68 | 761.47 |
+| setup, D rising (ps) | 267.34 | 71.58 | 393.73 | 148.48 |
+| setup, D falling (ps) | 279.66 | 170.46 | 492.84 | 399.34 |
+| hold, D rising (ps) | -38.43 | -46.83 | -62.51 | -106.03 |
+| hold, D falling (ps) | -94.81 | -85.89 | -105.58 | -204.91 |
+| recovery, RESET_B (ps) | 211.55 | 64.26 | 291.08 | 108.20 |
+| removal, RESET_B (ps) | 1.57 | -38.28 | 42.84 | -49.27 |
+| recovery, SET_B (ps) | -17.74 | -39.50 | -32.09 | -78.57 |
+| removal, SET_B (ps) | 57.46 | 116.75 | 125.93 | 236.38 |
 | CLK capacitance (fF) | 1.73 | 1.79 | 1.66 | 1.66 |
 | D capacitance (fF) | 1.67 | 1.59 | 1.62 | 1.48 |
-| RESET_B capacitance (fF) | 1.96 | 1.60 | 1.92 | 1.53 |
-| SET_B capacitance (fF) | 4.21 | 3.44 | 4.11 | 3.19 |
+| RESET_B capacitance (fF) | 1.96 | 1.60 | 1.91 | 1.53 |
+| SET_B capacitance (fF) | 4.21 | 3.44 | 4.10 | 3.19 |
 | area (um2) | 46.92 | 32.53 | 46.92 | 32.53 |
 
 D loads its driver with 1.67 fF with CLK low and 1.57 fF with CLK high at tt, under dfrtp_1's 1.98

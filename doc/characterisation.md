@@ -91,6 +91,19 @@ transitions from 20 to 80 %, and every input is a straight ramp whose 20 to 80 %
 index. Constraint and pulse-width tables run over 0.01, 0.5 and 1.5 ns of the clock's transition by
 the constrained pin's, with 5 fF on Q.
 
+Every measured delay and transition starts from an output at its rail. A session first runs the
+output's rise and its fall into the lightest and the heaviest load (0.5 and 175 fF), each followed
+for eight times the rule's settling below, and reads the time from the input's 50 % point until the
+output is within 0.5 % of its rail. The wait after any edge that moves the output is the slower
+edge's time, linear along the load between those two, or the rule's 0.8 ns plus 20 kohm times the
+load (scaled by 1.8 V over VDD, and 1.5 times longer at ss), whichever is longer. Where a measured
+edge starts, the output is read, and one that is not within 1 % of its rail stops the session with
+an error instead of giving a figure. Each `CORNER.json` records its settling runs under `settling`.
+DFFSRX1's Q rises into 175 fF with a 3.09 ns transition at tt and comes within 0.5 % of VDD 9.22 ns
+after CLK, against 4.3 ns by the rule, so the clock-to-Q fall that follows it waited for the rule
+only and started from about 94 % of VDD before this wait. At 5 fF, the load of every constraint and
+pulse-width search, the rule's wait is the longer at every cell and corner.
+
 The clear arc (RESET_B falling to Q falling) and the preset arc (SET_B falling to Q rising) must be
 those of the slowest side state. At the lightest load of each transition, every state of CLK and D
 is simulated and the slowest is kept for the rest of that row. For DFFSRX1's clear, SET_B low is a
@@ -136,12 +149,20 @@ clock-to-Q is no more than 10 % over its value at a long separation (at the same
 | hold, D rising or falling | D, after CLK by the offset | Q takes the old D |
 | recovery of RESET_B | RESET_B rising, before CLK by the offset | Q takes D = 1 |
 | removal of RESET_B | RESET_B rising, after CLK by the offset | Q stays under VDD/2 throughout and ends clear |
-| recovery of SET_B | SET_B rising, before CLK by the offset | Q takes D = 0 |
+| recovery of SET_B | SET_B rising, before CLK by the offset, after SET_B has been low since the run's operating point | Q takes D = 0 |
 | removal of SET_B | SET_B rising, after CLK by the offset | Q stays over VDD/2 throughout and ends set |
 | non-sequential setup of RESET_B to SET_B | from both low, RESET_B rising before SET_B by the offset, with CLK low and with CLK high | Q ends set, within 10 % of the delay from RESET_B rising with SET_B held low |
 | non-sequential hold of RESET_B to SET_B | from both low, RESET_B rising after SET_B by the offset, with CLK low and with CLK high | Q stays under VDD/2 throughout and ends clear |
 | min_pulse_width of CLK high and low | the pulse's width | Q takes D, for D = 1 and D = 0, the wider kept |
 | min_pulse_width of RESET_B and SET_B low | the pulse's width | Q clears or sets, with CLK low and high, the wider kept |
+
+The recovery of SET_B starts from a preset held since the operating point at the start of its
+transient, with D low, CLK low and RESET_B high, and its push-out references follow the release
+after a CLK pulse that loads Q. DFFSRX1's master holds a stacked node between two nfets that charges
+slowly while SET_B is low and must discharge before the master takes D, and its charge grows with
+the logarithm of the time held, so a longer hold in the transient does not reach the state of a
+preset held for many cycles; at ss, CLK and SET_B at 0.01 ns, a preset of 2.5 ns passed a release
+that one held since the operating point failed by 2.65 ps.
 
 A release of both pins close together ends in a state that depends on the clock phase, and signoff
 moves one pin at a time, so the non-sequential tables bound it. Each entry is the larger of the
@@ -212,9 +233,15 @@ most twice, and counts the repeats in the session's `repeated` figure.
 tables and the searches, each search halved down to 0.1 ps: clock-to-Q and Q's transition at the
 four corners of the delay table, setup and hold of both D edges, recovery and removal of RESET_B at
 the four corners of their tables, and the CLK and RESET_B pulse widths at 0.01 and 1.5 ns. It is not
-part of CI (1048.7 and 1317.6 CPU s at tt and ss), and `runs/reference/DFFRX1.md` is its report,
-which also holds each step pair that was tried. Its runs were made on the working tree that became
-commit 73e2b6e, with the characteriser of that commit. The method may only keep its accuracy: each
+part of CI, and `runs/reference/DFFRX1.md` is its report, which also holds each step pair that was
+tried. Its runs were made again on the working tree of the settled starts (row V8 of the design
+review), whose waits after an output edge follow the output's own settling (see [Tables](#tables)),
+with views, ff and DFFSRX1 reference runs sharing the cores (1330.6 and 1654.6 CPU s at tt and ss,
+against 1048.7 and 1317.6 s on the tree of commit 73e2b6e with the cores to itself). Against the runs
+of 73e2b6e, only the clock-to-Q fall and Q's fall transition at 0.01 ns and 175 fF moved, in the
+reference and in every step pair alike (the reference's fall from 1212.56 to 1224.03 ps at tt and
+from 2300.61 to 2305.18 ps at ss), and every constraint and pulse-width point of every run is the
+same. The method may only keep its accuracy: each
 point of the committed Liberty must be no further from the reference than the Liberty before this
 method (commit 2319949), or within 0.5 ps and 0.1 % of the reference, whichever is looser.
 
@@ -294,12 +321,15 @@ at CLK 0.01 ns and RESET_B 1.5 ns at ss. A search keeps its passing end up to 0.
 threshold, and the 5 ps step adds a few tenths of a picosecond, so a point can land just past the
 0.5 ps bound. They are listed misses in `signoff/pending`.
 
-The same point set of DFFSRX1, with SET_B's recovery, removal and pulse width added, was run once at
-the 1 ps reference as well (`eftune reference DFFSRX1`, 2097.8 and 2771.9 CPU s at tt and ss), and
-`runs/reference/DFFSRX1.md` is its report. Five of its 80 constraint and pulse-width points lose the
-accuracy by 0.02 to 0.21 ps, each on the safe side (three holds of D falling, the removal of RESET_B
-at CLK 1.5 ns and RESET_B 0.01 ns at tt, and the recovery of SET_B at CLK 0.01 ns and SET_B 1.5 ns
-at ss), and they are listed in `signoff/pending`.
+The same point set of DFFSRX1, with SET_B's recovery, removal and pulse width added, runs at the 1 ps
+reference as well (`eftune reference DFFSRX1`), and `runs/reference/DFFSRX1.md` is its report, made
+on the tree of the settled starts with the cores shared (2677.0 and 3779.7 CPU s at tt and ss).
+Against its run on 73e2b6e, the clock-to-Q fall at 0.01 ns and 175 fF moved (1047.11 to 1110.69 ps
+at tt, 1774.68 to 1818.51 ps at ss), and so did the recovery of SET_B, now searched from a preset
+held since the operating point, by 0.7 to 2.4 ps, later each time (-34.75 to -32.32 ps at ss, CLK and
+SET_B 0.01 ns). Four of its 80 constraint and pulse-width points lose the accuracy by 0.08 to 0.21
+ps, each on the safe side (three holds of D falling, and the removal of RESET_B at CLK 1.5 ns and
+RESET_B 0.01 ns at tt), and they are listed in `signoff/pending`.
 
 Against the Liberty before the characterisation budget work, every table point of INVX1, BUFX2 and
 DFFRX1 at both corners lies within 0.5 ps or 1 %, except the pulse widths raised to the ramp floor.

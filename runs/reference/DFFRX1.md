@@ -11,9 +11,9 @@ Written by `eftune reference DFFRX1 --report --today 2319949` from the JSON file
 | CLK rise_transition, 0.01 ns and 0.5 fF | 40.51 | 40.53 | 40.68 | 40.53 | 40.68 | 40.68 | 40.68 | 40.68 | yes |
 | CLK fall_transition, 0.01 ns and 0.5 fF | 48.71 | 48.72 | 48.78 | 48.72 | 48.78 | 48.78 | 48.78 | 48.78 | yes |
 | CLK cell_rise, 0.01 ns and 175 fF | 1848.59 | 1848.56 | 1848.47 | 1848.56 | 1848.47 | 1848.47 | 1848.47 | 1848.47 | yes |
-| CLK cell_fall, 0.01 ns and 175 fF | 1212.56 | 1212.53 | 1212.43 | 1212.53 | 1212.43 | 1212.43 | 1212.43 | 1212.43 | yes |
+| CLK cell_fall, 0.01 ns and 175 fF | 1224.03 | 1212.53 | 1223.91 | 1224.01 | 1223.91 | 1223.91 | 1223.91 | 1223.91 | yes |
 | CLK rise_transition, 0.01 ns and 175 fF | 2191.60 | 2191.59 | 2191.59 | 2191.59 | 2191.59 | 2191.59 | 2191.59 | 2191.59 | yes |
-| CLK fall_transition, 0.01 ns and 175 fF | 1117.42 | 1117.42 | 1117.42 | 1117.42 | 1117.42 | 1117.42 | 1117.42 | 1117.42 | yes |
+| CLK fall_transition, 0.01 ns and 175 fF | 1116.99 | 1117.42 | 1116.99 | 1116.99 | 1116.99 | 1116.99 | 1116.99 | 1116.99 | yes |
 | CLK cell_rise, 1.5 ns and 0.5 fF | 479.46 | 479.47 | 479.50 | 479.47 | 479.50 | 479.50 | 479.50 | 479.50 | yes |
 | CLK cell_fall, 1.5 ns and 0.5 fF | 447.82 | 447.82 | 447.85 | 447.82 | 447.85 | 447.85 | 447.85 | 447.85 | yes |
 | CLK rise_transition, 1.5 ns and 0.5 fF | 40.54 | 40.56 | 40.83 | 40.56 | 40.83 | 40.83 | 40.83 | 40.83 | yes |
@@ -55,12 +55,12 @@ Written by `eftune reference DFFRX1 --report --today 2319949` from the JSON file
 
 | run | transients | CPU (s) |
 |---|---:|---:|
-| reference | 242 | 1048.7 |
-| steps_2_5 | 220 | 246.9 |
-| steps_5_10 | 221 | 134.7 |
-| steps_5_10_trtol1 | 222 | 118.9 |
-| steps_5_20 | 222 | 93.9 |
-| steps_5_5 | 220 | 220.5 |
+| reference | 244 | 1330.6 |
+| steps_2_5 | 222 | 336.2 |
+| steps_5_10 | 223 | 166.2 |
+| steps_5_10_trtol1 | 224 | 172.3 |
+| steps_5_20 | 224 | 106.8 |
+| steps_5_5 | 222 | 302.1 |
 
 ## ss_100C_1v60
 
@@ -71,9 +71,9 @@ Written by `eftune reference DFFRX1 --report --today 2319949` from the JSON file
 | CLK rise_transition, 0.01 ns and 0.5 fF | 66.84 | 66.85 | 67.00 | 66.85 | 67.00 | 67.00 | 67.00 | 67.00 | yes |
 | CLK fall_transition, 0.01 ns and 0.5 fF | 86.54 | 86.54 | 86.58 | 86.54 | 86.58 | 86.58 | 86.58 | 86.58 | yes |
 | CLK cell_rise, 0.01 ns and 175 fF | 2736.31 | 2736.28 | 2736.00 | 2736.28 | 2736.00 | 2736.00 | 2736.00 | 2736.00 | yes |
-| CLK cell_fall, 0.01 ns and 175 fF | 2300.61 | 2300.57 | 2300.29 | 2300.57 | 2300.29 | 2300.29 | 2300.29 | 2300.29 | yes |
+| CLK cell_fall, 0.01 ns and 175 fF | 2305.18 | 2300.57 | 2304.87 | 2305.14 | 2304.87 | 2304.87 | 2304.87 | 2304.87 | yes |
 | CLK rise_transition, 0.01 ns and 175 fF | 3030.70 | 3030.70 | 3030.70 | 3030.70 | 3030.70 | 3030.70 | 3030.70 | 3030.70 | yes |
-| CLK fall_transition, 0.01 ns and 175 fF | 2159.59 | 2159.60 | 2159.59 | 2159.60 | 2159.59 | 2159.59 | 2159.59 | 2159.59 | yes |
+| CLK fall_transition, 0.01 ns and 175 fF | 2159.51 | 2159.60 | 2159.51 | 2159.51 | 2159.51 | 2159.51 | 2159.51 | 2159.51 | yes |
 | CLK cell_rise, 1.5 ns and 0.5 fF | 1067.37 | 1067.41 | 1067.42 | 1067.41 | 1067.42 | 1067.42 | 1067.42 | 1067.42 | yes |
 | CLK cell_fall, 1.5 ns and 0.5 fF | 1037.14 | 1037.10 | 1037.09 | 1037.10 | 1037.09 | 1037.09 | 1037.09 | 1037.09 | yes |
 | CLK rise_transition, 1.5 ns and 0.5 fF | 66.87 | 66.89 | 67.02 | 66.89 | 67.02 | 67.02 | 67.02 | 67.02 | yes |
@@ -115,10 +115,10 @@ Written by `eftune reference DFFRX1 --report --today 2319949` from the JSON file
 
 | run | transients | CPU (s) |
 |---|---:|---:|
-| reference | 243 | 1317.6 |
-| steps_2_5 | 224 | 302.2 |
-| steps_5_10 | 221 | 168.4 |
-| steps_5_10_trtol1 | 222 | 145.3 |
-| steps_5_20 | 222 | 104.1 |
-| steps_5_5 | 224 | 267.8 |
+| reference | 245 | 1654.6 |
+| steps_2_5 | 226 | 419.3 |
+| steps_5_10 | 223 | 206.8 |
+| steps_5_10_trtol1 | 224 | 211.4 |
+| steps_5_20 | 224 | 131.0 |
+| steps_5_5 | 226 | 375.6 |
 

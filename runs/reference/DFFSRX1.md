@@ -11,9 +11,9 @@ Written by `eftune reference DFFSRX1 --report --today 2319949` from the JSON fil
 | CLK rise_transition, 0.01 ns and 0.5 fF | 37.28 | 37.32 | 37.54 | yes |
 | CLK fall_transition, 0.01 ns and 0.5 fF | 22.92 | 22.96 | 23.31 | yes |
 | CLK cell_rise, 0.01 ns and 175 fF | 2484.42 | 2484.41 | 2484.33 | yes |
-| CLK cell_fall, 0.01 ns and 175 fF | 1047.11 | 1047.10 | 1047.02 | yes |
+| CLK cell_fall, 0.01 ns and 175 fF | 1110.69 | 1047.10 | 1110.60 | yes |
 | CLK rise_transition, 0.01 ns and 175 fF | 3088.56 | 3088.56 | 3088.55 | yes |
-| CLK fall_transition, 0.01 ns and 175 fF | 977.02 | 977.02 | 977.02 | yes |
+| CLK fall_transition, 0.01 ns and 175 fF | 976.99 | 977.02 | 977.00 | yes |
 | CLK cell_rise, 1.5 ns and 0.5 fF | 523.94 | 523.94 | 524.01 | yes |
 | CLK cell_fall, 1.5 ns and 0.5 fF | 559.15 | 559.20 | 559.17 | yes |
 | CLK rise_transition, 1.5 ns and 0.5 fF | 37.13 | 37.16 | 37.38 | yes |
@@ -46,10 +46,10 @@ Written by `eftune reference DFFSRX1 --report --today 2319949` from the JSON fil
 | removal RESET_B rise, CLK 0.01 ns, RESET_B 1.5 ns | -175.14 | -175.20 | -174.95 | yes |
 | removal RESET_B rise, CLK 1.5 ns, RESET_B 0.01 ns | 176.24 | 176.46 | 176.82 | no |
 | removal RESET_B rise, CLK 1.5 ns, RESET_B 1.5 ns | -1.75 | -1.76 | -1.76 | yes |
-| recovery SET_B rise, CLK 0.01 ns, SET_B 0.01 ns | -18.67 | -18.95 | -18.87 | yes |
-| recovery SET_B rise, CLK 0.01 ns, SET_B 1.5 ns | 207.87 | 207.81 | 208.18 | yes |
-| recovery SET_B rise, CLK 1.5 ns, SET_B 0.01 ns | -229.78 | -229.98 | -229.88 | yes |
-| recovery SET_B rise, CLK 1.5 ns, SET_B 1.5 ns | -6.30 | -6.25 | -6.39 | yes |
+| recovery SET_B rise, CLK 0.01 ns, SET_B 0.01 ns | -17.60 | -18.95 | -17.74 | yes |
+| recovery SET_B rise, CLK 0.01 ns, SET_B 1.5 ns | 208.60 | 207.81 | 208.92 | yes |
+| recovery SET_B rise, CLK 1.5 ns, SET_B 0.01 ns | -229.01 | -229.98 | -229.09 | yes |
+| recovery SET_B rise, CLK 1.5 ns, SET_B 1.5 ns | -5.44 | -6.25 | -5.54 | yes |
 | removal SET_B rise, CLK 0.01 ns, SET_B 0.01 ns | 57.32 | 57.42 | 57.46 | yes |
 | removal SET_B rise, CLK 0.01 ns, SET_B 1.5 ns | -127.08 | -127.25 | -126.90 | yes |
 | removal SET_B rise, CLK 1.5 ns, SET_B 0.01 ns | 261.51 | 261.72 | 261.71 | yes |
@@ -65,7 +65,7 @@ Written by `eftune reference DFFSRX1 --report --today 2319949` from the JSON fil
 
 | run | transients | CPU (s) |
 |---|---:|---:|
-| reference | 359 | 2097.8 |
+| reference | 361 | 2677.0 |
 
 ## ss_100C_1v60
 
@@ -76,15 +76,15 @@ Written by `eftune reference DFFSRX1 --report --today 2319949` from the JSON fil
 | CLK rise_transition, 0.01 ns and 0.5 fF | 57.37 | 57.40 | 57.54 | yes |
 | CLK fall_transition, 0.01 ns and 0.5 fF | 34.47 | 34.49 | 34.74 | yes |
 | CLK cell_rise, 0.01 ns and 175 fF | 3737.01 | 3736.99 | 3736.73 | yes |
-| CLK cell_fall, 0.01 ns and 175 fF | 1774.68 | 1774.65 | 1774.39 | yes |
+| CLK cell_fall, 0.01 ns and 175 fF | 1818.51 | 1774.65 | 1818.23 | yes |
 | CLK rise_transition, 0.01 ns and 175 fF | 4478.69 | 4478.69 | 4478.68 | yes |
-| CLK fall_transition, 0.01 ns and 175 fF | 1536.38 | 1536.38 | 1536.37 | yes |
+| CLK fall_transition, 0.01 ns and 175 fF | 1536.37 | 1536.38 | 1536.36 | yes |
 | CLK cell_rise, 1.5 ns and 0.5 fF | 1106.07 | 1106.02 | 1106.03 | yes |
 | CLK cell_fall, 1.5 ns and 0.5 fF | 1194.12 | 1194.14 | 1194.14 | yes |
 | CLK rise_transition, 1.5 ns and 0.5 fF | 57.25 | 57.28 | 57.42 | yes |
 | CLK fall_transition, 1.5 ns and 0.5 fF | 34.44 | 34.48 | 34.75 | yes |
 | CLK cell_rise, 1.5 ns and 175 fF | 4268.47 | 4268.42 | 4268.41 | yes |
-| CLK cell_fall, 1.5 ns and 175 fF | 2360.83 | 2360.86 | 2360.87 | yes |
+| CLK cell_fall, 1.5 ns and 175 fF | 2360.84 | 2360.86 | 2360.88 | yes |
 | CLK rise_transition, 1.5 ns and 175 fF | 4478.69 | 4478.69 | 4478.68 | yes |
 | CLK fall_transition, 1.5 ns and 175 fF | 1536.37 | 1536.37 | 1536.37 | yes |
 | setup D rise, CLK 0.01 ns, D 0.01 ns | 393.68 | 394.82 | 393.73 | yes |
@@ -111,10 +111,10 @@ Written by `eftune reference DFFSRX1 --report --today 2319949` from the JSON fil
 | removal RESET_B rise, CLK 0.01 ns, RESET_B 1.5 ns | -341.22 | -341.50 | -341.29 | yes |
 | removal RESET_B rise, CLK 1.5 ns, RESET_B 0.01 ns | 552.77 | 553.03 | 553.22 | yes |
 | removal RESET_B rise, CLK 1.5 ns, RESET_B 1.5 ns | 168.44 | 168.46 | 168.50 | yes |
-| recovery SET_B rise, CLK 0.01 ns, SET_B 0.01 ns | -34.75 | -34.86 | -34.55 | yes |
-| recovery SET_B rise, CLK 0.01 ns, SET_B 1.5 ns | 368.55 | 368.65 | 369.07 | no |
-| recovery SET_B rise, CLK 1.5 ns, SET_B 0.01 ns | -603.80 | -603.91 | -603.93 | yes |
-| recovery SET_B rise, CLK 1.5 ns, SET_B 1.5 ns | -209.56 | -209.47 | -209.47 | yes |
+| recovery SET_B rise, CLK 0.01 ns, SET_B 0.01 ns | -32.32 | -34.86 | -32.09 | yes |
+| recovery SET_B rise, CLK 0.01 ns, SET_B 1.5 ns | 370.77 | 368.65 | 371.30 | yes |
+| recovery SET_B rise, CLK 1.5 ns, SET_B 0.01 ns | -602.10 | -603.91 | -602.20 | yes |
+| recovery SET_B rise, CLK 1.5 ns, SET_B 1.5 ns | -207.14 | -209.47 | -207.05 | yes |
 | removal SET_B rise, CLK 0.01 ns, SET_B 0.01 ns | 125.88 | 125.78 | 125.93 | yes |
 | removal SET_B rise, CLK 0.01 ns, SET_B 1.5 ns | -226.85 | -227.05 | -227.04 | yes |
 | removal SET_B rise, CLK 1.5 ns, SET_B 0.01 ns | 675.03 | 675.39 | 675.33 | yes |
@@ -130,5 +130,5 @@ Written by `eftune reference DFFSRX1 --report --today 2319949` from the JSON fil
 
 | run | transients | CPU (s) |
 |---|---:|---:|
-| reference | 402 | 2771.9 |
+| reference | 401 | 3779.7 |
 

@@ -87,7 +87,7 @@ Clock to Q and the transition of Q are given at the balance point, a 0.06 ns CLK
 | Hold, D falling (ns) | CLK transition 0.01 ns, D transition 0.01 ns | -0.0948 | -0.1056 |
 | Recovery, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.2116 | 0.2911 |
 | Removal, RESET_B rising (ns) | CLK transition 0.01 ns, RESET_B transition 0.01 ns | 0.0016 | 0.0428 |
-| Recovery, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | -0.0189 | -0.0346 |
+| Recovery, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | -0.0177 | -0.0321 |
 | Removal, SET_B rising (ns) | CLK transition 0.01 ns, SET_B transition 0.01 ns | 0.0575 | 0.1259 |
 | Non-sequential setup, RESET_B rising before SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | 0.4454 | 0.8196 |
 | Non-sequential hold, RESET_B rising after SET_B rising (ns) | SET_B transition 0.01 ns, RESET_B transition 0.01 ns | -0.3490 | -0.5994 |
