@@ -281,3 +281,8 @@ and OpenROAD showed on the committed views of main at 8000502 (V1 to V7), each w
      - high
      - Waits follow the output's settling; unsettled starts are errors; SET_B recovery starts from a held preset.
      - tests/test_settled.py.
+   * - V9
+     - A clear or preset held from a declaration at time 0 made no event: Q stayed X in Icarus (DFFSRX1 until a clock after release).
+     - low
+     - Each model also reads its asynchronous pins' level once at time 0.
+     - tests/test_clear_from_time_zero.py.

@@ -268,6 +268,10 @@ def logic(cell):
 
     pins = f"{clear} and {preset}" if preset else None
     clock, data, clear = delayed(clock), delayed(data), delayed(clear)
+    # A pin set in a variable's declaration takes its first value with no event, so the level rule of
+    # the asynchronous pins also runs once at time 0, after the #0 that lets every pin take that value.
+    at_start = ["", "    // a pin held from time 0 makes no event, so its level is also read once at time 0",
+                "    initial #0"]
     if preset is None:
         lines += [
             "",
@@ -278,20 +282,28 @@ def logic(cell):
             f"            {state} <= {data};",
             "        else",
             f"            {state} <= 1'bx;",
+            *at_start,
+            f"        if ({clear} === 1'b0)",
+            f"            {state} <= 1'b0;",
         ]
     else:
         preset = delayed(preset)
-        lines += [
-            "",
-            f"    // {pins} act by level, because an edge-triggered block sees no event when",
-            "    // one of two low pins is released. With both low the clear wins and the state is 0.",
-            f"    always @({clear} or {preset})",
+        rule = [
             f"        if ({clear} === 1'b0)",
             f"            {state} <= 1'b0;",
             f"        else if ({clear} === 1'b1 && {preset} === 1'b0)",
             f"            {state} <= 1'b1;",
             f"        else if ({clear} !== 1'b1 || {preset} !== 1'b1)",
             f"            {state} <= 1'bx;",
+        ]
+        lines += [
+            "",
+            f"    // {pins} act by level, because an edge-triggered block sees no event when",
+            "    // one of two low pins is released. With both low the clear wins and the state is 0.",
+            f"    always @({clear} or {preset})",
+            *rule,
+            *at_start,
+            *rule,
             "",
             f"    always @(posedge {clock})",
             f"        if ({clear} === 1'b1 && {preset} === 1'b1)",

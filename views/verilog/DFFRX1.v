@@ -54,6 +54,11 @@ module DFFRX1 (
         else
             IQ <= 1'bx;
 
+    // a pin held from time 0 makes no event, so its level is also read once at time 0
+    initial #0
+        if (RESET_B_delayed === 1'b0)
+            IQ <= 1'b0;
+
     // a failed timing check
     always @(notifier)
         IQ <= 1'bx;

@@ -64,6 +64,15 @@ module DFFSRX1 (
         else if (RESET_B_delayed !== 1'b1 || SET_B_delayed !== 1'b1)
             IQ <= 1'bx;
 
+    // a pin held from time 0 makes no event, so its level is also read once at time 0
+    initial #0
+        if (RESET_B_delayed === 1'b0)
+            IQ <= 1'b0;
+        else if (RESET_B_delayed === 1'b1 && SET_B_delayed === 1'b0)
+            IQ <= 1'b1;
+        else if (RESET_B_delayed !== 1'b1 || SET_B_delayed !== 1'b1)
+            IQ <= 1'bx;
+
     always @(posedge CLK_delayed)
         if (RESET_B_delayed === 1'b1 && SET_B_delayed === 1'b1)
             IQ <= D_delayed;

@@ -92,6 +92,15 @@ entries. `tests/test_dffsr.py` takes the model through 29 steps that release the
 and together, and takes the edge-triggered form (`tests/cases/verilog/dffsr_edge_model.v`) through
 the same steps, where it misses every release of RESET_B while SET_B stays low.
 
+Both flip-flop models also read the level of their asynchronous pins once at time 0, in an `initial`
+block after `#0`, by the same rule. A testbench that holds RESET_B or SET_B low from a variable's
+declaration (`reg RB = 0;`), a usual way to write a power-on reset, gives the pin its first value with
+no event, so an event-driven block alone left Q at X until the first CLK edge (DFFRX1) or until a
+clock edge after the release (DFFSRX1). `tests/test_clear_from_time_zero.py` holds each model, with
+RESET_B held from time 0 and for DFFSRX1 also SET_B alone, to the datasheet's function table during
+the pin, after a CLK edge during it and after its release, in Icarus Verilog with and without
+`-gspecify`, with `FUNCTIONAL` and with `USE_POWER_PINS`.
+
 The flip-flop models follow the kit's manner for gate-level runs with timing checks. Every check
 passes a `notifier` register, and a toggle of the notifier turns the state to X. D's `$setuphold`
 and the CLK widths are guarded by `&&&` with a condition that holds only while the asynchronous
