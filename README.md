@@ -142,6 +142,7 @@ missing, builds the venv and runs `make test`.
 
 | run | commit | machine (`nproc`) | wall time |
 |---|---|---|---|
+| `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 1114 passed and 4 expected failures in 226.8 s; the views rebuilt with settled starts and SET_B's recovery from a held preset, 78.3 CPU minutes for the four flip-flop sessions on a machine that ran slower than on 78a0e53 (`eftune fmax johnson8` 69.9 s against 32.3 s on 01c9542); johnson8 built; signoff OPEN with 13 checks passed, arcs 206 of 206, rebuilt and faults 4 of 4 among them, and only spec open on its two pending rows) | aea11f5 | 8 | 40 min 6 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 1084 passed and 4 expected failures in 125.0 s; the views rebuilt with the clear and preset arcs for each clock state, 53.2 CPU minutes for the four flip-flop sessions; johnson8 built, `eftune fmax` at tt; signoff OPEN with 13 checks passed, liberty, arcs, logic, lef, rebuilt and faults 4 of 4 among them, and only spec open on its two pending rows) | 78a0e53 | 8 | 27 min 58 s |
 | `bash .ci/run` on a clean clone, with HOME unset, venv built from nothing (pytest 897 passed and 1 expected failure in 82.7 s; the characterisation at 5 ps steps (see [Budget](doc/characterisation.md#budget)), 51.0 CPU minutes for the four flip-flop sessions; johnson8 built, `eftune fmax` at tt; signoff OPEN with 13 checks passed, rebuilt, arcs and faults 4 of 4 among them, and only spec open on its two pending rows) | 01c9542 | 8 | 26 min 41 s |
 | the same on 73e2b6e, with a 1 ps reference run of DFFSRX1 on two of the cores for the first 12 minutes (pytest 897 passed and 1 expected failure in 100.4 s, 52.5 CPU minutes for the flip-flops, signoff OPEN with the same 13 checks passed) | 73e2b6e | 8 | 26 min 54 s |
@@ -158,12 +159,16 @@ missing, builds the venv and runs `make test`.
 | `signoff run signoff/eftune.toml`, the first four cells only | 47597dd | 8 | 19.8 s and 20.1 s |
 | `bash .ci/run` on a clean clone (four cells, no measurements) | 47597dd | 8 | 62 s |
 
-The longest session is DFFSRX1's characterisation at ss, 1398.4 s of wall time on one core in
-the CI run on commit 78a0e53 (1361.9 s on 01c9542 and 2466 s on 412c26d), and it sets the time of
-CI on 8 cores. The four flip-flop sessions take 53.2 CPU minutes in all (51.0 on 01c9542). On 2
-cores, with the longest session first, one core would take DFFSRX1 at ss and the other the three
-others (29.9 min), so the views alone would take about 30 min and CI about 41 min. No run on 2
-cores has been made.
+The longest session is DFFSRX1's characterisation at ss, 1935.7 s of wall time on one core in
+the CI run on commit aea11f5 (1398.4 s on 78a0e53 and 2466 s on 412c26d), and it sets the time of
+CI on 8 cores. The four flip-flop sessions took 78.3 CPU minutes in all in that run (53.2 on
+78a0e53), although their time points grew only 2.3 to 3.2 %: the same run took 226.8 s for pytest
+and 69.9 s for `eftune fmax johnson8`, against 125.0 s for pytest on 78a0e53 and 32.3 s for `eftune
+fmax` on 01c9542, so this machine ran about 1.4 to 2 times slower that day. On 2 cores, with the
+longest session first, one core would take DFFSRX1 at ss (32.3 min) and the other the three others
+(46.1 min at that speed, 29.9 min on 78a0e53), and the rest of CI took about 8 min on 8 cores, so CI
+would take about 56 min at that speed and about 42 min at the speed of 78a0e53. No run on 2 cores
+has been made.
 In the run on 01c9542, `eftune block johnson8` took 5.1 s, pytest 82.7 s, `eftune fmax johnson8`
 32.3 s and signoff's faults check 47 s. In the run on 412c26d, `eftune block johnson8` took 6.6 s, pytest 105.7 s, `eftune fmax
 johnson8` 42.5 s and signoff's faults check, which runs `make fmax` and the tuner's worst-delay

@@ -183,8 +183,8 @@ two clock rows for most of the cell's width.
 
 The Liberty figures of both corners stand beside the kit's dfbbp_1 below (delays at a 0.06 ns
 transition and 5 fF, with the clear and preset arcs at their slower clock state, constraints at 0.01
-ns on both pins), as printed by `eftune views --corners tt_025C_1v80,ss_100C_1v60` on the tree of the
-settled starts (row V8 of the design review), whose Liberty is the committed one.
+ns on both pins), as printed by `eftune views --corners tt_025C_1v80,ss_100C_1v60` on the working tree that became
+commit aea11f5 (the settled starts, row V8 of the design review), whose Liberty is the committed one.
 
 | figure | DFFSRX1 tt | dfbbp_1 tt | DFFSRX1 ss | dfbbp_1 ss |
 |---|---|---|---|---|

@@ -234,8 +234,8 @@ tables and the searches, each search halved down to 0.1 ps: clock-to-Q and Q's t
 four corners of the delay table, setup and hold of both D edges, recovery and removal of RESET_B at
 the four corners of their tables, and the CLK and RESET_B pulse widths at 0.01 and 1.5 ns. It is not
 part of CI, and `runs/reference/DFFRX1.md` is its report, which also holds each step pair that was
-tried. Its runs were made again on the working tree of the settled starts (row V8 of the design
-review), whose waits after an output edge follow the output's own settling (see [Tables](#tables)),
+tried. Its runs were made again on the working tree that became commit aea11f5 (the settled starts, row V8 of the
+design review), whose waits after an output edge follow the output's own settling (see [Tables](#tables)),
 with views, ff and DFFSRX1 reference runs sharing the cores (1330.6 and 1654.6 CPU s at tt and ss,
 against 1048.7 and 1317.6 s on the tree of commit 73e2b6e with the cores to itself). Against the runs
 of 73e2b6e, only the clock-to-Q fall and Q's fall transition at 0.01 ns and 175 fF moved, in the
@@ -323,7 +323,7 @@ threshold, and the 5 ps step adds a few tenths of a picosecond, so a point can l
 
 The same point set of DFFSRX1, with SET_B's recovery, removal and pulse width added, runs at the 1 ps
 reference as well (`eftune reference DFFSRX1`), and `runs/reference/DFFSRX1.md` is its report, made
-on the tree of the settled starts with the cores shared (2677.0 and 3779.7 CPU s at tt and ss).
+on the working tree that became commit aea11f5, with the cores shared (2677.0 and 3779.7 CPU s at tt and ss).
 Against its run on 73e2b6e, the clock-to-Q fall at 0.01 ns and 175 fF moved (1047.11 to 1110.69 ps
 at tt, 1774.68 to 1818.51 ps at ss), and so did the recovery of SET_B, now searched from a preset
 held since the operating point, by 0.7 to 2.4 ps, later each time (-34.75 to -32.32 ps at ss, CLK and
@@ -375,6 +375,13 @@ time points grew by 2.7 %: DFFRX1 at tt 1.88 M points and 364.7 CPU s, DFFRX1 at
 490.9 s, DFFSRX1 at tt 3.69 M and 939.7 s, DFFSRX1 at ss 5.21 M and 1393.8 s, 53.2 CPU minutes for
 the four sessions. The CPU times of this machine vary by more than that from run to run (see the
 README's CI table), so the points are the figure to compare.
+
+The settled starts (see [Tables](#tables)) add four settling transients to each session and longer
+waits after output edges into heavy loads. In the CI run on commit aea11f5 the time points grew by
+2.3 to 3.2 %: DFFRX1 at tt 1.92 M points and 563.6 CPU s, DFFRX1 at ss 2.65 M and 753.4 s, DFFSRX1
+at tt 3.79 M and 1450.2 s, DFFSRX1 at ss 5.38 M and 1928.9 s, 78.3 CPU minutes for the four
+sessions. That run was on a slower day of this machine (pytest 226.8 s against 125.0 s on 78a0e53),
+so its CPU times do not compare with those above.
 
 Of DFFRX1's simulated time at tt, the 56 table, capacitance and leakage runs take 1.24 us, the 18
 setup and hold searches 4.56 us, the 18 recovery and removal searches 2.63 us and the 6 pulse widths
